@@ -1,0 +1,50 @@
+# ==============================================================================
+# Makefile  build, typical benches and sign-off of BURCA
+# ==============================================================================
+
+PYTHON  ?= python3
+CONFIG  := signoff/burca.toml
+BENCHES := linearity transfer compliance ripple step noise idle stability startup \
+           startup_slow startup_forced
+LOGIC   := build/logic/burca_logic.spice
+
+export TMPDIR ?= /tmp
+
+.PHONY: all build generated sim check test clean
+
+all: sim
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+build: $(LOGIC) build/gmid/tables.md generated
+
+$(LOGIC): rtl/burca_logic.sv scripts/synth_logic.tcl scripts/logic_to_spice.py
+	yosys -q -c scripts/synth_logic.tcl
+	$(PYTHON) scripts/logic_to_spice.py build/logic/burca_logic.json $@
+
+build/gmid/tables.md: scripts/gmid.py
+	$(PYTHON) scripts/gmid.py --out build/gmid
+
+# Committed netlists and code tables must equal what their generators write.
+generated:
+	mkdir -p build/generated/include
+	$(PYTHON) scripts/gen_units.py build/generated/burca_units.spice
+	cmp build/generated/burca_units.spice spice/burca_units.spice
+	cd build/generated && $(PYTHON) ../../scripts/gen_codes.py --out include
+	for file in build/generated/include/*; do cmp $$file benches/include/$$(basename $$file) || exit 1; done
+
+# ------------------------------------------------------------------------------
+# Typical-corner benches and sign-off
+# ------------------------------------------------------------------------------
+sim: build
+	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+check: build test
+	signoff run $(CONFIG)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,29 @@
+BURCA noise: output current noise at full scale
+* ==============================================================================
+* noise.sp  output current noise density at 1 kHz, code 127
+* ==============================================================================
+.include ../spice/burca_core.spice
+.include include/core_conditions.spice
+.param code = 127
+.include include/static_code.spice
+
+* output held at 0.9 V, current sensed as a voltage
+vforce force  0      0.9
+vout   force  out    0
+hsense sense  0      vout 1
+
+xdut iref out dump sel_t6 sel_t5 sel_t4 sel_t3 sel_t2 sel_t1 sel_t0 sel_b3 sel_b2 sel_b1 sel_b0
++    go go gd gd gr gr y y avdd 0 burca_core
+
+* KLU is left off because it breaks .noise.
+.control
+set num_threads=1
+alter iin acmag=1
+noise v(sense) iin dec 1 1k 10k
+setplot noise1
+let in_1k_pa = onoise_spectrum[0] * 1e12
+let frequency_hz = frequency[0]
+echo "noise_frequency_hz = $&frequency_hz"
+echo "in_1k_pa = $&in_1k_pa"
+.endc
+.end

@@ -1,0 +1,155 @@
+BURCA stability: loop gain of each regulation loop by Tian's method
+* ==============================================================================
+* stability.sp  phase margin of the output, dump and reference loops
+* ==============================================================================
+.include ../spice/burca_core.spice
+.include include/core_conditions.spice
+.param code = 1
+.include include/static_code.spice
+
+* standard output load
+vload  load   0      0.9
+rload  load   outl   10k
+cload  out    load   20p
+vout   outl   out    0
+
+* ------------------------------------------------------------------------------
+* Loop probes
+* ------------------------------------------------------------------------------
+* Each break pair is closed by a 0 V source, so the operating point is the
+* closed-loop one. vi* injects voltage, ii* injects current, vs* senses.
+viout  pout   gao    dc 0 ac 0
+vsout  gco    pout   0
+iiout  0      pout   dc 0 ac 0
+vidump pdump  gad    dc 0 ac 0
+vsdump gcd    pdump  0
+iidump 0      pdump  dc 0 ac 0
+viref  pref   gar    dc 0 ac 0
+vsref  gcr    pref   0
+iiref  0      pref   dc 0 ac 0
+viy    py     y      dc 0 ac 0
+vsy    yr     py     0
+iiy    0      py     dc 0 ac 0
+
+xdut iref out dump sel_t6 sel_t5 sel_t4 sel_t3 sel_t2 sel_t1 sel_t0 sel_b3 sel_b2 sel_b1 sel_b0
++    gao gco gad gcd gar gcr y yr avdd 0 burca_core
+
+.control
+set num_threads=1
+option klu
+
+* ------------------------------------------------------------------------------
+* Loop gain, T = D / (1 - D) with closed loop 1 / (1 + T)
+* ------------------------------------------------------------------------------
+* Each case runs a voltage and a current injection at one break. destroy all
+* restarts the plot count, so the first run is always ac1.
+
+* out c1
+destroy all
+alterparam code = 1
+reset
+op
+let amp_out_na = @m.xdut.xrgco.xamp.xmp.msky130_fd_pr__pfet_01v8[id] * 1e9
+let amp_dump_na = @m.xdut.xrgcd.xamp.xmp.msky130_fd_pr__pfet_01v8[id] * 1e9
+let amp_ref_na = @m.xdut.xref.xa1.xmp.msky130_fd_pr__pfet_01v8[id] * 1e9
+echo "amp_out_bias_na = $&amp_out_na"
+echo "amp_dump_bias_na = $&amp_dump_na"
+echo "amp_ref_bias_na = $&amp_ref_na"
+alter viout acmag=1
+ac dec 20 10 100meg
+let vfirst = v(pout)
+let ifirst = i(viout)
+alter viout acmag=0
+alter iiout acmag=1
+ac dec 20 10 100meg
+let d = 2 * (ac1.ifirst * v(pout) - ac1.vfirst * i(viout)) + ac1.vfirst + i(viout)
+let t = d / (1 - d)
+wrdata pm_out_c1.txt real(t) imag(t)
+alter iiout acmag=0
+
+* out c127
+destroy all
+alterparam code = 127
+reset
+op
+alter viout acmag=1
+ac dec 20 10 100meg
+let vfirst = v(pout)
+let ifirst = i(viout)
+alter viout acmag=0
+alter iiout acmag=1
+ac dec 20 10 100meg
+let d = 2 * (ac1.ifirst * v(pout) - ac1.vfirst * i(viout)) + ac1.vfirst + i(viout)
+let t = d / (1 - d)
+wrdata pm_out_c127.txt real(t) imag(t)
+alter iiout acmag=0
+
+* dump c0
+destroy all
+alterparam code = 0
+reset
+op
+alter vidump acmag=1
+ac dec 20 10 100meg
+let vfirst = v(pdump)
+let ifirst = i(vidump)
+alter vidump acmag=0
+alter iidump acmag=1
+ac dec 20 10 100meg
+let d = 2 * (ac1.ifirst * v(pdump) - ac1.vfirst * i(vidump)) + ac1.vfirst + i(vidump)
+let t = d / (1 - d)
+wrdata pm_dump_c0.txt real(t) imag(t)
+alter iidump acmag=0
+
+* dump c126
+destroy all
+alterparam code = 126
+reset
+op
+alter vidump acmag=1
+ac dec 20 10 100meg
+let vfirst = v(pdump)
+let ifirst = i(vidump)
+alter vidump acmag=0
+alter iidump acmag=1
+ac dec 20 10 100meg
+let d = 2 * (ac1.ifirst * v(pdump) - ac1.vfirst * i(vidump)) + ac1.vfirst + i(vidump)
+let t = d / (1 - d)
+wrdata pm_dump_c126.txt real(t) imag(t)
+alter iidump acmag=0
+
+* ref inner
+destroy all
+alterparam code = 64
+reset
+op
+alter viref acmag=1
+ac dec 20 10 100meg
+let vfirst = v(pref)
+let ifirst = i(viref)
+alter viref acmag=0
+alter iiref acmag=1
+ac dec 20 10 100meg
+let d = 2 * (ac1.ifirst * v(pref) - ac1.vfirst * i(viref)) + ac1.vfirst + i(viref)
+let t = d / (1 - d)
+wrdata pm_ref_inner.txt real(t) imag(t)
+alter iiref acmag=0
+
+* ref outer
+destroy all
+alterparam code = 64
+reset
+op
+alter viy acmag=1
+ac dec 20 10 100meg
+let vfirst = v(py)
+let ifirst = i(viy)
+alter viy acmag=0
+alter iiy acmag=1
+ac dec 20 10 100meg
+let d = 2 * (ac1.ifirst * v(py) - ac1.vfirst * i(viy)) + ac1.vfirst + i(viy)
+let t = d / (1 - d)
+wrdata pm_ref_outer.txt real(t) imag(t)
+alter iiy acmag=0
+.endc
+.end

@@ -1,0 +1,21 @@
+BURCA step: 63 to 64 settling and wake from empty summing nodes
+* ==============================================================================
+* step.sp  code steps through the logic with the standard load
+* ==============================================================================
+.include ../spice/burca_top.spice
+.param ripple = 0 ripple_hz = 100k
+.include include/top_conditions.spice
+.include include/codes_step.spice
+
+* Gear integration: the trapezoidal rule rings by 50 nA on i(vout) after edges.
+.control
+set num_threads=1
+option klu method=gear
+save i(vout) i(vdump)
+tran 2n 62u
+let iout = i(vout)
+let idump = i(vdump)
+wrdata step_out.txt iout
+wrdata step_dump.txt idump
+.endc
+.end

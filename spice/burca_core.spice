@@ -1,0 +1,66 @@
+* ==============================================================================
+* burca_core.spice  analog core of the DAC
+* ==============================================================================
+* Each break pair (ga and gc of a loop, y and yref) is joined by the level above.
+* The stability testbench opens one pair at a time.
+
+.include burca_amp.spice
+.include burca_vbias.spice
+.include burca_refmirror.spice
+.include burca_units.spice
+.include burca_steer.spice
+.include burca_rgc.spice
+
+.subckt burca_core iref out dump
++ sel_t6 sel_t5 sel_t4 sel_t3 sel_t2 sel_t1 sel_t0 sel_b3 sel_b2 sel_b1 sel_b0
++ ga_out gc_out ga_dump gc_dump ga_ref gc_ref y yref avdd avss
+
+* ------------------------------------------------------------------------------
+* Bias and reference
+* ------------------------------------------------------------------------------
+xbias  y vbp vbpc vbn avdd avss burca_vbias
+xref   iref y icopy ga_ref gc_ref vbp vbpc vbn avdd avss burca_refmirror
+
+* ------------------------------------------------------------------------------
+* Unit array and steering
+* ------------------------------------------------------------------------------
+xunits y yref iref icopy dt1 dt2 dt3 dt4 dt5 dt6 dt7 db3 db2 db1 db0 xout xdump avss burca_units
+xsteer dt1 dt2 dt3 dt4 dt5 dt6 dt7 db3 db2 db1 db0 xout xdump
++      sel_t6 sel_t5 sel_t4 sel_t3 sel_t2 sel_t1 sel_t0 sel_b3 sel_b2 sel_b1 sel_b0
++      avdd avss burca_steer
+
+* ------------------------------------------------------------------------------
+* Output and dump regulated cascodes
+* ------------------------------------------------------------------------------
+xrgco  xout out ga_out gc_out vbp vbpc vbn avdd avss burca_rgc
+xrgcd  xdump dump ga_dump gc_dump vbp vbpc vbn avdd avss burca_rgc
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+* Metal over the array at about 0.15 fF/um: gate line 200 um, segment lines and
+* summing nodes 100 to 300 um, local nets 50 um
+cwy    y      avss 30f
+cwyr   yref   avss 15f
+cwxr   iref   avss 30f
+cwic   icopy  avss 15f
+cwdt1  dt1    avss 15f
+cwdt2  dt2    avss 15f
+cwdt3  dt3    avss 15f
+cwdt4  dt4    avss 15f
+cwdt5  dt5    avss 15f
+cwdt6  dt6    avss 15f
+cwdt7  dt7    avss 15f
+cwdb3  db3    avss 15f
+cwdb2  db2    avss 15f
+cwdb1  db1    avss 15f
+cwdb0  db0    avss 15f
+cwxo   xout   avss 45f
+cwxd   xdump  avss 45f
+cwout  out    avss 50f
+cwdump dump   avss 50f
+cwgo   gc_out avss 8f
+cwgd   gc_dump avss 8f
+cwgr   gc_ref avss 8f
+
+.ends burca_core
