@@ -1,11 +1,17 @@
 # Linearity sweep fell back to a transient operating point
 
-**Seen.** With the code swept in whole steps, sample 5 at ss_cold needed ngspice's
-transient fallback at 14 codes, and the bench refused the run.
+**Seen.** Sample 5 at ss_cold needed ngspice's transient fallback at several codes,
+both with the code swept in whole steps and in quarter steps with blended select
+lines. Its figures from that run were 8.1 LSB of DNL and INL, while the other
+samples gave 0.1 to 0.24 LSB (signoff run, schematic). The bench refused the run.
 
-**Cause.** A whole step turns segment switches over at once, and Newton's method,
-gmin stepping and source stepping all failed from the previous code's solution.
+**Cause.** Under the compatibility mode that signoff gives ngspice (hsa), Newton's
+method failed from the previous code's solution where several switches turn over
+at once, and gmin and source stepping failed after it. The fallback's operating
+point was wrong. Plain ngspice without that mode converged at every code.
 
-**Fix.** The code is swept in quarter steps, and each select line moves linearly from
-its value at code n to its value at n + 1. Only whole codes are written out. The
-15 mismatch runs then needed no fallback, and KLU keeps one run near 20 s at tt.
+**Fix.** Whole-code steps with up to 1000 iterations a point (option itl2=1000).
+With 200 iterations sample 5 at ss_cold still fell back at two codes. With 1000, all
+15 runs (5 samples at each corner) needed no fallback, sample 5 at ss_cold took
+64 s alone, and it gave 0.10 LSB of DNL and 0.19 LSB of INL (signoff sim of the
+linearity bench, schematic).

@@ -1,0 +1,75 @@
+# BURCA
+
+BURCA is a 7-bit current-sinking DAC for SKY130 with a 100 nA LSB and a 12.7 uA
+full scale. It cancels ambient light at the transimpedance input of a
+photoplethysmography front end, on a die that it shares with a radio and a
+microcontroller. A regulated cascode holds the common drain of the unit array at
+one voltage, so the output resistance stays high with little headroom, and a twin
+regulation loop gives the reference mirror a near-zero input resistance.
+
+## 1. Block diagram
+
+The reference current enters a regulated node (xref), the reference section of the
+unit array mirrors it to the unit current Iu on the gate line y, and 127 unit cells
+are steered to the output or to the dump node. Every bias in the DAC is a copy of Iu.
+
+    iref ─► xref ─┬─ reference section (24 series pairs) ──────┐
+                  │                                            │ y (array gate line)
+           A1 ─┬─► Mci (follower, y → xref)                    │
+               └─► Mcc (copy cascode) ◄─ copy section (3 pairs)├─► burca_vbias ─► vbp vbpc vbn
+                      └─► cascoded PMOS 1:1 ─► Ib into y       │
+           start-up diode xref → y                             └─ 127 unit cells ─► 11 segments
+    code[6:0] ─► burca_logic (11 flops) ─► burca_steer ─┬─► xout  ─ burca_rgc ─► out
+                 clk, rst_n                             └─► xdump ─ burca_rgc ─► dump
+
+The blocks are listed in the following table. Each is one SPICE subcircuit in
+`spice/`, except the logic, which is SystemVerilog in `rtl/` synthesised to
+sky130_fd_sc_hd.
+
+| Block | File | Content |
+|---|---|---|
+| burca_vbias | spice/burca_vbias.spice | Diodes for vbp, vbpc and vbn fed by copies of Iu |
+| burca_amp | spice/burca_amp.spice | nfet_01v8_lvt common source, NMOS cascode, PMOS load at 4 Iu |
+| burca_refmirror | spice/burca_refmirror.spice | A1, Mci, Mcc, cascoded PMOS mirror, start-up diode, Ib keeper |
+| burca_units | spice/burca_units.spice | 127 unit cells, 24 reference and 3 copy pairs, two keep-alive stacks (typed out by scripts/gen_units.py) |
+| burca_steer | spice/burca_steer.spice | One steering pair and driver per segment |
+| burca_rgc | spice/burca_rgc.spice | Regulated cascode: lvt cascode, burca_amp, compensation |
+| burca_core | spice/burca_core.spice | All analog blocks with estimated wire loads |
+| burca_logic | rtl/burca_logic.sv | Thermometer decoder of code[6:4] and 11 flops with asynchronous reset to code 0 |
+| burca_top | spice/burca_top.spice | Core and logic, the IP |
+
+burca_core brings each loop's break points out as port pairs (ga and gc of the
+output, dump and reference loops, y and yref). burca_top joins every pair, and the
+stability testbench opens one pair at a time.
+
+## 2. Results
+
+Every figure below comes from the schematic (no layout has been drawn yet),
+simulated by `signoff run signoff/burca.toml` at the corners tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C). The worst corner is
+given for each row.
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+RESULTS
+
+The rows below the locked ones (transfer_codes, startup_slow, startup_forced,
+wake_out, wake_dump) are the project's own. Rows that are not met, and parts not
+built yet, are listed with their reasons in `signoff/pending`.
+
+## 3. Use
+
+    make          # builds, then runs every bench at the typical corner (signoff sim)
+    make check    # the CI command: build, pytest, then signoff run, whole
+
+`make build` synthesises the logic and converts it to kit cells in
+`build/logic/burca_logic.spice`, writes the gm/ID tables to `build/gmid/`, and
+checks that the committed generated files (`spice/burca_units.spice`,
+`benches/include/codes_*`) equal what their scripts write.
+
+## 4. Tools
+
+The flow needs ngspice, Yosys with read_slang, Python 3 with numpy and pytest, the
+SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The last
+line that signoff prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is listed in `signoff/pending`.
