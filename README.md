@@ -51,7 +51,29 @@ given for each row.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-RESULTS
+| dnl | 0.5 LSB | 0.242 LSB | ss_cold, sample 2 |
+| inl | 1 LSB | 0.236 LSB | ss_cold, sample 1 |
+| inl_stretch (stretch) | 0.5 LSB | 0.236 LSB | ss_cold, sample 1 |
+| compliance | 10 nA | 0.0057 nA | ff_hot |
+| ripple, 100 kHz | 25 nA | 4.66 nA | ss_cold |
+| ripple_1meg (stretch) | 25 nA | 15.0 nA | ss_cold |
+| settling, 63 to 64 | 2 us | 0.0027 us | ss_cold |
+| noise at 1 kHz | 15 pA/rtHz | 13.7 pA/rtHz | ss_cold |
+| idle | 50 uA | 15.2 uA | tt |
+| pm_out | 55 deg min | 82.7 deg | ff_hot |
+| pm_dump | 55 deg min | 82.7 deg | ff_hot |
+| pm_ref | 55 deg min | 68.8 deg | ff_hot |
+| startup | 3 % | 0.78 % | ff_hot |
+| function_typical | 3 % | 0.35 % | tt |
+| function | 3 % | 1.46 % | ff_hot |
+| transfer_codes | 0.5 LSB | 0.008 LSB | ff_hot |
+| startup_slow | 3 % | 0.78 % | ff_hot |
+| startup_forced | 3 % | 0.78 % | ff_hot |
+| wake_out | 2 us | 0.086 us | ff_hot |
+| wake_dump | 2 us | 0.168 us | tt |
+| model_agreement | 0.2 LSB | not built | pending |
+| logic_bench, logic_reset | 0 | not built | pending |
+| flow_route, flow_setup, flow_hold | 0 | not built | pending |
 
 The rows below the locked ones (transfer_codes, startup_slow, startup_forced,
 wake_out, wake_dump) are the project's own. Rows that are not met, and parts not
