@@ -56,8 +56,8 @@ The findings and their state are listed in the following table.
    * - R5
      - A transient linearity run cannot present 128 settled codes in a sensible time.
      - blocks dnl, CI time
-     - Linearity is a DC sweep of the core with static codes. The codes are swept in
-       quarter steps, so no point jumps a whole switch.
+     - Linearity is a DC sweep of the core over 128 static codes, each point started
+       from the last one's solution with up to 1000 iterations.
      - linearity bench, 5 samples at every corner
    * - R6
      - The regulation loop of an empty summing node wakes slowly.

@@ -23,14 +23,15 @@ XMCI y gc xref avss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 
 XMCC pin gc icopy avss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Keeps Ib flowing while ga is low, so the loop cannot rest with Ib = 0 and Iu 17 %
-* low. In regulation icopy sits above vbn less a threshold and this device is off.
+* low. In regulation it has 0.40 to 0.42 V of gate drive, and any share of the copy
+* current that it takes leaves Ib unchanged, because it sits in parallel with Mcc.
 XMSB pin vbn icopy avss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Cascoded PMOS 1:1 mirror, Ib into y
 * ------------------------------------------------------------------------------
-* W=8 L=2 keeps VSG near 1.0 V at 200 nA (pfet_01v8 L=2, weak inversion), so pin
-* leaves Mcc 0.1 V of drain voltage at 1.62 V and -20 C
+* W=8 L=2 keeps VSG near 1.0 V at 140 nA (pfet_01v8 L=2, weak inversion), so pin
+* leaves Mcc 0.09 V of drain voltage at ss_cold (pin 0.55 V, icopy 0.46 V)
 XP1 p1 pin avdd avdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XP2 pin vbpc p1 avdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XP3 p3 pin avdd avdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6

@@ -45,9 +45,10 @@ stability testbench opens one pair at a time.
 ## 2. Results
 
 Every figure below comes from the schematic (no layout has been drawn yet),
-simulated by `signoff run signoff/burca.toml` at the corners tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C). The worst corner is
-given for each row.
+simulated by `make check` (`signoff run signoff/burca.toml`, whole) in a clean
+clone, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and ff_hot
+(ff, 1.98 V, 85 C). Linearity takes five fixed-seed mismatch samples at each
+corner. The worst corner is given for each row.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -75,9 +76,18 @@ given for each row.
 | logic_bench, logic_reset | 0 | not built | pending |
 | flow_route, flow_setup, flow_hold | 0 | not built | pending |
 
-The rows below the locked ones (transfer_codes, startup_slow, startup_forced,
-wake_out, wake_dump) are the project's own. Rows that are not met, and parts not
-built yet, are listed with their reasons in `signoff/pending`.
+The rows transfer_codes, startup_slow, startup_forced, wake_out and wake_dump are
+the project's own. Rows that are not met, and parts not built yet, are listed with
+their reasons in `signoff/pending`. The two curves below were drawn by
+`scripts/plot_results.py` from the same run.
+
+![End-point DNL and INL](doc/figures/linearity.png)
+
+![Output current of the transfer sequence](doc/figures/transfer.png)
+
+One linearity run (128 operating points) took 15 s at tt and 65 s for the slowest
+sample (ss_cold, sample 5), and the longest transient (ripple at 1 MHz, ss_cold)
+took 57 s, each on one core. The whole of `make check` took 4 min 40 s on 8 cores.
 
 ## 3. Use
 
