@@ -87,7 +87,8 @@ their reasons in `signoff/pending`. The two curves below were drawn by
 
 One linearity run (128 operating points) took 15 s at tt and 65 s for the slowest
 sample (ss_cold, sample 5), and the longest transient (ripple at 1 MHz, ss_cold)
-took 57 s, each on one core. The whole of `make check` took 4 min 40 s on 8 cores.
+took 57 s, each on one core. The whole of `make check` took 4 min 40 s and 5 min 3 s
+in two clean-clone runs on 8 cores.
 
 ## 3. Use
 
