@@ -30,7 +30,7 @@ XNB vbn vbn avss avss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.
 * ------------------------------------------------------------------------------
 XNC vbpc y avss avss sky130_fd_pr__nfet_01v8 W=0.5 L=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * Series pair W=0.42 L=8, a W/L 150 times below the mirror's, puts vbpc 150 to
-* 215 mV under vbp (pfet_01v8 L=20 at W=0.42 fails the model check at ss)
+* 220 mV under vbp (pfet_01v8 L=20 at W=0.42 fails the model check at ss)
 XPC vbpc vbpc pc avdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPCT pc vbpc avdd avdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
