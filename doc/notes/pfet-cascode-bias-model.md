@@ -5,5 +5,5 @@
 
 **Cause.** The kit's pfet_01v8 model has a negative Pclm at that size in the ss corner.
 
-**Fix.** The diode is a series pair of W=0.42 L=8 devices. vbpc sits 150 to 215 mV
+**Fix.** The diode is a series pair of W=0.42 L=8 devices. vbpc sits 150 to 220 mV
 under vbp over the corners.
