@@ -220,8 +220,12 @@ def settling_time(time, current, t0, final, tol):
     return crossing - t0
 
 
-def settle(time, current, t0, tol, final_from=None):
-    """Settling time in seconds to the mean of the final window."""
+def settle(time, current, t0, tol, final_from=None, step=None):
+    """Settling time in seconds to the mean of the final window.
+
+    With step given, the final value less the current at t0 must equal it
+    within tol, so a step that never came or went the wrong way fails.
+    """
     after, current_after = record_after(time, current, t0, tol)
     if final_from is None:
         final_from = t0 + (1 - FINAL_FRACTION) * (after[-1] - t0)
@@ -234,6 +238,11 @@ def settle(time, current, t0, tol, final_from=None):
     if np.any(np.abs(window - final) > tol):
         fail(f"the current is not settled within the record, because it still strays more than "
              f"{tol:g} A from its final value of {final:g} A after {final_from:g} s")
+    if step is not None:
+        moved = final - np.interp(t0, time, current)
+        if abs(moved - step) > tol:
+            fail(f"the current moved by {moved:g} A from t0 to its final value, "
+                 f"not by {step:g} A within {tol:g} A")
     return settling_time(time, current, t0, final, tol)
 
 
@@ -357,7 +366,7 @@ def cut_record(time, current, until):
 def run_settle(args):
     time, (current,) = read_wrdata(args.file, 1)
     time, current = cut_record(time, current, args.until)
-    seconds = settle(time, current, args.t0, args.tol, args.final_from)
+    seconds = settle(time, current, args.t0, args.tol, args.final_from, args.step)
     return [(args.name, seconds * 1e6)]
 
 
@@ -455,6 +464,8 @@ def build_parser():
     command.add_argument("file", metavar="FILE")
     command.add_argument("--t0", type=number, metavar="SECONDS", required=True)
     command.add_argument("--tol", type=positive, metavar="AMPERES", required=True)
+    command.add_argument("--step", type=number, metavar="AMPERES", required=True,
+                         help="expected signed change from t0 to the final value")
     command.add_argument("--final-from", type=number, metavar="SECONDS",
                          help="start of the final window")
     command.add_argument("--until", type=number, metavar="SECONDS",

@@ -348,6 +348,34 @@ def test_settling_uses_last_excursion(early, late):
     assert measure.settle(time, current, T0, tol) == pytest.approx(expected, rel=1e-9)
 
 
+@pytest.mark.parametrize("start, final, step, good", [
+    (2e-6, 3e-6, 1e-6, True),
+    (3e-6, 2e-6, -1e-6, True),
+    (2e-6, 3e-6, -1e-6, False),
+    (3e-6, 2e-6, 1e-6, False),
+    (2e-6, 3e-6, 2e-6, False),
+    (2e-6, 3e-6, 0.5e-6, False),
+    (2e-6, 2e-6, 1e-6, False),
+], ids=["rising", "falling", "swapped-rising", "swapped-falling", "doubled", "halved", "no-step"])
+def test_settle_checks_the_step(start, final, step, good):
+    tol = 10e-9
+    time, current = first_order(start, final)
+    if good:
+        expected = TAU * np.log(abs(final - start) / tol)
+        assert measure.settle(time, current, T0, tol, step=step) == pytest.approx(expected, rel=0.01)
+    else:
+        with pytest.raises(measure.MeasureError, match="moved by"):
+            measure.settle(time, current, T0, tol, step=step)
+
+
+def test_settle_command_needs_the_step(tmp_path, capsys):
+    time, current = first_order(2e-6, 3e-6)
+    path = write_wrdata(tmp_path / "step.txt", time, current)
+    status, out, err = run(capsys, "settle", path, "--t0", T0, "--tol", 10e-9)
+    assert status == 1 and out == "" and "--step" in err
+    assert_fails(capsys, "moved by", "settle", path, "--t0", T0, "--tol", 10e-9, "--step", 0)
+
+
 def test_settled_from_t0_gives_zero():
     time = np.linspace(0, 1e-6, 101)
     assert measure.settle(time, np.full(101, 1e-6), 0.2e-6, 1e-9) == 0.0
@@ -376,7 +404,7 @@ def test_settle_needs_record_after_t0(t0, message):
 def test_settle_command_with_final_window(tmp_path, capsys):
     time, current = first_order(2e-6, 3e-6)
     path = write_wrdata(tmp_path / "step.txt", time, current)
-    status, out, err = run(capsys, "settle", path, "--t0", T0, "--tol", 10e-9,
+    status, out, err = run(capsys, "settle", path, "--t0", T0, "--tol", 10e-9, "--step", 1e-6,
                            "--final-from", 4e-6, "--name", "settle_us")
     assert status == 0
     assert figures(out)["settle_us"] == pytest.approx(TAU * np.log(100) * 1e6, rel=0.01)
@@ -416,7 +444,7 @@ def test_command_line_bad_case(tmp_path):
     time = np.linspace(0, 10e-6, 5001)
     current = 1e-6 + 30e-9 * np.cos(2 * np.pi * 2e6 * time)
     path = write_wrdata(tmp_path / "step.txt", time, current)
-    result = command("settle", path, "--t0", "1e-6", "--tol", "10e-9")
+    result = command("settle", path, "--t0", "1e-6", "--tol", "10e-9", "--step", "0")
     assert result.returncode == 1
     assert result.stdout == ""
     assert "not settled within the record" in result.stderr
@@ -482,9 +510,10 @@ def test_settle_until_ignores_later_steps(tmp_path, capsys):
     later = time > 4e-6
     current = np.where(later, 5e-6, current)
     path = write_wrdata(tmp_path / "step.txt", time, current)
-    status, out, _ = run(capsys, "settle", path, "--t0", T0, "--tol", 10e-9)
+    status, out, _ = run(capsys, "settle", path, "--t0", T0, "--tol", 10e-9, "--step", 3e-6)
     assert figures(out)["settle_us"] == pytest.approx(3.0, abs=0.01)
-    status, out, _ = run(capsys, "settle", path, "--t0", T0, "--tol", 10e-9, "--until", 4e-6)
+    status, out, _ = run(capsys, "settle", path, "--t0", T0, "--tol", 10e-9, "--step", 1e-6,
+                         "--until", 4e-6)
     assert status == 0
     assert figures(out)["settle_us"] == pytest.approx(TAU * np.log(100) * 1e6, rel=0.01)
 
@@ -493,7 +522,7 @@ def test_settle_until_outside_record_fails(tmp_path, capsys):
     time, current = first_order(2e-6, 3e-6)
     path = write_wrdata(tmp_path / "step.txt", time, current)
     assert_fails(capsys, "outside the record", "settle", path, "--t0", T0, "--tol", 10e-9,
-                 "--until", 1.0)
+                 "--step", 1e-6, "--until", 1.0)
 
 
 def staircase(codes, currents, hold_us=4.0, start_us=1.0):
