@@ -67,6 +67,23 @@ let t = d / (1 - d)
 wrdata pm_out_c1.txt real(t) imag(t)
 alter iiout acmag=0
 
+* out c0
+destroy all
+alterparam code = 0
+reset
+op
+alter viout acmag=1
+ac dec 20 10 100meg
+let vfirst = v(pout)
+let ifirst = i(viout)
+alter viout acmag=0
+alter iiout acmag=1
+ac dec 20 10 100meg
+let d = 2 * (ac1.ifirst * v(pout) - ac1.vfirst * i(viout)) + ac1.vfirst + i(viout)
+let t = d / (1 - d)
+wrdata pm_out_c0.txt real(t) imag(t)
+alter iiout acmag=0
+
 * out c127
 destroy all
 alterparam code = 127
@@ -116,6 +133,23 @@ ac dec 20 10 100meg
 let d = 2 * (ac1.ifirst * v(pdump) - ac1.vfirst * i(vidump)) + ac1.vfirst + i(vidump)
 let t = d / (1 - d)
 wrdata pm_dump_c126.txt real(t) imag(t)
+alter iidump acmag=0
+
+* dump c127
+destroy all
+alterparam code = 127
+reset
+op
+alter vidump acmag=1
+ac dec 20 10 100meg
+let vfirst = v(pdump)
+let ifirst = i(vidump)
+alter vidump acmag=0
+alter iidump acmag=1
+ac dec 20 10 100meg
+let d = 2 * (ac1.ifirst * v(pdump) - ac1.vfirst * i(vidump)) + ac1.vfirst + i(vidump)
+let t = d / (1 - d)
+wrdata pm_dump_c127.txt real(t) imag(t)
 alter iidump acmag=0
 
 * ref inner
