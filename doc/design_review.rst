@@ -60,11 +60,15 @@ The findings and their state are listed in the following table.
        from the last one's solution with up to 1000 iterations.
      - linearity bench, 5 samples at every corner
    * - R6
-     - The regulation loop of an empty summing node wakes slowly.
+     - The regulation loop of an empty summing node wakes slowly. One clock after a
+       full-scale step down the amplifier output stands at the rail, and the wake
+       took 2.36 to 2.50 us (step bench, schematic).
      - degrades margin
      - A stack of eight units keeps about 11 nA in each regulated cascode at every
-       code.
-     - step bench, rows wake_out and wake_dump
+       code, and a replica-set clamp holds each amplifier output near the cascode's
+       gate level at 25 nA.
+     - step bench, rows wake_out and wake_dump, each woken one clock after a
+       full-scale step; stability bench at codes 0 and 127
    * - R7
      - A negative phase margin or slack printed as a magnitude passes a minimum row.
      - could pass failing rows

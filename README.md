@@ -33,7 +33,7 @@ sky130_fd_sc_hd.
 | burca_refmirror | spice/burca_refmirror.spice | A1, Mci, Mcc, cascoded PMOS mirror, start-up diode, Ib keeper |
 | burca_units | spice/burca_units.spice | 127 unit cells, 24 reference and 3 copy pairs, two keep-alive stacks (typed out by scripts/gen_units.py) |
 | burca_steer | spice/burca_steer.spice | One steering pair and driver per segment |
-| burca_rgc | spice/burca_rgc.spice | Regulated cascode: lvt cascode, burca_amp, compensation |
+| burca_rgc | spice/burca_rgc.spice | Regulated cascode: lvt cascode, burca_amp, compensation, low clamp of the amplifier output |
 | burca_core | spice/burca_core.spice | All analog blocks with estimated wire loads |
 | burca_logic | rtl/burca_logic.sv | Thermometer decoder of code[6:4] and 11 flops with asynchronous reset to code 0 |
 | burca_top | spice/burca_top.spice | Core and logic, the IP |
