@@ -39,13 +39,8 @@ set num_threads=1
 option klu
 
 * ------------------------------------------------------------------------------
-* Loop gain, T = D / (1 - D) with closed loop 1 / (1 + T)
+* Amplifier bias at code 1
 * ------------------------------------------------------------------------------
-* Each case runs a voltage and a current injection at one break. destroy all
-* restarts the plot count, so the first run is always ac1.
-
-* out c1
-destroy all
 alterparam code = 1
 reset
 op
@@ -55,135 +50,40 @@ let amp_ref_na = @m.xdut.xref.xa1.xmp.msky130_fd_pr__pfet_01v8[id] * 1e9
 echo "amp_out_bias_na = $&amp_out_na"
 echo "amp_dump_bias_na = $&amp_dump_na"
 echo "amp_ref_bias_na = $&amp_ref_na"
-alter viout acmag=1
-ac dec 20 10 100meg
-let vfirst = v(pout)
-let ifirst = i(viout)
-alter viout acmag=0
-alter iiout acmag=1
-ac dec 20 10 100meg
-let d = 2 * (ac1.ifirst * v(pout) - ac1.vfirst * i(viout)) + ac1.vfirst + i(viout)
-let t = d / (1 - d)
-wrdata pm_out_c1.txt real(t) imag(t)
-alter iiout acmag=0
 
-* out c0
-destroy all
-alterparam code = 0
-reset
-op
-alter viout acmag=1
-ac dec 20 10 100meg
-let vfirst = v(pout)
-let ifirst = i(viout)
-alter viout acmag=0
-alter iiout acmag=1
-ac dec 20 10 100meg
-let d = 2 * (ac1.ifirst * v(pout) - ac1.vfirst * i(viout)) + ac1.vfirst + i(viout)
-let t = d / (1 - d)
-wrdata pm_out_c0.txt real(t) imag(t)
-alter iiout acmag=0
-
-* out c127
-destroy all
-alterparam code = 127
-reset
-op
-alter viout acmag=1
-ac dec 20 10 100meg
-let vfirst = v(pout)
-let ifirst = i(viout)
-alter viout acmag=0
-alter iiout acmag=1
-ac dec 20 10 100meg
-let d = 2 * (ac1.ifirst * v(pout) - ac1.vfirst * i(viout)) + ac1.vfirst + i(viout)
-let t = d / (1 - d)
-wrdata pm_out_c127.txt real(t) imag(t)
-alter iiout acmag=0
-
-* dump c0
-destroy all
-alterparam code = 0
-reset
-op
-alter vidump acmag=1
-ac dec 20 10 100meg
-let vfirst = v(pdump)
-let ifirst = i(vidump)
-alter vidump acmag=0
-alter iidump acmag=1
-ac dec 20 10 100meg
-let d = 2 * (ac1.ifirst * v(pdump) - ac1.vfirst * i(vidump)) + ac1.vfirst + i(vidump)
-let t = d / (1 - d)
-wrdata pm_dump_c0.txt real(t) imag(t)
-alter iidump acmag=0
-
-* dump c126
-destroy all
-alterparam code = 126
-reset
-op
-alter vidump acmag=1
-ac dec 20 10 100meg
-let vfirst = v(pdump)
-let ifirst = i(vidump)
-alter vidump acmag=0
-alter iidump acmag=1
-ac dec 20 10 100meg
-let d = 2 * (ac1.ifirst * v(pdump) - ac1.vfirst * i(vidump)) + ac1.vfirst + i(vidump)
-let t = d / (1 - d)
-wrdata pm_dump_c126.txt real(t) imag(t)
-alter iidump acmag=0
-
-* dump c127
-destroy all
-alterparam code = 127
-reset
-op
-alter vidump acmag=1
-ac dec 20 10 100meg
-let vfirst = v(pdump)
-let ifirst = i(vidump)
-alter vidump acmag=0
-alter iidump acmag=1
-ac dec 20 10 100meg
-let d = 2 * (ac1.ifirst * v(pdump) - ac1.vfirst * i(vidump)) + ac1.vfirst + i(vidump)
-let t = d / (1 - d)
-wrdata pm_dump_c127.txt real(t) imag(t)
-alter iidump acmag=0
-
-* ref inner
-destroy all
-alterparam code = 64
-reset
-op
-alter viref acmag=1
-ac dec 20 10 100meg
-let vfirst = v(pref)
-let ifirst = i(viref)
-alter viref acmag=0
-alter iiref acmag=1
-ac dec 20 10 100meg
-let d = 2 * (ac1.ifirst * v(pref) - ac1.vfirst * i(viref)) + ac1.vfirst + i(viref)
-let t = d / (1 - d)
-wrdata pm_ref_inner.txt real(t) imag(t)
-alter iiref acmag=0
-
-* ref outer
-destroy all
-alterparam code = 64
-reset
-op
-alter viy acmag=1
-ac dec 20 10 100meg
-let vfirst = v(py)
-let ifirst = i(viy)
-alter viy acmag=0
-alter iiy acmag=1
-ac dec 20 10 100meg
-let d = 2 * (ac1.ifirst * v(py) - ac1.vfirst * i(viy)) + ac1.vfirst + i(viy)
-let t = d / (1 - d)
-wrdata pm_ref_outer.txt real(t) imag(t)
-alter iiy acmag=0
+* ------------------------------------------------------------------------------
+* Loop gain, T = D / (1 - D) with closed loop 1 / (1 + T)
+* ------------------------------------------------------------------------------
+* Each case runs a voltage and a current injection at one break. destroy all
+* restarts the plot count, so the first run is always ac1.
+set cases     = ( pm_out_c0 pm_out_c1 pm_out_c127 pm_dump_c0 pm_dump_c126 pm_dump_c127 pm_ref_inner pm_ref_outer )
+set codes     = ( 0         1         127         0          126          127          64           64           )
+set voltages  = ( viout     viout     viout       vidump     vidump       vidump       viref        viy          )
+set currents  = ( iiout     iiout     iiout       iidump     iidump       iidump       iiref        iiy          )
+set nodes     = ( pout      pout      pout        pdump      pdump        pdump        pref         py           )
+set k = 1
+repeat $#cases
+  set case = $cases[$k]
+  set vprobe = $voltages[$k]
+  set iprobe = $currents[$k]
+  set node = $nodes[$k]
+  destroy all
+  alterparam code = $codes[$k]
+  reset
+  op
+  alter $vprobe acmag=1
+  ac dec 20 10 100meg
+  let vfirst = v($node)
+  let ifirst = i($vprobe)
+  alter $vprobe acmag=0
+  alter $iprobe acmag=1
+  ac dec 20 10 100meg
+  let d = 2 * (ac1.ifirst * v($node) - ac1.vfirst * i($vprobe)) + ac1.vfirst + i($vprobe)
+  let t = d / (1 - d)
+  wrdata {$case}.txt real(t) imag(t)
+  alter $iprobe acmag=0
+  let next = $k + 1
+  set k = "$&next"
+end
 .endc
 .end
