@@ -23,8 +23,8 @@ XMCI y gc xref avss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 
 XMCC pin gc icopy avss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Keeps Ib flowing while ga is low, so the loop cannot rest with Ib = 0 and Iu 17 %
-* low. In regulation it has 0.40 to 0.42 V of gate drive, and any share of the copy
-* current that it takes leaves Ib unchanged, because it sits in parallel with Mcc.
+* low. In regulation its VGS is 0.40 to 0.42 V, under threshold, and it carries at
+* most 3 nA (ff_hot). That share leaves Ib unchanged, since it sits beside Mcc.
 XMSB pin vbn icopy avss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
