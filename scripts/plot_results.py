@@ -25,7 +25,10 @@ DPI = 80
 def linearity_plot(run, output):
     figure, (dnl_axis, inl_axis) = plt.subplots(2, 1, figsize=(SIZE[0], 4.6), sharex=True)
     for corner in ("tt", "ss_cold", "ff_hot"):
-        for path in sorted(run.glob(f"linearity/{corner}_sample_*/linearity.txt")):
+        paths = sorted(run.glob(f"linearity/{corner}_sample_*/linearity.txt"))
+        if not paths:
+            sys.exit(f"plot_results: no linearity record for {corner} under {run}")
+        for path in paths:
             codes, (currents,) = measure.read_wrdata(path, 1)
             dnl, inl = measure.linearity(codes, currents)
             style = {"tt": "C0", "ss_cold": "C1", "ff_hot": "C3"}[corner]
@@ -45,9 +48,10 @@ def transfer_plot(run, output):
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in ("tt", "ss_cold", "ff_hot"):
         path = run / "transfer" / corner / "transfer.txt"
-        if path.exists():
-            time, (current,) = measure.read_wrdata(path, 1)
-            axis.plot(time * 1e6, current * 1e6, lw=0.8, label=corner)
+        if not path.exists():
+            sys.exit(f"plot_results: {path} is missing")
+        time, (current,) = measure.read_wrdata(path, 1)
+        axis.plot(time * 1e6, current * 1e6, lw=0.8, label=corner)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("output current (uA)")
     axis.set_title("Code sequence through the logic, top level (schematic)", fontsize=9)

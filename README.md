@@ -103,6 +103,8 @@ checks that the committed generated files (`spice/burca_units.spice`,
 ## 4. Tools
 
 The flow needs ngspice, Yosys with read_slang, Python 3 with numpy and pytest, the
-SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The last
+SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The
+figures are drawn by `scripts/plot_results.py`, which also needs matplotlib
+(`requirements-plot.txt`) and is not part of CI. The last
 line that signoff prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in `signoff/pending`.
