@@ -55,29 +55,31 @@ corner. The worst corner is given for each row.
 | dnl | 0.5 LSB | 0.242 LSB | ss_cold, sample 2 |
 | inl | 1 LSB | 0.236 LSB | ss_cold, sample 1 |
 | inl_stretch (stretch) | 0.5 LSB | 0.236 LSB | ss_cold, sample 1 |
-| compliance | 10 nA | 0.0057 nA | ff_hot |
-| ripple, 100 kHz | 25 nA | 4.66 nA | ss_cold |
-| ripple_1meg (stretch) | 25 nA | 15.0 nA | ss_cold |
+| compliance | 10 nA | 0.0060 nA | ff_hot |
+| ripple, 100 kHz | 25 nA | 4.64 nA | ss_cold |
+| ripple_1meg (stretch) | 25 nA | 14.6 nA | ss_cold |
 | settling, 63 to 64 | 2 us | 0.0027 us | ss_cold |
 | noise at 1 kHz | 15 pA/rtHz | 13.7 pA/rtHz | ss_cold |
-| idle | 50 uA | 15.2 uA | tt |
-| pm_out | 55 deg min | 82.7 deg | ff_hot |
-| pm_dump | 55 deg min | 82.7 deg | ff_hot |
-| pm_ref | 55 deg min | 68.8 deg | ff_hot |
+| idle | 50 uA | 15.6 uA | tt |
+| pm_out | 55 deg min | 71.2 deg | ss_cold, code 0 |
+| pm_dump | 55 deg min | 73.3 deg | ss_cold, code 127 |
+| pm_ref | 55 deg min | 68.7 deg | ff_hot |
 | startup | 3 % | 0.78 % | ff_hot |
 | function_typical | 3 % | 0.35 % | tt |
 | function | 3 % | 1.46 % | ff_hot |
 | transfer_codes | 0.5 LSB | 0.008 LSB | ff_hot |
 | startup_slow | 3 % | 0.78 % | ff_hot |
 | startup_forced | 3 % | 0.78 % | ff_hot |
-| wake_out | 2 us | 0.086 us | ff_hot |
-| wake_dump | 2 us | 0.168 us | tt |
+| wake_out | 2 us | 0.136 us | ff_hot |
+| wake_dump | 2 us | 0.140 us | ff_hot |
 | model_agreement | 0.2 LSB | not built | pending |
 | logic_bench, logic_reset | 0 | not built | pending |
 | flow_route, flow_setup, flow_hold | 0 | not built | pending |
 
 The rows transfer_codes, startup_slow, startup_forced, wake_out and wake_dump are
-the project's own. Rows that are not met, and parts not built yet, are listed with
+the project's own. The wake rows step each summing node by one unit, one clock
+after the full-scale step that emptied it, and the phase margins include each
+loop at the code that leaves only the keep-alive stack in its cascode. Rows that are not met, and parts not built yet, are listed with
 their reasons in `signoff/pending`. The two curves below were drawn by
 `scripts/plot_results.py` from the same run.
 
@@ -85,10 +87,12 @@ their reasons in `signoff/pending`. The two curves below were drawn by
 
 ![Output current of the transfer sequence](doc/figures/transfer.png)
 
-One linearity run (128 operating points) took 15 s at tt and 65 s for the slowest
-sample (ss_cold, sample 5), and the longest transient (ripple at 1 MHz, ss_cold)
-took 57 s, each on one core. The whole of `make check` took 4 min 40 s and 5 min 3 s
-in two clean-clone runs on 8 cores.
+One linearity run (128 operating points) took 15 s at tt, 67 s for ss_cold sample 5
+and 109 s for the slowest, ff_hot sample 1. The longest transient (ripple at 1 MHz,
+ss_cold) took 60 s. Each was timed as a single-thread ngspice run of the deck that
+the CI run wrote, with up to five such runs sharing the machine. In
+the clean-clone run that produced the table, `make check` took 317 s and the whole
+CI script 320 s on 8 cores.
 
 ## 3. Use
 
