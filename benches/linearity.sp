@@ -10,9 +10,7 @@ BURCA linearity: 128 operating points of the core, static codes
 vsup   sup    0      {vdd}
 rsup   sup    avdd   1
 vgnd   avss   0      0
-iin    0      iref   1u
-rin    iref   0      100meg
-cin    iref   0      0.5p
+.include include/ref_source.spice
 
 * ------------------------------------------------------------------------------
 * Output load and dump

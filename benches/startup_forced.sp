@@ -8,9 +8,7 @@ BURCA forced start-up: released from the state with no copy current
 * supply on, reference present throughout
 vsup   sup    0      {vdd}
 rsup   sup    avdd   1
-iin    0      iref   1u
-rin    iref   0      100meg
-cin    iref   0      0.5p
+.include include/ref_source.spice
 vdump  avdd   dump   0
 
 * output held at 0.9 V through a probe

@@ -5,12 +5,10 @@ BURCA slow start-up: supply ramped over 10 ms, static code 64
 .include ../spice/burca_core.spice
 .param code = 64
 
-* supply ramped over 10 ms, reference present throughout
+* supply ramped over 10 ms; the reference mirror sits on avdd and ramps with it
 vsup   sup    0      pwl(0 0 10m {vdd})
 rsup   sup    avdd   1
-iin    0      iref   1u
-rin    iref   0      100meg
-cin    iref   0      0.5p
+.include include/ref_source.spice
 vdump  avdd   dump   0
 
 * output held at 0.9 V through a probe

@@ -12,10 +12,8 @@ vrampd rampd  0      pwl(0 0 10u {dvdd})
 vripd  dsup   rampd  dc 0 sin(0 {ripple} {ripple_hz} 30u)
 rdsup  dsup   dvdd   1
 
-* reference, 1 uA with its source impedance
-iin    0      iref   1u
-rin    iref   0      100meg
-cin    iref   0      0.5p
+* reference
+.include ref_source.spice
 
 * standard output load, current sensed at the pin
 vload  load   0      0.9
