@@ -12,7 +12,7 @@ BURCA step: 63 to 64 settling and wake from empty summing nodes
 set num_threads=1
 option klu method=gear
 save i(vout) i(vdump)
-tran 10n 63u
+tran 10n 84u
 let iout = i(vout)
 let idump = i(vdump)
 wrdata step_out.txt iout

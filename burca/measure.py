@@ -220,11 +220,12 @@ def settling_time(time, current, t0, final, tol):
     return crossing - t0
 
 
-def settle(time, current, t0, tol, final_from=None, step=None):
+def settle(time, current, t0, tol, final_from=None, step=None, step_tol=None):
     """Settling time in seconds to the mean of the final window.
 
     With step given, the final value less the current at t0 must equal it
-    within tol, so a step that never came or went the wrong way fails.
+    within step_tol (default tol), so a step that never came or went the wrong
+    way fails.
     """
     after, current_after = record_after(time, current, t0, tol)
     if final_from is None:
@@ -239,10 +240,13 @@ def settle(time, current, t0, tol, final_from=None, step=None):
         fail(f"the current is not settled within the record, because it still strays more than "
              f"{tol:g} A from its final value of {final:g} A after {final_from:g} s")
     if step is not None:
+        step_tol = tol if step_tol is None else step_tol
+        if not step_tol > 0:
+            fail(f"the step tolerance must be above zero, got {step_tol:g} A")
         moved = final - np.interp(t0, time, current)
-        if abs(moved - step) > tol:
+        if abs(moved - step) > step_tol:
             fail(f"the current moved by {moved:g} A from t0 to its final value, "
-                 f"not by {step:g} A within {tol:g} A")
+                 f"not by {step:g} A within {step_tol:g} A")
     return settling_time(time, current, t0, final, tol)
 
 
@@ -366,7 +370,7 @@ def cut_record(time, current, until):
 def run_settle(args):
     time, (current,) = read_wrdata(args.file, 1)
     time, current = cut_record(time, current, args.until)
-    seconds = settle(time, current, args.t0, args.tol, args.final_from, args.step)
+    seconds = settle(time, current, args.t0, args.tol, args.final_from, args.step, args.step_tol)
     return [(args.name, seconds * 1e6)]
 
 
@@ -466,6 +470,8 @@ def build_parser():
     command.add_argument("--tol", type=positive, metavar="AMPERES", required=True)
     command.add_argument("--step", type=number, metavar="AMPERES", required=True,
                          help="expected signed change from t0 to the final value")
+    command.add_argument("--step-tol", type=positive, metavar="AMPERES",
+                         help="allowed error of that change (default: --tol)")
     command.add_argument("--final-from", type=number, metavar="SECONDS",
                          help="start of the final window")
     command.add_argument("--until", type=number, metavar="SECONDS",

@@ -21,9 +21,11 @@ EDGE          = 1e-3       # before the rising edge that latches them
 # name: [(code, hold in us), ...]
 # The step sequence empties each summing node by a full-scale step and wakes it
 # one clock later, while its amplifier output is still at the bottom of its swing.
+# Its full-scale and half-scale steps start from nodes that rested 6 us.
 SEQUENCES = {
     "transfer": [(code, 4) for code in (0, 1, 2, 4, 8, 16, 32, 63, 64, 85, 126, 127)],
-    "step":     [(63, 14), (64, 6), (127, 5), (0, 1), (1, 6), (0, 2), (127, 1), (126, 6)],
+    "step":     [(63, 14), (64, 6), (127, 5), (0, 1), (1, 6), (0, 6), (127, 6), (0, 6), (64, 6),
+                 (127, 1), (126, 6)],
     "idle":     [(0, 20)],
     "ripple":   [(127, 34)],
     "startup":  [(64, 20)],

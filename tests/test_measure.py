@@ -376,6 +376,34 @@ def test_settle_command_needs_the_step(tmp_path, capsys):
     assert_fails(capsys, "moved by", "settle", path, "--t0", T0, "--tol", 10e-9, "--step", 0)
 
 
+@pytest.mark.parametrize("step, good", [
+    (12.7e-6, True), (-12.7e-6, False), (25.4e-6, False), (6.35e-6, False),
+], ids=["full-scale", "swapped", "doubled", "halved"])
+def test_settle_step_tolerance_for_full_scale(step, good):
+    time, current = first_order(0.1e-6, 13.0e-6)
+    if good:
+        expected = TAU * np.log(12.9e-6 / 50e-9)
+        assert measure.settle(time, current, T0, 50e-9, step=step, step_tol=0.381e-6) == \
+            pytest.approx(expected, rel=0.01)
+    else:
+        with pytest.raises(measure.MeasureError, match="moved by"):
+            measure.settle(time, current, T0, 50e-9, step=step, step_tol=0.381e-6)
+    with pytest.raises(measure.MeasureError, match="moved by"):
+        measure.settle(time, current, T0, 50e-9, step=12.7e-6)
+
+
+def test_settle_command_step_tolerance(tmp_path, capsys):
+    time, current = first_order(0.1e-6, 13.0e-6)
+    path = write_wrdata(tmp_path / "full.txt", time, current)
+    status, out, _ = run(capsys, "settle", path, "--t0", T0, "--tol", 50e-9, "--step", 12.7e-6,
+                         "--step-tol", 0.381e-6, "--name", "out_0_127_us")
+    assert status == 0
+    assert figures(out)["out_0_127_us"] == pytest.approx(TAU * np.log(12.9e-6 / 50e-9) * 1e6, rel=0.01)
+    assert_fails(capsys, "moved by", "settle", path, "--t0", T0, "--tol", 50e-9, "--step", 12.7e-6)
+    assert_fails(capsys, "", "settle", path, "--t0", T0, "--tol", 50e-9, "--step", 12.7e-6,
+                 "--step-tol", 0)
+
+
 def test_settled_from_t0_gives_zero():
     time = np.linspace(0, 1e-6, 101)
     assert measure.settle(time, np.full(101, 1e-6), 0.2e-6, 1e-9) == 0.0
