@@ -55,21 +55,25 @@ echo "amp_ref_bias_na = $&amp_ref_na"
 * Loop gain, T = D / (1 - D) with closed loop 1 / (1 + T)
 * ------------------------------------------------------------------------------
 * Each case runs a voltage and a current injection at one break. destroy all
-* restarts the plot count, so the first run is always ac1.
-set cases     = ( pm_out_c0 pm_out_c1 pm_out_c127 pm_dump_c0 pm_dump_c126 pm_dump_c127 pm_ref_inner pm_ref_outer )
-set codes     = ( 0         1         127         0          126          127          64           64           )
-set voltages  = ( viout     viout     viout       vidump     vidump       vidump       viref        viy          )
-set currents  = ( iiout     iiout     iiout       iidump     iidump       iidump       iiref        iiy          )
-set nodes     = ( pout      pout      pout        pdump      pdump        pdump        pref         py           )
+* restarts the plot count, so the first run is always ac1. The reference loops
+* are also opened with 1 pF of route on iref.
+set cases     = ( pm_out_c0 pm_out_c1 pm_out_c127 pm_dump_c0 pm_dump_c126 pm_dump_c127 pm_ref_inner pm_ref_outer pm_ref_inner_1p pm_ref_outer_1p )
+set codes     = ( 0         1         127         0          126          127          64           64           64              64              )
+set voltages  = ( viout     viout     viout       vidump     vidump       vidump       viref        viy          viref           viy             )
+set currents  = ( iiout     iiout     iiout       iidump     iidump       iidump       iiref        iiy          iiref           iiy             )
+set nodes     = ( pout      pout      pout        pdump      pdump        pdump        pref         py           pref            py              )
+set routes    = ( 0.5p      0.5p      0.5p        0.5p       0.5p         0.5p         0.5p         0.5p         1p              1p              )
 set k = 1
 repeat $#cases
   set case = $cases[$k]
   set vprobe = $voltages[$k]
   set iprobe = $currents[$k]
   set node = $nodes[$k]
+  set route = $routes[$k]
   destroy all
   alterparam code = $codes[$k]
   reset
+  alter cin = $route
   op
   alter $vprobe acmag=1
   ac dec 20 10 100meg

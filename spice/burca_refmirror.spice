@@ -10,9 +10,9 @@
 * Regulation amplifier A1 and its dominant pole
 * ------------------------------------------------------------------------------
 xa1 xref ga vbp vbpc vbn avdd avss burca_amp
-* 4.2 pF puts the inner loop near 0.37 MHz, below the Mci pole at xref; 3 pF
-* left 58 degrees at ff_hot
-XCA ga avss sky130_fd_pr__cap_mim_m3_1 W=46 L=46
+* 7.2 pF puts the loop near 0.2 MHz, below the Mci pole at xref, which a 1 pF
+* route on iref pulls down. 4.2 pF left 48 degrees at ff_hot with that route.
+XCA ga avss sky130_fd_pr__cap_mim_m3_1 W=60 L=60
 
 * ------------------------------------------------------------------------------
 * Follower Mci and copy cascode Mcc
