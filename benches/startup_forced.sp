@@ -29,9 +29,11 @@ shold  gcr    0      hold 0 swhold
 .model swclose sw vt=-0.5 vh=0.01 ron=1 roff=1e12
 .model swhold  sw vt=0.5  vh=0.01 ron=1 roff=1e12
 
+* The slew boost's detector nodes slow Newton down at ss_cold, where the default
+* limit fell back to a transient operating point.
 .control
 set num_threads=1
-option klu method=gear
+option klu method=gear itl1=2000
 save i(vout) i(vdump)
 tran 10n 100u
 meas tran start_out avg i(vout) from=90u to=100u

@@ -25,28 +25,32 @@ XCC   ga   avss sky130_fd_pr__cap_mim_m3_1 W=36 L=36
 * A full-scale step down leaves x high, drained only by the keep-alive stack, and
 * ga falls to the rail. A unit switched in next then pulls x to ground, and the
 * current waits about 2.5 us for ga to slew back. XMK holds ga near the gate
-* level of XMC at 200 nA, which the replica stack below sets at every corner, so
-* a one-unit wake needs no slew and leaves the boost asleep. At the code that
-* empties the node the clamp holds ga against the amplifier.
-XPK   clamp  vbp    avdd  avdd  sky130_fd_pr__pfet_01v8     W=4   L=4   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ half the vbp diode's W/L, 200 nA
-XRK   clamp  clamp  rgate avss  sky130_fd_pr__nfet_01v8_lvt W=1   L=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ replica of XMK
-XRC   rgate  rgate  rx    avss  sky130_fd_pr__nfet_01v8_lvt W=8   L=0.5 ad=2.32  as=2.32  pd=16.58 ps=16.58  $ replica of XMC at the clamp current
-XRI   rx     rx     avss  avss  sky130_fd_pr__nfet_01v8_lvt W=8   L=1   ad=2.32  as=2.32  pd=16.58 ps=16.58  $ replica of the amplifier input, a little under x
-XMK   avdd   clamp  ga    avss  sky130_fd_pr__nfet_01v8_lvt W=1   L=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ same size as XRK
+* level of XMC at 100 nA, which the replica stack below sets at every corner, so
+* a one-unit wake needs no slew and a full-scale step has 0.2 V less to go. At
+* the code that empties the node the clamp holds ga against the amplifier.
+XPK   clamp  vbp    avdd  avdd  sky130_fd_pr__pfet_01v8     W=2    L=4    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 1/4 of the vbp diode's W/L, 100 nA
+XRK   clamp  clamp  rgate avss  sky130_fd_pr__nfet_01v8_lvt W=4    L=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58   $ replica of XMK, wide for headroom at ss_cold
+XRC   rgate  rgate  rx    avss  sky130_fd_pr__nfet_01v8_lvt W=8    L=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ replica of XMC at the clamp current
+XRI   rx     rx     avss  avss  sky130_fd_pr__nfet_01v8_lvt W=8    L=1    ad=2.32  as=2.32  pd=16.58 ps=16.58  $ replica of the amplifier input, at x
+XMK   avdd   clamp  ga    avss  sky130_fd_pr__nfet_01v8_lvt W=4    L=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58   $ same size as XRK
 
 * ------------------------------------------------------------------------------
 * Slew boost
 * ------------------------------------------------------------------------------
-* A large step onto a starved node pulls x down within nanoseconds, and the unit
-* drains go into triode and kick the gate line y. The load alone slews ga at
-* 0.15 V/us, so the step took 2 to 4.4 us. XMD copies the amplifier input and
-* outvotes its 50 nA load until x sits about 80 mV low; det then rises, XMI pulls
-* detb down, and XMS lets XMBP add 16 times the load current to ga until x is back.
+* A large step onto a starved node pulls x down within nanoseconds, the unit
+* drains go into triode, and their channel charge kicks the gate line y. The
+* load alone slews ga at 0.15 V/us, so such a step took 2 to 4.4 us. XMD copies
+* the amplifier input and outvotes its 50 nA load until x sits about 80 mV low.
+* det then rises, XMI pulls detb down, and XMBS passes 12.8 uA onto ga until x
+* is back. The boost source has its own diode, because switching a source that
+* hangs on vbp kicked every amplifier load, A1's included, and moved y.
 XMD   det    x      avss  avss  sky130_fd_pr__nfet_01v8_lvt W=8    L=1    ad=2.32  as=2.32  pd=16.58 ps=16.58  $ copy of the amplifier input
 XMDL  det    vbp    avdd  avdd  sky130_fd_pr__pfet_01v8     W=1    L=4    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 1/8 of the load, 50 nA
 XMI   detb   det    avss  avss  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ trips near 0.45 V of det
 XMIL  detb   vbp    avdd  avdd  sky130_fd_pr__pfet_01v8     W=1    L=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 100 nA, only while boosting
-XMS   bsrc   detb   avdd  avdd  sky130_fd_pr__pfet_01v8     W=1    L=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ boost switch
-XMBP  ga     vbp    bsrc  avdd  sky130_fd_pr__pfet_01v8     W=64   L=2    ad=18.56 as=18.56 pd=129.2 ps=129.2  $ 16 loads, 6.4 uA
+XBN   vbb    vbn    avss  avss  sky130_fd_pr__nfet_01v8     W=0.42 L=8    ad=0.122 as=0.122 pd=1.42  ps=1.42   $ copy of the vbn diode, 400 nA
+XBD   vbb    vbb    avdd  avdd  sky130_fd_pr__pfet_01v8     W=4    L=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ boost bias diode
+XMBP  bnode  vbb    avdd  avdd  sky130_fd_pr__pfet_01v8     W=128  L=2    ad=37.12 as=37.12 pd=256.6 ps=256.6  $ 32 diodes, 12.8 uA
+XMBS  ga     detb   bnode avdd  sky130_fd_pr__pfet_01v8     W=1    L=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ switch on the drain side
 
 .ends burca_rgc
