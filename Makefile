@@ -17,7 +17,7 @@ all: sim
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
-build: $(LOGIC) build/gmid/tables.md generated
+build: $(LOGIC) build/gmid/tables.md generated build/gds/burca_units.gds
 
 $(LOGIC): rtl/burca_logic.sv scripts/synth_logic.tcl scripts/logic_to_spice.py
 	yosys -q -c scripts/synth_logic.tcl
@@ -25,6 +25,9 @@ $(LOGIC): rtl/burca_logic.sv scripts/synth_logic.tcl scripts/logic_to_spice.py
 
 build/gmid/tables.md: scripts/gmid.py
 	$(PYTHON) scripts/gmid.py --out build/gmid
+
+build/gds/burca_units.gds: scripts/draw_units.py
+	$(PYTHON) scripts/draw_units.py $@
 
 # Committed netlists and code tables must equal what their generators write.
 generated:
