@@ -4,6 +4,7 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/burca.toml
+UNITS   := signoff/burca_units.toml
 BENCHES := linearity transfer compliance ripple step noise idle stability startup \
            startup_slow startup_forced
 LOGIC   := build/logic/burca_logic.spice
@@ -45,6 +46,7 @@ sim: build
 
 check: build test
 	signoff run $(CONFIG)
+	signoff run $(UNITS)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -36,25 +36,26 @@ xrgco  xout out ga_out gc_out vbp vbpc vbn avdd avss burca_rgc
 xrgcd  xdump dump ga_dump gc_dump vbp vbpc vbn avdd avss burca_rgc
 
 * ------------------------------------------------------------------------------
-* Estimated wire loads
+* Estimated wire loads outside the drawn array
 * ------------------------------------------------------------------------------
-* Metal over the array at about 0.15 fF/um: gate line 200 um, segment lines and
-* summing nodes 100 to 300 um, local nets 50 um
-cwy    y      avss 30f
-cwyr   yref   avss 15f
-cwxr   iref   avss 30f
-cwic   icopy  avss 15f
-cwdt1  dt1    avss 15f
-cwdt2  dt2    avss 15f
-cwdt3  dt3    avss 15f
-cwdt4  dt4    avss 15f
-cwdt5  dt5    avss 15f
-cwdt6  dt6    avss 15f
-cwdt7  dt7    avss 15f
-cwdb3  db3    avss 15f
-cwdb2  db2    avss 15f
-cwdb1  db1    avss 15f
-cwdb0  db0    avss 15f
+* The array's own wiring comes with its extraction. These are the routes from its
+* edge to the other blocks at about 0.15 fF/um: gate line and reference 100 um,
+* segment lines 50 um, summing nodes and pins 300 um, local nets 50 um.
+cwy    y      avss 15f
+cwyr   yref   avss 8f
+cwxr   iref   avss 15f
+cwic   icopy  avss 8f
+cwdt1  dt1    avss 8f
+cwdt2  dt2    avss 8f
+cwdt3  dt3    avss 8f
+cwdt4  dt4    avss 8f
+cwdt5  dt5    avss 8f
+cwdt6  dt6    avss 8f
+cwdt7  dt7    avss 8f
+cwdb3  db3    avss 8f
+cwdb2  db2    avss 8f
+cwdb1  db1    avss 8f
+cwdb0  db0    avss 8f
 cwxo   xout   avss 45f
 cwxd   xdump  avss 45f
 cwout  out    avss 50f

@@ -1,0 +1,162 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# crossings.py  crossing corners and mismatch runs, outside CI
+# ==============================================================================
+"""Runs the short benches at the crossing corners and the mismatch samples of the
+step and stability benches, each in its own scratch configuration and run folder,
+and writes build/crossings/results.csv and an RST table of every run.
+
+Usage: python3 scripts/crossings.py [--jobs N] [--only NAME,...]
+"""
+
+import argparse
+import csv
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+CONFIG = "signoff/burca.toml"
+OUT    = "build/crossings"
+
+# ------------------------------------------------------------------------------
+# Crossings
+# ------------------------------------------------------------------------------
+# name: (corner keys, benches, samples)
+CROSSINGS = {
+    "ff_hot_1v62":    (dict(process="ff", vdd=1.62, temp=85, res="low", cap="low", dvdd=1.62),
+                       ["linearity", "compliance", "noise", "stability", "step", "transfer", "startup", "input"], 0),
+    "ss_cold_caplow": (dict(process="ss", vdd=1.62, temp=-20, res="high", cap="low", dvdd=1.62),
+                       ["stability", "step"], 0),
+    "ff_hot_caphigh": (dict(process="ff", vdd=1.98, temp=85, res="low", cap="high", dvdd=1.98),
+                       ["step"], 0),
+    "tt_avdd_high":   (dict(process="tt", vdd=1.98, temp=27, dvdd=1.62),
+                       ["transfer", "step"], 0),
+    "tt_dvdd_high":   (dict(process="tt", vdd=1.62, temp=27, dvdd=1.98),
+                       ["transfer", "step"], 0),
+    "tt_rc_high":     (dict(process="tt", vdd=1.8, temp=27, res="high", cap="high", dvdd=1.8),
+                       ["stability", "step", "noise"], 0),
+    "tt_rc_low":      (dict(process="tt", vdd=1.8, temp=27, res="low", cap="low", dvdd=1.8),
+                       ["stability", "step", "noise"], 0),
+}
+
+# Mismatch runs on the configuration's own corners
+SAMPLED = {
+    "mismatch_ss_cold": ("ss_cold", ["step", "stability"], 5),
+    "mismatch_ff_hot":  ("ff_hot", ["step", "stability"], 5),
+}
+
+
+def corner_text(name, keys):
+    lines = ["", "[[corner]]", f'name    = "{name}"', f'process = "{keys["process"]}"',
+             f'vdd     = {keys["vdd"]}', f'temp    = {keys["temp"]}']
+    for key in ("res", "cap"):
+        if key in keys:
+            lines.append(f'{key:<7} = "{keys[key]}"')
+    lines.append(f'params  = {{dvdd = {keys["dvdd"]}}}')
+    return "\n".join(lines) + "\n"
+
+
+def scratch_config(run, corner=None):
+    """A copy of the configuration under its own name, with the crossing corner added."""
+    text = open(CONFIG).read()
+    text, count = re.subn(r'^name\s*=\s*"burca"', f'name    = "{run}"', text, flags=re.M)
+    if count != 1:
+        sys.exit(f"crossings: no name line in {CONFIG}")
+    if corner is not None:
+        text += corner_text(*corner)
+    os.makedirs(OUT, exist_ok=True)
+    path = os.path.join(OUT, f"{run}.toml")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+# ------------------------------------------------------------------------------
+# One run
+# ------------------------------------------------------------------------------
+ROW = re.compile(r"^row (\S+), (met|missed|not measured)[^:]*: (.*)$")
+
+
+def simulate(job):
+    run, config, bench, corner, samples = job
+    folder = os.path.join(OUT, run, bench)
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--out", folder, "-j", "1",
+               "--samples", str(samples)]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.time()
+    result = subprocess.run(command, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    with open(folder + ".log", "w") as handle:
+        handle.write(result.stdout + result.stderr)
+
+    rows = []
+    for line in result.stdout.splitlines():
+        match = ROW.match(line)
+        if match:
+            rows.append((match.group(1), match.group(2), match.group(3)))
+    if not rows:
+        rows.append(("(none)", "no result", (result.stdout + result.stderr).strip()[-300:]))
+    return [dict(run=run, corner=corner, bench=bench, samples=samples, row=row, state=state,
+                 figure=figure, cpu_s=round(cpu, 1), wall_s=round(time.time() - start, 1))
+            for row, state, figure in rows]
+
+
+def jobs(only):
+    for run, (keys, benches, samples) in CROSSINGS.items():
+        if only and run not in only:
+            continue
+        config = scratch_config(run, (run, keys))
+        for bench in benches:
+            yield run, config, bench, run, samples
+    for run, (corner, benches, samples) in SAMPLED.items():
+        if only and run not in only:
+            continue
+        config = scratch_config(run)
+        for bench in benches:
+            yield run, config, bench, corner, samples
+
+
+# ------------------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------------------
+def rst_table(results):
+    header = ["Run", "Bench", "Row", "Result", "Figure", "CPU s"]
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 14 10 16 10 40 8", ""]
+    for number, record in enumerate([header] + results):
+        if number:
+            record = [record["run"], record["bench"], record["row"], record["state"],
+                      record["figure"], f'{record["cpu_s"]:g}']
+        lines.append("   * - " + record[0])
+        lines += ["     - " + str(cell) for cell in record[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--only", default="", help="runs to do, with commas between them")
+    args = parser.parse_args()
+    only = {name for name in args.only.split(",") if name}
+
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = [row for rows in pool.map(simulate, list(jobs(only))) for row in rows]
+
+    with open(os.path.join(OUT, "results.csv"), "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(results[0]))
+        writer.writeheader()
+        writer.writerows(results)
+    with open(os.path.join(OUT, "table.rst"), "w") as handle:
+        handle.write(rst_table(results))
+    missed = [r for r in results if r["state"] != "met"]
+    print(f"crossings: {len(results)} rows, {len(missed)} not met; see {OUT}/results.csv")
+    for record in missed:
+        print(f'  {record["run"]} {record["bench"]} {record["row"]}: {record["state"]} {record["figure"]}')
+
+
+if __name__ == "__main__":
+    main()

@@ -12,15 +12,23 @@ drains fall to 0.11 V, go into triode, and their channel charge pulls y down by
 when x recovers. One millivolt on y is about 1 % of full scale.
 
 **Fix.** A slew boost in burca_rgc. A copy of the amplifier input against a 50 nA
-load (1/8 of its current) detects x about 80 mV low and switches 16 load currents
-(6.4 uA) onto ga until x is back. The collapse now lasts about 80 ns. The clamp was
-raised from the 25 nA to the 200 nA gate level, because the first boost also fired on
-one-unit wakes and overshot them by 0.6 uA. Settling of 0 to 127 is now 1.00 us at
-tt, 0.76 us at ss_cold and 1.43 us at ff_hot (signoff sim of the step bench,
-schematic, compensation of A1 at 4.2 pF). The remaining tail at ff_hot is still the
-reference loop's answer to the shortened kick on y.
+load detects x about 80 mV low and switches 12.8 uA onto ga until x is back. The
+collapse now lasts about 80 ns. The clamp holds ga at the 100 nA gate level, so a
+one-unit wake rarely needs the boost. Plain ngspice runs of the step deck
+(schematic) gave 0.99 us at ff_hot and 0.09 us at tt and ss_cold for 0 to 127.
 
-Two other boosts were tried in plain ngspice runs of the step deck. Larger current
-boosts (12.8 and 25.6 uA) overshot by 2 to 12 uA and settled no faster. A source
-follower to a replica of the full-scale gate level ran out of headroom at ss_cold
-(1.62 V), where three gate-source drops are needed, and took 1.7 us there.
+Three steps led there, each tried on the step deck at tt, ss_cold and ff_hot.
+1. A 6.4 uA boost fed from vbp through a switch at its source settled in 1.4 to
+   1.6 us at ff_hot. Switching a source that hangs on vbp coupled its 1 pF of gate
+   onto the shared bias, so every amplifier load dipped, A1's too, and y moved.
+   The boost now has its own diode, a copy of the vbn bias, and the switch sits
+   on its drain.
+2. An NMOS switch on the drain did not turn on at ss_cold, where ga is at 0.93 V
+   and the body effect leaves it no gate drive. The switch is a PMOS.
+3. A clamp at the 400 nA level gave clean wakes, but it left the empty-code loops
+   under 0 dB of gain at tt, so the stability bench found no crossover. At the
+   25 nA level every one-unit wake fired the boost and overshot by 0.8 to 1 uA. The
+   100 nA level leaves 4.3 to 7.1 dB and a 0.5 uA wake overshoot at ss_cold only.
+
+A source follower to a replica of the full-scale gate level was also tried. It ran
+out of headroom at ss_cold (1.62 V), where three gate-source drops are needed.
