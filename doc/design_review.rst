@@ -103,7 +103,105 @@ The findings and their state are listed in the following table.
        reference and copy sections and its drivers. pm_ref is the smaller margin.
      - stability bench
 
-3. Notes on the cases
+3. Repairs after the first cut
+------------------------------
+
+The first cut was reviewed as built, and the repairs below changed the plan. Each
+failing case names the run that showed it. Figures after a fix come from the
+extracted unit array unless marked schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A 0 to 127 step settled to 50 nA in 2.6 us at tt and 4.4 us at ff_hot with
+       2.2 uA of overshoot, because ga slews at 0.15 V/us from the clamp level and
+       the collapsing unit drains kick y (step bench, schematic).
+     - degrades the product
+     - A slew boost in burca_rgc switches 12.8 uA from its own bias onto ga while x
+       sits about 80 mV low, and the clamp holds ga at the 100 nA gate level.
+     - rows step_out_0_127, step_out_127_0, step_out_0_64, step_dump_0_127 and
+       step_dump_127_0 at every corner
+   * - F2
+     - The benches fed the reference from a grounded 100 Mohm, while the SoC feeds
+       it from a PMOS source on the shared supply.
+     - degrades margin
+     - Every bench feeds iref from a PMOS mirror on avdd, three series W=8 L=16
+       devices a side, with the route's 0.5 pF on avss. A W=4 L=4 mirror gave
+       27.8 pA/rtHz of noise at ss_cold (schematic).
+     - ripple and noise rows
+   * - F3
+     - With 1 pF on iref the reference loops had 48.3 degrees at ff_hot
+       (stability deck, schematic).
+     - blocks robustness of pm_ref
+     - A1's compensation grows from 4.2 to 7.2 pF.
+     - row pm_ref_1p at every corner
+   * - F4
+     - The MIM corner was never paired against slow transistors, nor the supplies
+       against each other.
+     - degrades margin
+     - Crossing corners run once outside CI by scripts/crossings.py.
+     - doc/crossings.rst
+   * - F5
+     - The reference input resistance was stated nowhere.
+     - not stated
+     - The input bench prints it at 1 Hz, 10 kHz and 100 kHz, and the README gives
+       the figures and the cause.
+     - input bench (no row)
+
+The slew boost, the raised clamp, the larger A1 capacitor and the bench's PMOS
+reference source were reviewed before they landed, by working the cases below on
+the netlists at tt, ss_cold, ff_hot, ff at 85 C and 1.62 V, and ss_cold with the
+low MIM corner (signoff sim and plain ngspice runs of the step, stability,
+ripple, noise, idle, compliance and start-up decks). The findings are kept in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The boost answers 60 to 70 ns after a 0 to 127 step, so x still collapses
+       to 0.12 V and y is still kicked by 25 mV at ff_hot (27.7 mV before). The
+       gain in settling comes from the smaller overshoot of y afterwards.
+     - degrades margin
+     - None yet. Settling holds the rows with 0.85 us or more to spare. Starting
+       the boost from the code step itself is the next candidate.
+     - rows step_out_0_127 and step_dump_127_0
+   * - B2
+     - The boost overshoots ga (0.99 V against 0.91 V at ff_hot), so the output
+       peaks at 21.6 uA on a 1 to 127 step and is still 3.8 uA high 100 ns after
+       a 0 to 127 step, against the plan's 0.5 LSB.
+     - degrades margin
+     - None yet. A faster turn-off (400 nA on detb) and a 6.4 uA boost were tried
+       on the step deck and settled no faster.
+     - step bench record
+   * - B3
+     - The detector trips 47 to 63 mV under the regulated x, not 80 mV as first
+       written, and fires on 4-unit steps at ss_cold (1.2 uA glitch, 0.18 us).
+     - cosmetic (no row)
+     - The comment gives the measured threshold. A deeper threshold (25 nA load)
+       made the ff_hot step slower (1.26 us).
+     - step bench record
+   * - B4
+     - The bench's reference mirror adds 5.1 pA/rtHz in power sum at tt, not the
+       2 pA/rtHz first written, leaving 0.5 pA/rtHz under the noise limit.
+     - degrades margin (noise)
+     - The comment gives the measured figure.
+     - noise row
+
+4. Notes on the cases
 ---------------------
 
 S1 could not be reproduced on the schematic. Without the added device, both the

@@ -43,11 +43,17 @@ CROSSINGS = {
                        ["stability", "step", "noise"], 0),
 }
 
-# Mismatch runs on the configuration's own corners
+# Mismatch runs on the configuration's own corners, through rows of their own
 SAMPLED = {
     "mismatch_ss_cold": ("ss_cold", ["step", "stability"], 5),
     "mismatch_ff_hot":  ("ff_hot", ["step", "stability"], 5),
 }
+SAMPLED_FIGURES = {
+    "step":      ["settle_us", "wake_out_us", "wake_dump_us", "out_0_127_us", "out_127_0_us",
+                  "out_0_64_us", "dump_0_127_us", "dump_127_0_us"],
+    "stability": ["pm_out_deg", "pm_dump_deg", "pm_ref_deg", "pm_ref_1p_deg"],
+}
+LINEARITY_SAMPLES = 2       # the fewest that signoff runs
 
 
 def corner_text(name, keys):
@@ -60,7 +66,18 @@ def corner_text(name, keys):
     return "\n".join(lines) + "\n"
 
 
-def scratch_config(run, corner=None):
+def sampled_rows(benches, samples):
+    """Rows with samples on every figure of the benches, minima for margins."""
+    lines = []
+    for bench in benches:
+        for figure in SAMPLED_FIGURES[bench]:
+            bound = "min = 55" if figure.startswith("pm_") else "max = 2"
+            lines += ["", "[[spec]]", f'name    = "{figure}_mc"', f'figure  = "{bench}.{figure}"',
+                      bound, f"samples = {samples}"]
+    return "\n".join(lines) + "\n"
+
+
+def scratch_config(run, corner=None, sampled=None):
     """A copy of the configuration under its own name, with the crossing corner added."""
     text = open(CONFIG).read()
     text, count = re.subn(r'^name\s*=\s*"burca"', f'name    = "{run}"', text, flags=re.M)
@@ -68,6 +85,8 @@ def scratch_config(run, corner=None):
         sys.exit(f"crossings: no name line in {CONFIG}")
     if corner is not None:
         text += corner_text(*corner)
+    if sampled is not None:
+        text += sampled_rows(*sampled)
     os.makedirs(OUT, exist_ok=True)
     path = os.path.join(OUT, f"{run}.toml")
     with open(path, "w") as handle:
@@ -112,11 +131,11 @@ def jobs(only):
             continue
         config = scratch_config(run, (run, keys))
         for bench in benches:
-            yield run, config, bench, run, samples
+            yield run, config, bench, run, LINEARITY_SAMPLES if bench == "linearity" else samples
     for run, (corner, benches, samples) in SAMPLED.items():
         if only and run not in only:
             continue
-        config = scratch_config(run)
+        config = scratch_config(run, sampled=(benches, samples))
         for bench in benches:
             yield run, config, bench, corner, samples
 

@@ -40,9 +40,10 @@ XMK   avdd   clamp  ga    avss  sky130_fd_pr__nfet_01v8_lvt W=4    L=0.5  ad=1.1
 * A large step onto a starved node pulls x down within nanoseconds, the unit
 * drains go into triode, and their channel charge kicks the gate line y. The
 * load alone slews ga at 0.15 V/us, so such a step took 2 to 4.4 us. XMD copies
-* the amplifier input and outvotes its 50 nA load until x sits about 80 mV low.
+* the amplifier input and outvotes its 50 nA load until x sits 47 to 63 mV low.
 * det then rises, XMI pulls detb down, and XMBS passes 12.8 uA onto ga until x
-* is back. The boost source has its own diode, because switching a source that
+* is back. The boost answers 60 to 70 ns after the step, so the kick on y is
+* not prevented, but y no longer overshoots by much when x returns. The boost source has its own diode, because switching a source that
 * hangs on vbp kicked every amplifier load, A1's included, and moved y.
 XMD   det    x      avss  avss  sky130_fd_pr__nfet_01v8_lvt W=8    L=1    ad=2.32  as=2.32  pd=16.58 ps=16.58  $ copy of the amplifier input
 XMDL  det    vbp    avdd  avdd  sky130_fd_pr__pfet_01v8     W=1    L=4    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 1/8 of the load, 50 nA

@@ -12,10 +12,13 @@ drains fall to 0.11 V, go into triode, and their channel charge pulls y down by
 when x recovers. One millivolt on y is about 1 % of full scale.
 
 **Fix.** A slew boost in burca_rgc. A copy of the amplifier input against a 50 nA
-load detects x about 80 mV low and switches 12.8 uA onto ga until x is back. The
-collapse now lasts about 80 ns. The clamp holds ga at the 100 nA gate level, so a
-one-unit wake rarely needs the boost. Plain ngspice runs of the step deck
-(schematic) gave 0.99 us at ff_hot and 0.09 us at tt and ss_cold for 0 to 127.
+load detects x 47 to 63 mV low and switches 12.8 uA onto ga until x is back. The
+collapse now lasts about 80 ns, and the kick on y is nearly as deep as before, but
+y overshoots far less when x returns. The clamp holds ga at the 100 nA gate level,
+so a one-unit wake rarely needs the boost. With the extracted array, 0 to 127
+settles in 0.83 us at tt, 0.13 us at ss_cold and 1.15 us at ff_hot (signoff run,
+step bench). The same deck with the schematic array gave 0.09, 0.09 and 0.99 us
+(plain ngspice), so the array's extracted wiring slows the tail at tt.
 
 Three steps led there, each tried on the step deck at tt, ss_cold and ff_hot.
 1. A 6.4 uA boost fed from vbp through a switch at its source settled in 1.4 to
