@@ -15,9 +15,11 @@ hsense sense  0      vout 1
 xdut iref out dump sel_t6 sel_t5 sel_t4 sel_t3 sel_t2 sel_t1 sel_t0 sel_b3 sel_b2 sel_b1 sel_b0
 +    go go gd gd gr gr y y avdd 0 burca_core
 
-* KLU is left off because it breaks .noise.
+* KLU is left off because it breaks .noise. The operating point gets the same
+* iteration limit as the other core benches, which need it at ss_cold.
 .control
 set num_threads=1
+option itl1=2000
 alter iin acmag=1
 noise v(sense) iin dec 1 1k 10k
 setplot noise1
