@@ -119,25 +119,32 @@ def simulate(job):
         if match:
             rows.append((match.group(1), match.group(2), match.group(3)))
     if not rows:
-        rows.append(("(none)", "no result", (result.stdout + result.stderr).strip()[-300:]))
+        printed = [line.split(": ", 1)[1] for line in result.stdout.splitlines()
+                   if line.startswith(f"{bench} {corner}: ")]
+        if printed and result.returncode == 0:
+            rows.append(("(figures only)", "recorded", printed[0]))
+        else:
+            rows.append(("(none)", "no result", (result.stdout + result.stderr).strip()[-300:]))
     return [dict(run=run, corner=corner, bench=bench, samples=samples, row=row, state=state,
                  figure=figure, cpu_s=round(cpu, 1), wall_s=round(time.time() - start, 1))
             for row, state, figure in rows]
 
 
-def jobs(only):
+def jobs(only, only_benches):
     for run, (keys, benches, samples) in CROSSINGS.items():
         if only and run not in only:
             continue
         config = scratch_config(run, (run, keys))
         for bench in benches:
-            yield run, config, bench, run, LINEARITY_SAMPLES if bench == "linearity" else samples
+            if not only_benches or bench in only_benches:
+                yield run, config, bench, run, LINEARITY_SAMPLES if bench == "linearity" else samples
     for run, (corner, benches, samples) in SAMPLED.items():
         if only and run not in only:
             continue
         config = scratch_config(run, sampled=(benches, samples))
         for bench in benches:
-            yield run, config, bench, corner, samples
+            if not only_benches or bench in only_benches:
+                yield run, config, bench, corner, samples
 
 
 # ------------------------------------------------------------------------------
@@ -159,13 +166,30 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--only", default="", help="runs to do, with commas between them")
+    parser.add_argument("--benches", default="", help="benches to do, with commas between them")
     args = parser.parse_args()
     only = {name for name in args.only.split(",") if name}
+    only_benches = {name for name in args.benches.split(",") if name}
 
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = [row for rows in pool.map(simulate, list(jobs(only))) for row in rows]
+        results = [row for rows in pool.map(simulate, list(jobs(only, only_benches))) for row in rows]
+    if not results:
+        sys.exit("crossings: nothing was run")
 
-    with open(os.path.join(OUT, "results.csv"), "w", newline="") as handle:
+    # Earlier results of runs and benches not done again are kept
+    path = os.path.join(OUT, "results.csv")
+    if (only or only_benches) and os.path.exists(path):
+        done = {(record["run"], record["bench"]) for record in results}
+        with open(path, newline="") as handle:
+            kept = [record for record in csv.DictReader(handle) if (record["run"], record["bench"]) not in done]
+        for record in kept:
+            record["samples"], record["cpu_s"], record["wall_s"] = (
+                int(record["samples"]), float(record["cpu_s"]), float(record["wall_s"]))
+        results = kept + results
+        order = list(CROSSINGS) + list(SAMPLED)
+        results.sort(key=lambda record: order.index(record["run"]))
+
+    with open(path, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=list(results[0]))
         writer.writeheader()
         writer.writerows(results)

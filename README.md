@@ -30,19 +30,83 @@ sky130_fd_sc_hd.
 |---|---|---|
 | burca_vbias | spice/burca_vbias.spice | Diodes for vbp, vbpc and vbn fed by copies of Iu |
 | burca_amp | spice/burca_amp.spice | nfet_01v8_lvt common source, NMOS cascode, PMOS load at 4 Iu |
-| burca_refmirror | spice/burca_refmirror.spice | A1, Mci, Mcc, cascoded PMOS mirror, start-up diode, Ib keeper |
-| burca_units | spice/burca_units.spice | 127 unit cells, 24 reference and 3 copy pairs, two keep-alive stacks (typed out by scripts/gen_units.py) |
+| burca_refmirror | spice/burca_refmirror.spice | A1 (7.2 pF), Mci, Mcc, cascoded PMOS mirror, start-up diode, Ib keeper |
+| burca_units | spice/burca_units.spice | 127 unit cells, 24 reference and 3 copy pairs, two keep-alive stacks (typed out by scripts/gen_units.py, drawn by scripts/draw_units.py) |
 | burca_steer | spice/burca_steer.spice | One steering pair and driver per segment |
-| burca_rgc | spice/burca_rgc.spice | Regulated cascode: lvt cascode, burca_amp, compensation, low clamp of the amplifier output |
-| burca_core | spice/burca_core.spice | All analog blocks with estimated wire loads |
+| burca_rgc | spice/burca_rgc.spice | Regulated cascode: lvt cascode, burca_amp, compensation, low clamp of the amplifier output, slew boost |
+| burca_core | spice/burca_core.spice | All analog blocks, with estimated wire loads for the routes outside the drawn array |
 | burca_logic | rtl/burca_logic.sv | Thermometer decoder of code[6:4] and 11 flops with asynchronous reset to code 0 |
 | burca_top | spice/burca_top.spice | Core and logic, the IP |
+
+The slew boost in burca_rgc serves large code steps onto an empty summing node.
+While x sits 47 to 63 mV under its regulated level, a copy of the amplifier input
+switches 12.8 uA onto the amplifier output, so the cascode gate reaches its
+full-scale level in about 80 ns instead of 2 us.
 
 burca_core brings each loop's break points out as port pairs (ga and gc of the
 output, dump and reference loops, y and yref). burca_top joins every pair, and the
 stability testbench opens one pair at a time.
 
-## 2. Results
+## 2. Unit array
+
+burca_units is drawn by `scripts/draw_units.py` (gdstk) into
+`build/gds/burca_units.gds` during `make build`. Every device sits on one grid of
+7 by 43 cells at a pitch of 18.08 by 2.0 um, with the gate running along x. The
+outer columns and the first and last rows are dummies whose gate, drain and source
+are tied to avss, so the 197 active devices fill the inner 5 by 41 cells, with
+eight spare cells drawn as dummies. The placement is point-symmetric about the
+centre cell, which holds the LSB cell. A p-tap strip runs beside every column and
+closes into a ring. The array measures 127.31 by 100.03 um (12734 um2).
+
+The script prints each group's centroid offset from the array centre in unit
+pitches. Every group lands exactly on the centre, as listed below.
+
+| Group | Devices | Centroid offset (x, y pitches) |
+|---|---|---|
+| dt1 to dt7 | 16 each | 0, 0 |
+| db3, db2, db1, db0 | 8, 4, 2, 1 | 0, 0 |
+| reference section | 48 (24 pairs) | 0, 0 |
+| copy section | 6 (3 pairs) | 0, 0 |
+| kout, kdump stacks | 8 each | 0, 0 |
+
+`signoff/burca_units.toml` (kind analog) signs off the drawn array: zero DRC
+errors in Magic and KLayout, an LVS match in netgen, Magic extraction with
+capacitance only, and the row dac_to_reference. That row is the current of the
+127 DAC cells over that of the 24 reference pairs, with the gates at 0.71 V and
+the drains at 0.4 V, and it must lie between 10.9 and 11.45. One pair more or
+fewer moves it out of that window. `signoff extract signoff/burca_units.toml
+burca_units` gives the match and the netlist in seconds while drawing. The
+planted layout fault draws the LSB cell's drain on the db1 line, and LVS catches
+it. Magic extracts 1201 fF of wiring, 464 fF of it on y.
+
+![Unit array layout](doc/figures/burca_units_layout.png)
+
+Every bench of `signoff/burca.toml` simulates this extracted array. The other
+blocks are still schematics with estimated wire loads.
+
+## 3. Reference input
+
+The reference is meant to come from a PMOS source on the shared supply. Every
+bench models it as a pfet_01v8 mirror on avdd, three series W=8 L=16 devices a
+side, fed by the bench's 1 uA through its diode, with the route's 0.5 pF on avss.
+The reference loops keep at least 55 degrees of phase margin with up to 1 pF on
+iref, which is the largest source capacitance (row pm_ref_1p).
+
+The input resistance at iref is far from the near-zero value that the regulation
+aims at, because A1's bias is a copy of Iu. Its trip point therefore moves with
+the reference by n UT times the relative change of Iu, so the input looks like the
+1/gm of a diode at 1 uA. The following figures come from the input bench (signoff
+sim, extracted array, code 127).
+
+| Corner | At 1 Hz | At 10 kHz | At 100 kHz |
+|---|---|---|---|
+| tt | 38.7 kohm | 37.9 kohm | 30.8 kohm |
+| ss_cold | 34.2 kohm | 33.5 kohm | 27.8 kohm |
+| ff_hot | 45.0 kohm | 44.0 kohm | 37.7 kohm |
+
+With a source of 100 Mohm or more the gain error from it stays under 0.05 %.
+
+## 4. Results
 
 Every figure below comes from the schematic (no layout has been drawn yet),
 simulated by `make check` (`signoff run signoff/burca.toml`, whole) in a clean
@@ -94,7 +158,7 @@ the CI run wrote, with up to five such runs sharing the machine. In
 the clean-clone run that produced the table, `make check` took 317 s and the whole
 CI script 320 s on 8 cores.
 
-## 3. Use
+## 6. Use
 
     make          # builds, then runs every bench at the typical corner (signoff sim)
     make check    # the CI command: build, pytest, then signoff run, whole
@@ -104,7 +168,7 @@ CI script 320 s on 8 cores.
 checks that the committed generated files (`spice/burca_units.spice`,
 `benches/include/codes_*`) equal what their scripts write.
 
-## 4. Tools
+## 7. Tools
 
 The flow needs ngspice, Yosys with read_slang, Python 3 with numpy and pytest, the
 SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The

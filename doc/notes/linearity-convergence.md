@@ -15,3 +15,10 @@ With 200 iterations sample 5 at ss_cold still fell back at two codes. With 1000,
 15 runs (5 samples at each corner) needed no fallback, sample 5 at ss_cold took
 64 s alone, and it gave 0.10 LSB of DNL and 0.19 LSB of INL (signoff sim of the
 linearity bench, schematic).
+
+**Later.** With the slew boost and the PMOS reference source in, one run took 151 to
+233 s (extracted array), because nearly every point first spent its 1000 Newton
+iterations and then went through gmin stepping anyway. With 200 iterations all 15
+runs gave the same DNL and INL to the last digit (0.197 and 0.230 LSB worst) with no
+fallback, in 25 CPU-minutes for the 15 instead of about 50 (signoff sim of the
+linearity bench, extracted array).
