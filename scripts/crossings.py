@@ -13,7 +13,6 @@ import argparse
 import csv
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -105,13 +104,17 @@ def simulate(job):
     folder = os.path.join(OUT, run, bench)
     command = ["signoff", "sim", config, bench, "--corner", corner, "--out", folder, "-j", "1",
                "--samples", str(samples)]
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # wait4 gives this run's own CPU time, its reaped simulations included, where
+    # the process-wide children's time would also count the other workers.
     start = time.time()
-    result = subprocess.run(command, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    with open(folder + ".log", "w") as handle:
-        handle.write(result.stdout + result.stderr)
+    with open(folder + ".log", "w") as log:
+        process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    with open(folder + ".log") as log:
+        output = log.read()
+    result = subprocess.CompletedProcess(command, process.returncode, output, "")
 
     rows = []
     for line in result.stdout.splitlines():
@@ -150,15 +153,45 @@ def jobs(only, only_benches):
 # ------------------------------------------------------------------------------
 # Table
 # ------------------------------------------------------------------------------
+NUMBER = re.compile(r"^(-?[0-9.e+-]+) ?(\S*)")
+SPREAD = re.compile(r"values from (-?[0-9.e+-]+) to (-?[0-9.e+-]+)")
+
+
+def conditions(run):
+    if run in CROSSINGS:
+        keys = CROSSINGS[run][0]
+        text = f'{keys["process"]}, avdd {keys["vdd"]} V, dvdd {keys["dvdd"]} V, {keys["temp"]} C'
+        passives = [f"{key} {keys[key]}" for key in ("res", "cap") if key in keys]
+        return text + (", " + ", ".join(passives) if passives else "")
+    corner, _, samples = SAMPLED[run]
+    return f"{corner}, {samples} mismatch samples"
+
+
 def rst_table(results):
-    header = ["Run", "Bench", "Row", "Result", "Figure", "CPU s"]
-    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 14 10 16 10 40 8", ""]
-    for number, record in enumerate([header] + results):
-        if number:
-            record = [record["run"], record["bench"], record["row"], record["state"],
-                      record["figure"], f'{record["cpu_s"]:g}']
-        lines.append("   * - " + record[0])
-        lines += ["     - " + str(cell) for cell in record[1:]]
+    """One line a run of a bench: its conditions, each row's figure, the verdict and CPU time."""
+    runs = {}
+    for record in results:
+        runs.setdefault((record["run"], record["bench"]), []).append(record)
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 22 10 46 8 8", "",
+             "   * - Conditions", "     - Bench", "     - Figures (worst)", "     - Result", "     - CPU s"]
+    for (run, bench), records in runs.items():
+        figures = []
+        for record in records:
+            match = NUMBER.match(record["figure"])
+            if record["state"] == "recorded":
+                figures.append(record["figure"].replace(", transient_fallback=0", ""))
+            elif match:
+                text = f'{record["row"]} {float(match.group(1)):.4g} {match.group(2)}'.strip()
+                spread = SPREAD.search(record["figure"])
+                if spread:
+                    text += f" ({float(spread.group(1)):.4g} to {float(spread.group(2)):.4g})"
+                figures.append(text)
+            else:
+                figures.append(f'{record["row"]}: {record["figure"]}')
+        states = {record["state"] for record in records}
+        verdict = "met" if states <= {"met", "recorded"} else "missed" if "missed" in states else "no result"
+        lines += [f"   * - {conditions(run)}", f"     - {bench}", "     - " + "; ".join(figures),
+                  f"     - {verdict}", f'     - {records[0]["cpu_s"]:g}']
     return "\n".join(lines) + "\n"
 
 
@@ -195,7 +228,7 @@ def main():
         writer.writerows(results)
     with open(os.path.join(OUT, "table.rst"), "w") as handle:
         handle.write(rst_table(results))
-    missed = [r for r in results if r["state"] != "met"]
+    missed = [r for r in results if r["state"] not in ("met", "recorded")]
     print(f"crossings: {len(results)} rows, {len(missed)} not met; see {OUT}/results.csv")
     for record in missed:
         print(f'  {record["run"]} {record["bench"]} {record["row"]}: {record["state"]} {record["figure"]}')
