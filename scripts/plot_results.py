@@ -39,7 +39,7 @@ def linearity_plot(run, output):
     inl_axis.set_ylabel("INL (LSB)")
     inl_axis.set_xlabel("code")
     dnl_axis.legend(fontsize=7, ncol=3)
-    dnl_axis.set_title("End-point linearity, 5 mismatch samples a corner (schematic)", fontsize=9)
+    dnl_axis.set_title("End-point linearity, 5 mismatch samples a corner (extracted array)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output / "linearity.png", dpi=DPI)
 
@@ -54,7 +54,7 @@ def transfer_plot(run, output):
         axis.plot(time * 1e6, current * 1e6, lw=0.8, label=corner)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("output current (uA)")
-    axis.set_title("Code sequence through the logic, top level (schematic)", fontsize=9)
+    axis.set_title("Code sequence through the logic, top level (extracted array)", fontsize=9)
     axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(output / "transfer.png", dpi=DPI)
