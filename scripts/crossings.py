@@ -70,9 +70,9 @@ def sampled_rows(benches, samples):
     lines = []
     for bench in benches:
         for figure in SAMPLED_FIGURES[bench]:
-            bound = "min = 55" if figure.startswith("pm_") else "max = 2"
+            bound, unit = ("min = 55", "deg") if figure.startswith("pm_") else ("max = 2", "us")
             lines += ["", "[[spec]]", f'name    = "{figure}_mc"', f'figure  = "{bench}.{figure}"',
-                      bound, f"samples = {samples}"]
+                      bound, f'unit    = "{unit}"', f"samples = {samples}"]
     return "\n".join(lines) + "\n"
 
 
@@ -153,7 +153,7 @@ def jobs(only, only_benches):
 # ------------------------------------------------------------------------------
 # Table
 # ------------------------------------------------------------------------------
-NUMBER = re.compile(r"^(-?[0-9.e+-]+) ?(\S*)")
+NUMBER = re.compile(r"^(-?[0-9.e+-]+) ?([A-Za-z%][^\s(]*)?")
 SPREAD = re.compile(r"values from (-?[0-9.e+-]+) to (-?[0-9.e+-]+)")
 
 
@@ -171,6 +171,8 @@ def rst_table(results):
     """One line a run of a bench: its conditions, each row's figure, the verdict and CPU time."""
     runs = {}
     for record in results:
+        if record["run"] in SAMPLED and not record["row"].endswith("_mc"):
+            continue
         runs.setdefault((record["run"], record["bench"]), []).append(record)
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 22 10 46 8 8", "",
              "   * - Conditions", "     - Bench", "     - Figures (worst)", "     - Result", "     - CPU s"]
@@ -181,7 +183,7 @@ def rst_table(results):
             if record["state"] == "recorded":
                 figures.append(record["figure"].replace(", transient_fallback=0", ""))
             elif match:
-                text = f'{record["row"]} {float(match.group(1)):.4g} {match.group(2)}'.strip()
+                text = f'{record["row"]} {float(match.group(1)):.4g} {match.group(2) or ""}'.strip()
                 spread = SPREAD.search(record["figure"])
                 if spread:
                     text += f" ({float(spread.group(1)):.4g} to {float(spread.group(2)):.4g})"
