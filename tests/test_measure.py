@@ -400,8 +400,8 @@ def test_settle_command_step_tolerance(tmp_path, capsys):
     assert status == 0
     assert figures(out)["out_0_127_us"] == pytest.approx(TAU * np.log(12.9e-6 / 50e-9) * 1e6, rel=0.01)
     assert_fails(capsys, "moved by", "settle", path, "--t0", T0, "--tol", 50e-9, "--step", 12.7e-6)
-    assert_fails(capsys, "", "settle", path, "--t0", T0, "--tol", 50e-9, "--step", 12.7e-6,
-                 "--step-tol", 0)
+    assert_fails(capsys, "not above zero", "settle", path, "--t0", T0, "--tol", 50e-9,
+                 "--step", 12.7e-6, "--step-tol", 0)
 
 
 def test_settled_from_t0_gives_zero():

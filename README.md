@@ -158,21 +158,31 @@ the CI run wrote, with up to five such runs sharing the machine. In
 the clean-clone run that produced the table, `make check` took 317 s and the whole
 CI script 320 s on 8 cores.
 
+## 5. Crossing corners and mismatch
+
+The crossing corners (ff at 85 C and 1.62 V, the MIM corner against slow and fast
+transistors, the passives against tt, and each supply against the other) and five
+fixed-seed mismatch samples of the step and stability benches at ss_cold and
+ff_hot were run once outside CI by `scripts/crossings.py`. Every row was met in
+every run. `doc/crossings.rst` has the conditions, figures and CPU time of each
+run.
+
 ## 6. Use
 
     make          # builds, then runs every bench at the typical corner (signoff sim)
-    make check    # the CI command: build, pytest, then signoff run, whole
+    make check    # the CI command: build, pytest, then signoff run of both configurations
 
 `make build` synthesises the logic and converts it to kit cells in
-`build/logic/burca_logic.spice`, writes the gm/ID tables to `build/gmid/`, and
-checks that the committed generated files (`spice/burca_units.spice`,
+`build/logic/burca_logic.spice`, writes the gm/ID tables to `build/gmid/`, draws
+the unit array into `build/gds/burca_units.gds`, and checks that the committed generated files (`spice/burca_units.spice`,
 `benches/include/codes_*`) equal what their scripts write.
 
 ## 7. Tools
 
-The flow needs ngspice, Yosys with read_slang, Python 3 with numpy and pytest, the
-SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The
-figures are drawn by `scripts/plot_results.py`, which also needs matplotlib
-(`requirements-plot.txt`) and is not part of CI. The last
+The flow needs ngspice, Yosys with read_slang, Magic, Netgen and KLayout, Python 3
+with numpy, pytest and gdstk, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
+project's sign-off tool. The figures are drawn by `scripts/plot_results.py` and
+`scripts/plot_layout.py`, which also need matplotlib (`requirements-plot.txt`) and
+are not part of CI. The last
 line that signoff prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in `signoff/pending`.
