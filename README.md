@@ -108,55 +108,70 @@ With a source of 100 Mohm or more the gain error from it stays under 0.05 %.
 
 ## 4. Results
 
-Every figure below comes from the schematic (no layout has been drawn yet),
-simulated by `make check` (`signoff run signoff/burca.toml`, whole) in a clean
-clone, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and ff_hot
-(ff, 1.98 V, 85 C). Linearity takes five fixed-seed mismatch samples at each
-corner. The worst corner is given for each row.
+Every figure below comes from `make check` (`signoff run` of both configurations)
+in a clean clone, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C,
+passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). Every bench simulates
+the extracted unit array, and the other blocks as schematics with estimated
+wire loads. Linearity takes five fixed-seed mismatch samples at each corner. The
+worst corner is given for each row.
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| dnl | 0.5 LSB | 0.242 LSB | ss_cold, sample 2 |
-| inl | 1 LSB | 0.236 LSB | ss_cold, sample 1 |
-| inl_stretch (stretch) | 0.5 LSB | 0.236 LSB | ss_cold, sample 1 |
-| compliance | 10 nA | 0.0060 nA | ff_hot |
-| ripple, 100 kHz | 25 nA | 4.64 nA | ss_cold |
-| ripple_1meg (stretch) | 25 nA | 14.6 nA | ss_cold |
-| settling, 63 to 64 | 2 us | 0.0027 us | ss_cold |
-| noise at 1 kHz | 15 pA/rtHz | 13.7 pA/rtHz | ss_cold |
-| idle | 50 uA | 15.6 uA | tt |
-| pm_out | 55 deg min | 71.2 deg | ss_cold, code 0 |
-| pm_dump | 55 deg min | 73.3 deg | ss_cold, code 127 |
-| pm_ref | 55 deg min | 68.7 deg | ff_hot |
-| startup | 3 % | 0.78 % | ff_hot |
-| function_typical | 3 % | 0.35 % | tt |
-| function | 3 % | 1.46 % | ff_hot |
-| transfer_codes | 0.5 LSB | 0.008 LSB | ff_hot |
-| startup_slow | 3 % | 0.78 % | ff_hot |
-| startup_forced | 3 % | 0.78 % | ff_hot |
-| wake_out | 2 us | 0.136 us | ff_hot |
-| wake_dump | 2 us | 0.140 us | ff_hot |
-| model_agreement | 0.2 LSB | not built | pending |
-| logic_bench, logic_reset | 0 | not built | pending |
-| flow_route, flow_setup, flow_hold | 0 | not built | pending |
+| Row | Limit | Worst figure | Where | From |
+|---|---|---|---|---|
+| dnl | 0.5 LSB | 0.197 LSB | ss_cold, sample 4 | extracted array |
+| inl | 1 LSB | 0.230 LSB | ss_cold, sample 5 | extracted array |
+| inl_stretch (stretch) | 0.5 LSB | 0.230 LSB | ss_cold, sample 5 | extracted array |
+| compliance | 10 nA | 0.018 nA | ff_hot | extracted array |
+| ripple, 100 kHz | 25 nA | 11.2 nA | ss_cold | extracted array |
+| ripple_1meg (stretch) | 25 nA | 20.3 nA | ss_cold | extracted array |
+| settling, 63 to 64 | 2 us | 0.0017 us | ss_cold | extracted array |
+| noise at 1 kHz | 15 pA/rtHz | 14.49 pA/rtHz | ss_cold | extracted array |
+| idle | 50 uA | 18.8 uA | tt | extracted array |
+| pm_out | 55 deg min | 83.9 deg | ff_hot | extracted array |
+| pm_dump | 55 deg min | 85.8 deg | ff_hot | extracted array |
+| pm_ref | 55 deg min | 78.0 deg | ff_hot | extracted array |
+| startup | 3 % | 1.04 % | ff_hot | extracted array |
+| function_typical | 3 % | 0.71 % | tt | extracted array |
+| function | 3 % | 1.97 % | ff_hot | extracted array |
+| transfer_codes | 0.5 LSB | 0.151 LSB | ss_cold | extracted array |
+| startup_slow | 3 % | 1.04 % | ff_hot | extracted array |
+| startup_forced | 3 % | 1.04 % | ff_hot | extracted array |
+| wake_out | 2 us | 0.282 us | ff_hot | extracted array |
+| wake_dump | 2 us | 0.233 us | ff_hot | extracted array |
+| pm_ref_1p | 55 deg min | 67.2 deg | ff_hot | extracted array |
+| step_out_0_127 | 2 us | 1.148 us | ff_hot | extracted array |
+| step_out_127_0 | 2 us | 0.058 us | ff_hot | extracted array |
+| step_out_0_64 | 2 us | 0.164 us | ff_hot | extracted array |
+| step_dump_0_127 | 2 us | 0.046 us | ff_hot | extracted array |
+| step_dump_127_0 | 2 us | 1.119 us | ff_hot | extracted array |
+| dac_to_reference | 10.9 to 11.45 | 11.00 to 11.33 | ss_cold to ff_hot | extracted array |
+| model_agreement | 0.2 LSB | not built | pending | |
+| logic_bench, logic_reset | 0 | not built | pending | |
+| flow_route, flow_setup, flow_hold | 0 | not built | pending | |
 
-The rows transfer_codes, startup_slow, startup_forced, wake_out and wake_dump are
-the project's own. The wake rows step each summing node by one unit, one clock
-after the full-scale step that emptied it, and the phase margins include each
-loop at the code that leaves only the keep-alive stack in its cascode. Rows that are not met, and parts not built yet, are listed with
-their reasons in `signoff/pending`. The two curves below were drawn by
-`scripts/plot_results.py` from the same run.
+The rows from transfer_codes down are the project's own. The wake rows step each
+summing node by one unit, one clock after the full-scale step that emptied it,
+and the phase margins include each loop at the code that leaves only the
+keep-alive stack in its cascode. The step rows start from a node that rested 6 us
+at code 0 (or 127 for the dump) and settle to 50 nA through the logic into the
+standard load. The 0 to 127 step is the slowest at ff_hot, where the unit drains
+still dip into triode for about 80 ns and kick the gate line, so the step is
+still 3.8 uA high 100 ns after the edge. In the transfer sequence the first code
+(0, 1 us after reset) reads 24.6 nA at ss_cold, because the empty output node is
+still settling from start-up. The keep-alive current at code 0 is 11.5 nA once
+settled (operating point at ss_cold, schematic). Rows that are not met, and
+parts not built yet, are listed with their reasons in `signoff/pending`. The two
+curves below were drawn by `scripts/plot_results.py` from the same run.
 
 ![End-point DNL and INL](doc/figures/linearity.png)
 
 ![Output current of the transfer sequence](doc/figures/transfer.png)
 
-One linearity run (128 operating points) took 15 s at tt, 67 s for ss_cold sample 5
-and 109 s for the slowest, ff_hot sample 1. The longest transient (ripple at 1 MHz,
-ss_cold) took 60 s. Each was timed as a single-thread ngspice run of the deck that
-the CI run wrote, with up to five such runs sharing the machine. In
-the clean-clone run that produced the table, `make check` took 317 s and the whole
-CI script 320 s on 8 cores.
+One linearity run (128 operating points, extracted array) took 63 s of CPU time
+on average for the two samples at ff, 85 C and 1.62 V with little else running,
+and 74 to 101 s (ss_cold sample 5, ff_hot sample 1, tt sample 1) while seven other
+simulations shared the machine. That is over the plan's 60 s. The step bench, the
+longest transient, took 105 to 134 s. In the clean-clone run that produced the
+table, `make check` took 556 s and the whole CI script 560 s on 8 cores.
 
 ## 5. Crossing corners and mismatch
 
