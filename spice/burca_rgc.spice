@@ -26,12 +26,12 @@ XCC   ga   avss sky130_fd_pr__cap_mim_m3_1 W=36 L=36
 * ga falls to the rail. A unit switched in next then pulls x to ground, and the
 * current waits about 2.5 us for ga to slew back. XMK holds ga near the gate
 * level of XMC at 100 nA, which the replica stack below sets at every corner, so
-* a one-unit wake needs no slew and a full-scale step has 0.2 V less to go. At
-* the code that empties the node the clamp holds ga against the amplifier.
+* a one-unit wake needs no slew. At the code that empties the node the clamp
+* holds ga against the amplifier and leaves the loop 4 to 7 dB of gain.
 XPK   clamp  vbp    avdd  avdd  sky130_fd_pr__pfet_01v8     W=2    L=4    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 1/4 of the vbp diode's W/L, 100 nA
 XRK   clamp  clamp  rgate avss  sky130_fd_pr__nfet_01v8_lvt W=4    L=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58   $ replica of XMK, wide for headroom at ss_cold
 XRC   rgate  rgate  rx    avss  sky130_fd_pr__nfet_01v8_lvt W=8    L=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ replica of XMC at the clamp current
-XRI   rx     rx     avss  avss  sky130_fd_pr__nfet_01v8_lvt W=8    L=1    ad=2.32  as=2.32  pd=16.58 ps=16.58  $ replica of the amplifier input, at x
+XRI   rx     rx     avss  avss  sky130_fd_pr__nfet_01v8_lvt W=8    L=1    ad=2.32  as=2.32  pd=16.58 ps=16.58  $ replica of the amplifier input, about 50 mV under x
 XMK   avdd   clamp  ga    avss  sky130_fd_pr__nfet_01v8_lvt W=4    L=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58   $ same size as XRK
 
 * ------------------------------------------------------------------------------
@@ -42,9 +42,10 @@ XMK   avdd   clamp  ga    avss  sky130_fd_pr__nfet_01v8_lvt W=4    L=0.5  ad=1.1
 * load alone slews ga at 0.15 V/us, so such a step took 2 to 4.4 us. XMD copies
 * the amplifier input and outvotes its 50 nA load until x sits 47 to 63 mV low.
 * det then rises, XMI pulls detb down, and XMBS passes 12.8 uA onto ga until x
-* is back. The boost answers 60 to 70 ns after the step, so the kick on y is
-* not prevented, but y no longer overshoots by much when x returns. The boost source has its own diode, because switching a source that
-* hangs on vbp kicked every amplifier load, A1's included, and moved y.
+* is back. The boost answers 60 to 70 ns after the step, so the kick on y is not
+* prevented, but y no longer overshoots by much when x returns. The boost source
+* has its own diode, because switching a source that hangs on vbp kicked every
+* amplifier load, A1's included, and moved y.
 XMD   det    x      avss  avss  sky130_fd_pr__nfet_01v8_lvt W=8    L=1    ad=2.32  as=2.32  pd=16.58 ps=16.58  $ copy of the amplifier input
 XMDL  det    vbp    avdd  avdd  sky130_fd_pr__pfet_01v8     W=1    L=4    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 1/8 of the load, 50 nA
 XMI   detb   det    avss  avss  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ trips near 0.45 V of det
