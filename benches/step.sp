@@ -1,4 +1,4 @@
-BURCA step: 63 to 64 settling and wake from empty summing nodes
+BURCA step: 63 to 64, full-scale and half-scale steps, wakes from empty nodes
 * ==============================================================================
 * step.sp  code steps through the logic with the standard load
 * ==============================================================================
