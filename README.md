@@ -167,9 +167,9 @@ curves below were drawn by `scripts/plot_results.py` from the same run.
 ![Output current of the transfer sequence](doc/figures/transfer.png)
 
 One linearity run (128 operating points, extracted array) took 63 s of CPU time
-on average for the two samples at ff, 85 C and 1.62 V with little else running,
-and 74 to 101 s (ss_cold sample 5, ff_hot sample 1, tt sample 1) while seven other
-simulations shared the machine. That is over the plan's 60 s. The step bench, the
+on average for the two samples at ff, 85 C and 1.62 V, as one of seven runs
+sharing 8 cores, and 74 to 101 s (ss_cold sample 5, ff_hot sample 1, tt sample 1)
+as single-thread runs of the CI decks while ten simulations shared the machine. That is over the plan's 60 s. The step bench, the
 longest transient, took 105 to 134 s. In the clean-clone run that produced the
 table, `make check` took 556 s and the whole CI script 560 s on 8 cores.
 
