@@ -48,7 +48,7 @@ XMK   avdd   clamp  ga    avss  sky130_fd_pr__nfet_01v8_lvt W=4    L=0.5  ad=1.1
 * amplifier load, A1's included, and moved y.
 XMD   det    x      avss  avss  sky130_fd_pr__nfet_01v8_lvt W=8    L=1    ad=2.32  as=2.32  pd=16.58 ps=16.58  $ copy of the amplifier input
 XMDL  det    vbp    avdd  avdd  sky130_fd_pr__pfet_01v8     W=1    L=4    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 1/8 of the load, 50 nA
-XMI   detb   det    avss  avss  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ trips near 0.45 V of det
+XMI   detb   det    avss  avss  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ inverts det against XMIL
 XMIL  detb   vbp    avdd  avdd  sky130_fd_pr__pfet_01v8     W=1    L=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 100 nA, only while boosting
 XBN   vbb    vbn    avss  avss  sky130_fd_pr__nfet_01v8     W=0.42 L=8    ad=0.122 as=0.122 pd=1.42  ps=1.42   $ copy of the vbn diode, 400 nA
 XBD   vbb    vbb    avdd  avdd  sky130_fd_pr__pfet_01v8     W=4    L=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ boost bias diode

@@ -9,8 +9,8 @@ W=4 L=4 mirror on avdd, the noise bench gave 27.8 pA/rtHz at ss_cold against 15
 of 12.7. At L=4 its flicker noise alone was 16 pA/rtHz of full scale for each device.
 
 **Fix.** Each side of the bench mirror is three series W=8 L=16 devices. The source
-then adds about 3.4 pA/rtHz in power sum, and the bench gives 14.49 pA/rtHz at
-ss_cold. Its diode leaves the bench's sink 0.10 V there. The split at ss_cold was
+then adds about 4.7 pA/rtHz in power sum (14.49 pA/rtHz at ss_cold against
+13.7 with the grounded source), and 5.1 pA/rtHz at tt. Its diode leaves the bench's sink 0.10 V there. The split at ss_cold was
 reference section 10.2, unit cells 4.9, copy section 3.6 and the internal PMOS
-mirror 6.9 pA/rtHz (plain ngspice .noise of the bench deck, schematic, with a
-two-device bench source).
+mirror 6.9 pA/rtHz (plain ngspice .noise of the bench deck, schematic, with two
+series W=6 L=16 devices a side in the bench source).
