@@ -37,6 +37,8 @@ generated:
 	cmp build/generated/burca_units.spice spice/burca_units.spice
 	cd build/generated && $(PYTHON) ../../scripts/gen_codes.py --out include
 	for file in build/generated/include/*; do cmp $$file benches/include/$$(basename $$file) || exit 1; done
+	$(PYTHON) scripts/gen_sigma.py build/generated/sigma.sp
+	cmp build/generated/sigma.sp benches/model/sigma.sp
 
 # ------------------------------------------------------------------------------
 # Typical-corner benches and sign-off

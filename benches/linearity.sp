@@ -5,6 +5,14 @@ BURCA linearity: 128 operating points of the core, static codes
 .include ../spice/burca_core.spice
 
 * ------------------------------------------------------------------------------
+* Device under test
+* ------------------------------------------------------------------------------
+* The core comes ahead of the bench's own devices, so its array takes the first
+* mismatch draws of the deck, as in the model's block decks.
+xdut iref out dump sel_t6 sel_t5 sel_t4 sel_t3 sel_t2 sel_t1 sel_t0 sel_b3 sel_b2 sel_b1 sel_b0
++    go go gd gd gr gr y y avdd avss burca_core
+
+* ------------------------------------------------------------------------------
 * Supplies and reference
 * ------------------------------------------------------------------------------
 vsup   sup    0      {vdd}
@@ -49,22 +57,18 @@ rb2 sb2 sel_b2 1k
 rb1 sb1 sel_b1 1k
 rb0 sb0 sel_b0 1k
 
-* ------------------------------------------------------------------------------
-* Device under test
-* ------------------------------------------------------------------------------
-xdut iref out dump sel_t6 sel_t5 sel_t4 sel_t3 sel_t2 sel_t1 sel_t0 sel_b3 sel_b2 sel_b1 sel_b0
-+    go go gd gd gr gr y y avdd avss burca_core
-
 * Each code starts from the last one's solution. A whole step turns several
 * switches over at once, so nearly every point ends in gmin stepping. With 200
 * Newton iterations a point all 15 runs stayed clear of the transient fallback,
 * which gave wrong currents at ss_cold. 1000 only spent more time first.
+* The node record holds the bias that the model's block decks are held at.
 .control
 set num_threads=1
 option klu itl2=200
-save i(vout)
+save i(vout) v(y) v(iref) v(xdut.icopy) v(xdut.xout) v(xdut.xdump) v(out)
 dc vcode 0 127 1
 let iout = i(vout)
 wrdata linearity.txt iout
+wrdata linearity_nodes.txt v(y) v(iref) v(xdut.icopy) v(xdut.xout) v(xdut.xdump) v(out)
 .endc
 .end

@@ -16,15 +16,22 @@
 + ga_out gc_out ga_dump gc_dump ga_ref gc_ref y yref avdd avss
 
 * ------------------------------------------------------------------------------
+* Unit array
+* ------------------------------------------------------------------------------
+* Keep the array the first instance. ngspice draws mismatch in the order that
+* instances are expanded, so a deck that expands the core first gives the array
+* the same draws as the model's array-only block decks at the same seed.
+xunits y yref iref icopy dt1 dt2 dt3 dt4 dt5 dt6 dt7 db3 db2 db1 db0 xout xdump avss burca_units
+
+* ------------------------------------------------------------------------------
 * Bias and reference
 * ------------------------------------------------------------------------------
 xbias  y vbp vbpc vbn avdd avss burca_vbias
 xref   iref y icopy ga_ref gc_ref vbp vbpc vbn avdd avss burca_refmirror
 
 * ------------------------------------------------------------------------------
-* Unit array and steering
+* Steering
 * ------------------------------------------------------------------------------
-xunits y yref iref icopy dt1 dt2 dt3 dt4 dt5 dt6 dt7 db3 db2 db1 db0 xout xdump avss burca_units
 xsteer dt1 dt2 dt3 dt4 dt5 dt6 dt7 db3 db2 db1 db0 xout xdump
 +      sel_t6 sel_t5 sel_t4 sel_t3 sel_t2 sel_t1 sel_t0 sel_b3 sel_b2 sel_b1 sel_b0
 +      avdd avss burca_steer

@@ -1,0 +1,258 @@
+# ==============================================================================
+# test_model.py  tests of the error-budget model and its bench
+# ==============================================================================
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from burca import model, model_bench
+from burca.measure import MeasureError
+
+CASES = Path(__file__).resolve().parent / "cases" / "model"
+CODES = np.arange(128)
+LSB   = 100e-9
+
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+def ideal_segments(unit=LSB, keep=10e-9):
+    return model.Segments([16 * unit] * 7, [8 * unit, 4 * unit, 2 * unit, unit], keep)
+
+
+def ramp(inl=0.0, lsb=LSB, offset=10e-9):
+    return offset + lsb * (CODES + inl)
+
+
+def bump(code, size):
+    inl = np.zeros(128)
+    inl[code] = size
+    return inl
+
+
+# ------------------------------------------------------------------------------
+# Segment currents
+# ------------------------------------------------------------------------------
+def test_ideal_segments_give_code_times_unit():
+    current = model.segment_current(ideal_segments())
+    assert current == pytest.approx(10e-9 + CODES * LSB, rel=1e-12)
+
+
+def test_thermometer_segments_fill_in_order():
+    thermometer = np.arange(1, 8) * 1e-6
+    segments = model.Segments(thermometer, [8e-9, 4e-9, 2e-9, 1e-9], 0.5e-9)
+    current = model.segment_current(segments, [16, 32, 48, 127])
+    assert current[0] == pytest.approx(0.5e-9 + 1e-6)
+    assert current[1] == pytest.approx(0.5e-9 + 3e-6)
+    assert current[2] == pytest.approx(0.5e-9 + 6e-6)
+    assert current[3] == pytest.approx(0.5e-9 + 28e-6 + 15e-9)
+
+
+def test_binary_segments_follow_their_weights():
+    segments = model.Segments([1e-6] * 7, [8e-9, 4e-9, 2e-9, 1e-9], 0.0 + 1e-12)
+    current = model.segment_current(segments, [1, 2, 4, 8]) - 1e-12
+    assert current == pytest.approx([1e-9, 2e-9, 4e-9, 8e-9])
+
+
+@pytest.mark.parametrize("thermometer, binary", [
+    ([1e-6] * 6, [1e-9] * 4),
+    ([1e-6] * 7, [1e-9] * 3),
+    ([1e-6] * 6 + [-1e-6], [1e-9] * 4),
+    ([1e-6] * 6 + [np.nan], [1e-9] * 4),
+])
+def test_wrong_segments_fail(thermometer, binary):
+    with pytest.raises(MeasureError):
+        model.Segments(thermometer, binary, 1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Agreement
+# ------------------------------------------------------------------------------
+def test_identical_ramps_agree():
+    assert model.agreement(ramp(), ramp()) == pytest.approx(0, abs=1e-9)
+
+
+def test_bump_is_measured_in_lsb():
+    assert model.agreement(ramp(), ramp(bump(40, 0.3))) == pytest.approx(0.3, abs=1e-6)
+
+
+def test_agreement_is_the_same_in_both_orders():
+    first = ramp(bump(40, 0.3) + bump(90, -0.2))
+    second = ramp(bump(90, 0.25))
+    assert model.agreement(first, second) == pytest.approx(0.45, abs=1e-6)
+    assert model.agreement(second, first) == pytest.approx(0.45, abs=1e-6)
+
+
+def test_scale_error_alone_leaves_end_point_inl():
+    assert model.agreement(ramp(bump(40, 0.3)), ramp(bump(40, 0.3), lsb=2 * LSB)) \
+        == pytest.approx(0, abs=1e-6)
+
+
+def test_falling_ramp_turns_the_sign_of_inl():
+    # The same current bump on a falling ramp reads as INL of the other sign.
+    rising = ramp(bump(40, 0.3))
+    falling = 20e-6 - LSB * CODES + LSB * bump(40, 0.3)
+    assert model.agreement(rising, falling) == pytest.approx(0.6, abs=1e-6)
+
+
+def test_swapped_end_points_disagree():
+    swapped = ramp()
+    swapped[[0, -1]] = swapped[[-1, 0]]
+    assert model.agreement(ramp(), swapped) > 100
+
+
+@pytest.mark.parametrize("currents", [ramp()[:127], np.full(128, 1e-6)])
+def test_bad_sweeps_fail(currents):
+    with pytest.raises(MeasureError):
+        model.agreement(ramp(), currents)
+
+
+# ------------------------------------------------------------------------------
+# Gain, output resistance, supply and noise
+# ------------------------------------------------------------------------------
+def test_gain_error_of_ideal_sections_is_zero():
+    # 127 units of 100 nA against I_in = 11.4 uA - 1 x 1.4 uA... = 10 Iu
+    assert model.gain_error(ideal_segments(), 1.14e-6, 0.14e-6, 1.0) == pytest.approx(0, abs=1e-12)
+
+
+def test_half_mirror_raises_the_input_current():
+    # I_in = 1.14 - 0.5 x 0.14 = 1.07 uA, so 12.7 uA / 1.07 uA / 12.7 - 1
+    assert model.gain_error(ideal_segments(), 1.14e-6, 0.14e-6, 0.5) \
+        == pytest.approx(1 / 1.07 - 1, rel=1e-9)
+
+
+def test_copy_above_reference_fails():
+    with pytest.raises(MeasureError):
+        model.gain_error(ideal_segments(), 0.1e-6, 0.2e-6, 1.0)
+
+
+def test_compliance_shift_is_span_over_resistance():
+    assert model.compliance_shift(1e11) == pytest.approx(6e-12)
+
+
+def test_output_resistance_term_lowers_high_codes():
+    segments = ideal_segments()
+    current = model.output_current(segments, 1e9, 12.71e-6)
+    drop = model.segment_current(segments) - current
+    # 10 kohm x 12.71 uA across 1 Gohm at full scale
+    assert drop[-1] == pytest.approx(12.71e-6 * 1e4 / 1e9, rel=1e-6)
+    assert drop[1] < drop[-1]
+
+
+def test_ripple_at_dc_takes_the_magnitude():
+    assert model.ripple_at_dc(-0.2e-9 / 1e-3) == pytest.approx(10e-9)
+
+
+def test_noise_groups_add_in_power():
+    assert model.noise_total({"dac": 3e-12, "reference": 4e-12}) == pytest.approx(5e-12)
+
+
+def test_noise_at_half_scale():
+    groups = {"dac": 4e-12, "reference": 6e-12, "amplifiers": 2e-12}
+    expected = np.sqrt(4e-12 ** 2 * 0.5 + (6e-12 * 0.5) ** 2 + 2e-12 ** 2)
+    assert model.noise_at_code(groups, 63.5) == pytest.approx(expected)
+
+
+# ------------------------------------------------------------------------------
+# Mismatch draws
+# ------------------------------------------------------------------------------
+def spread(sigma_unit=0.0, sigma_pair=0.0):
+    return model.Spread(unit=LSB, keep_out=10e-9, reference_pair=1.14e-6 / 24,
+                        copy_pair=0.14e-6 / 3, mirror_ratio=1.0,
+                        sigma_unit=sigma_unit, sigma_pair=sigma_pair)
+
+
+def test_draws_without_spread_are_ideal():
+    dnl, inl, gain = model.monte_carlo(spread(), 3, seed=1)
+    assert dnl == pytest.approx(0, abs=1e-9)
+    assert inl == pytest.approx(0, abs=1e-9)
+    assert gain == pytest.approx(0, abs=1e-12)
+
+
+def test_draws_follow_the_unit_sigma():
+    # A binary-weighted code step 63 to 64 spans all 127 units at worst, so the
+    # worst DNL sits well above one unit sigma in LSB and far under ten.
+    dnl, inl, _ = model.monte_carlo(spread(sigma_unit=0.02), 200, seed=3)
+    assert 0.05 < np.median(dnl) < 0.2
+    assert np.median(inl) > 0.02
+    dnl_wide, _, _ = model.monte_carlo(spread(sigma_unit=0.04), 200, seed=3)
+    assert np.median(dnl_wide) == pytest.approx(2 * np.median(dnl), rel=0.02)
+
+
+def test_draws_repeat_with_their_seed():
+    first = model.monte_carlo(spread(0.02, 0.01), 5, seed=7)
+    second = model.monte_carlo(spread(0.02, 0.01), 5, seed=7)
+    for a, b in zip(first, second):
+        assert np.array_equal(a, b)
+
+
+def test_zero_draws_fail():
+    with pytest.raises(MeasureError):
+        model.monte_carlo(spread(), 0, seed=1)
+
+
+# ------------------------------------------------------------------------------
+# Bench parsing
+# ------------------------------------------------------------------------------
+def test_scalars_read_named_values():
+    text = "noise\nseg_t1 = -1.6e-06\nother = 3\nkeep_out = 1.1e-08\n"
+    assert model_bench.scalars(text, ["seg_t1", "keep_out"], "deck") \
+        == {"seg_t1": -1.6e-06, "keep_out": 1.1e-08}
+
+
+@pytest.mark.parametrize("text", [
+    "seg_t1 = 1e-6\n",
+    "seg_t1 = 1e-6\nkeep_out = 1e-8\nseg_t1 = 2e-6\n",
+    "seg_t1 = 1e-6\nkeep_out = nan\n",
+    "seg_t1 = 1e-6\nkeep_out = 1e-8e\n",
+    "",
+])
+def test_scalars_refuse_missing_repeated_and_garbled(text):
+    with pytest.raises(MeasureError):
+        model_bench.scalars(text, ["seg_t1", "keep_out"], "deck")
+
+
+def test_array_roles_from_nets():
+    roles = model_bench.array_roles((CASES / "units_small.spice").read_text())
+    assert roles == {"x0": "dummy", "x1": "dac", "x2": "reference", "x3": "reference",
+                     "x4": "copy", "x5": "copy", "x6": "keep_alive", "x7": "keep_alive",
+                     "x8": "keep_alive", "x9": "dac"}
+
+
+def test_array_roles_need_the_array():
+    with pytest.raises(MeasureError):
+        model_bench.array_roles(".subckt burca_amp a b\n.ends\n")
+
+
+def test_noise_groups_from_raw():
+    raw = model_bench.read_ascii_raw(CASES / "noise_small.raw")
+    roles = model_bench.array_roles((CASES / "units_small.spice").read_text())
+    groups = model_bench.noise_groups(raw, roles)
+    assert groups["dac"] == pytest.approx(12e-12)
+    assert groups["mirror"] == pytest.approx(4e-12)
+    assert groups["bench"] == pytest.approx(3e-12)
+    assert groups["reference"] == 0
+
+
+def test_noise_groups_must_add_to_the_total(tmp_path):
+    text = (CASES / "noise_small.raw").read_text().replace("1.300000000000000e-11", "1.500000000000000e-11", 1)
+    path = tmp_path / "noise.raw"
+    path.write_text(text)
+    roles = model_bench.array_roles((CASES / "units_small.spice").read_text())
+    with pytest.raises(MeasureError):
+        model_bench.noise_groups(model_bench.read_ascii_raw(path), roles)
+
+
+@pytest.mark.parametrize("damage", ["truncate", "garble", "count", "missing"])
+def test_bad_raw_files_fail(tmp_path, damage):
+    text = (CASES / "noise_small.raw").read_text()
+    path = tmp_path / "noise.raw"
+    if damage == "truncate":
+        path.write_text(text[:text.index("Values:") + 40])
+    elif damage == "garble":
+        path.write_text(text.replace("1.200000000000000e-11", "1.2x0e-11", 1))
+    elif damage == "count":
+        path.write_text(text.replace("No. Variables: 8", "No. Variables: 9"))
+    with pytest.raises(MeasureError):
+        model_bench.read_ascii_raw(path)
