@@ -51,5 +51,12 @@ check: build test
 test:
 	$(PYTHON) -m pytest -q tests
 
+# ------------------------------------------------------------------------------
+# Logic layout (the flow bench runs the same script)
+# ------------------------------------------------------------------------------
+.PHONY: flow
+flow:
+	scripts/flow.sh
+
 clean:
 	rm -rf build

@@ -146,7 +146,7 @@ worst corner is given for each row.
 | dac_to_reference | 10.9 to 11.45 | 11.00 to 11.33 | ss_cold to ff_hot | extracted array |
 | model_agreement | 0.2 LSB | not built | pending | |
 | logic_bench, logic_reset | 0 | not built | pending | |
-| flow_route, flow_setup, flow_hold | 0 | not built | pending | |
+| flow_route, flow_setup, flow_hold | 0 violations, 0 ns min | not in this run | section 8 | |
 
 The rows from transfer_codes down are the project's own. The wake rows step each
 summing node by one unit, one clock after the full-scale step that emptied it,
@@ -194,10 +194,94 @@ the unit array into `build/gds/burca_units.gds`, and checks that the committed g
 
 ## 7. Tools
 
-The flow needs ngspice, Yosys with read_slang, Magic, Netgen and KLayout, Python 3
+The flow needs ngspice, Yosys with read_slang, Magic, Netgen and KLayout, OpenROAD
+and OpenROAD-flow-scripts (ORFS) under `$FLOW_HOME`, Python 3
 with numpy, pytest and gdstk, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
 project's sign-off tool. The figures are drawn by `scripts/plot_results.py` and
 `scripts/plot_layout.py`, which also need matplotlib (`requirements-plot.txt`) and
 are not part of CI. The last
 line that signoff prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in `signoff/pending`.
+
+## 8. Logic layout
+
+burca_logic is placed and routed by the stock ORFS flow for sky130hd.
+`scripts/flow.sh` runs it with the design settings in `flow/config.mk` and the
+constraints in `flow/constraint.sdc`, and writes everything under `build/flow/`.
+ORFS synthesises the RTL itself, through read_slang. The script then times the
+routed design at each corner with its extracted parasitics (`scripts/flow_sta.tcl`)
+and prints the figures through `burca/flow_report.py`. The bench `flow` of
+`signoff/burca.toml` runs it for the rows flow_route, flow_setup and flow_hold.
+
+    scripts/flow.sh                                  # or make flow
+    $PYTHON_EXE scripts/plot_logic_layout.py         # redraws the figure below
+
+The DAC takes at most one code per microsecond, but the clock is constrained at
+100 MHz, so the code can come straight from a register on the SoC bus clock. Port
+delays count from the mean clock arrival at the flops once the tree is built
+(`at_mean_arrival` of the sign-off tool's sdc.tcl), because the register that
+sends the code sits on the same clock. rst_n is timed like the code (recovery and
+removal), so the SoC must release it synchronously to clk. The constraints and
+flow settings are listed in the following table.
+
+| Item | Value |
+|---|---|
+| Clock (clk) | 10 ns (100 MHz) |
+| Clock uncertainty | 0.20 ns setup, 0.05 ns hold |
+| Input delay (code, rst_n) | 3.0 ns max, 0 ns min |
+| Output delay (sel_t, sel_b) | 3.0 ns max, 0 ns min |
+| Input driver | sky130_fd_sc_hd__buf_2 |
+| Output load | 20 fF |
+| Derate | 0.95 early, 1.05 late |
+| Slow corner | sky130_fd_sc_hd__ss_n40C_1v60 |
+| Fast corner | sky130_fd_sc_hd__ff_n40C_1v95 |
+| Hold repair margin | 0.10 ns |
+| Die and core | 50 by 50 um, core 39.1 by 38.1 um |
+| Threads | 2 |
+
+The kit has no Liberty at the DAC's supply limits (1.62 and 1.98 V) or its
+temperature limits (-20 and 85 C). The nearest slow library is ss at 1.60 V, and
+the fast one is ff at 1.95 V, the kit's highest supply. Both are taken at -40 C.
+At 1.60 V the flops and most gates are slower cold than hot, and at 1.95 V the
+flops and clock buffers are faster cold. The fast library lies 30 mV under 1.98 V.
+Interpolated between the kit's 1.76 V and 1.95 V libraries, that is 2 to 4 % of
+cell delay, which is not modelled. On the worst hold path it comes to about 5 ps
+of a 0.18 ns data path.
+
+The figures below come from `signoff sim signoff/burca.toml flow` on the routed
+layout, with OpenRCX parasitics read at both corners. That run took 59 s.
+
+| Row | Limit | Slow | Fast | Figure |
+|---|---|---|---|---|
+| flow_route | 0 | | | 0 violations |
+| flow_setup | 0 ns min | 4.833 ns | 6.203 ns | 4.833 ns |
+| flow_hold | 0 ns min | 0.519 ns | 0.135 ns | 0.135 ns |
+
+The worst setup path runs from code[3] through its delay cell and port buffer to
+the flop of sel_b[3]. The worst hold check at both corners is code[6] to the flop
+of sel_t[3], which takes code[6] through the port buffer alone. The removal check
+of rst_n has 0.728 ns of slack at slow and 0.300 ns at fast.
+
+`scripts/flow_sta.tcl` was also run once on the routed design of the same run with
+the 100 C libraries at the same supplies. It gave 4.910 ns of setup slack at slow
+and 0.137 ns of hold slack at fast, so the -40 C libraries are the binding ones.
+The router's antenna check found no violation. KLayout DRC and LVS of the routed
+block were not run.
+
+The routed block contains the cells below, with taps and fillers left out.
+
+| Group | Cells | Area (um2) |
+|---|---|---|
+| Flops (dfrtp_1) | 11 | 275.26 |
+| Decoder gates | 6 | 42.54 |
+| Clock tree (clkbuf_8, clkbuf_1) | 4 | 45.04 |
+| Port buffers (clkdlybuf4s15_1) | 19 | 190.18 |
+| Hold and removal delay (dlygate4sd3_1) | 5 | 50.05 |
+| Reset fan-out (buf_4) | 1 | 7.51 |
+| Total | 46 | 610.59 |
+
+The port buffers are the ones that ORFS places on every port. The delay cells
+were placed by hold repair on rst_n and code[3:0]. The figure was drawn from the
+GDS of the same run.
+
+![Routed burca_logic](doc/figures/burca_logic_layout.png)
