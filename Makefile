@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/burca.toml
 UNITS   := signoff/burca_units.toml
-BENCHES := linearity transfer compliance ripple step noise idle stability startup \
+BENCHES := linearity transfer compliance ripple step noise idle stability startup input model \
            startup_slow startup_forced
 LOGIC   := build/logic/burca_logic.spice
 
@@ -62,3 +62,24 @@ flow:
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Long records and datasheet, outside CI
+# ------------------------------------------------------------------------------
+# The model bench at three fixed seeds a corner gives the parameters, and the
+# model draws 2000 mismatch samples a corner from them.
+RECORDS := build/records
+DRAWS   := 2000
+
+.PHONY: records datasheet
+records: build
+	rm -rf $(RECORDS)
+	for corner in tt ss_cold ff_hot; do \
+	    signoff sim $(CONFIG) model --corner $$corner --samples 3 --out $(RECORDS)/$$corner || exit 1; \
+	    cp -r $(RECORDS)/$$corner/spec/model/$${corner}_sample_* $(RECORDS)/ || exit 1; \
+	done
+	$(PYTHON) -m burca.records $(RECORDS) --draws $(DRAWS) --seed 1 --out doc/records/model.md
+
+# Reads the last `make check` run, the records and the flow run.
+datasheet:
+	$(PYTHON) scripts/datasheet.py

@@ -250,6 +250,21 @@ def settle(time, current, t0, tol, final_from=None, step=None, step_tol=None):
     return settling_time(time, current, t0, final, tol)
 
 
+def glitch_charge(time, current, t0, until, final_from):
+    """Charge in coulombs between the output and an ideal step to its final
+    value at t0: the integral of I - I_final from t0 to until. I_final is the
+    mean from final_from to until."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    check_increasing(time, "time")
+    if not time[0] <= t0 < final_from < until <= time[-1]:
+        fail(f"t0, the final window start and the end ({t0:g}, {final_from:g}, {until:g} s) "
+             f"must rise in that order within the record, which runs from {time[0]:g} "
+             f"to {time[-1]:g} s")
+    final = window_mean(time, current, final_from, until)
+    return window_mean(time, current - final, t0, until) * (until - t0)
+
+
 def wake(time, current, t0, target, tol):
     """Seconds from t0 until the current enters target +/- tol for good."""
     return settling_time(time, current, t0, target, tol)
@@ -381,6 +396,12 @@ def run_wake(args):
     return [(args.name, seconds * 1e6)]
 
 
+def run_glitch(args):
+    time, (current,) = read_wrdata(args.file, 1)
+    charge = glitch_charge(time, current, args.t0, args.until, args.final_from)
+    return [(args.name, charge * 1e15)]
+
+
 def run_pm(args):
     results = []
     for path in args.files:
@@ -488,6 +509,14 @@ def build_parser():
                          help="end of the record used (default: its end)")
     command.add_argument("--name", type=figure_name, required=True)
     command.set_defaults(run=run_wake)
+
+    command = commands.add_parser("glitch", help="charge against an ideal step at t0, in fC")
+    command.add_argument("file", metavar="FILE")
+    command.add_argument("--t0", type=number, metavar="SECONDS", required=True)
+    command.add_argument("--final-from", type=number, metavar="SECONDS", required=True)
+    command.add_argument("--until", type=number, metavar="SECONDS", required=True)
+    command.add_argument("--name", type=figure_name, required=True)
+    command.set_defaults(run=run_glitch)
 
     command = commands.add_parser("pm", help="worst phase margin of one or more loop-gain files")
     command.add_argument("files", metavar="FILE", nargs="+")

@@ -595,3 +595,50 @@ def test_sequence_bad_tables(tmp_path, capsys, table, message):
     path = tmp_path / "codes.txt"
     path.write_text(table)
     assert_fails(capsys, message, "sequence", data, path)
+
+
+# ------------------------------------------------------------------------------
+# Glitch charge
+# ------------------------------------------------------------------------------
+GLITCH_TIME = np.linspace(0, 4e-6, 40001)
+
+
+def test_glitch_of_a_pulse():
+    # 6.4 uA final value with 1 uA more for the first 100 ns: 100 fC
+    current = np.where(GLITCH_TIME < 1e-6, 6.3e-6, 6.4e-6)
+    current = current + np.where((GLITCH_TIME >= 1e-6) & (GLITCH_TIME < 1.1e-6), 1e-6, 0)
+    charge = measure.glitch_charge(GLITCH_TIME, current, 1e-6, 4e-6, 3e-6)
+    assert charge == pytest.approx(100e-15, rel=2e-3)
+
+
+def test_glitch_keeps_its_sign():
+    current = np.where(GLITCH_TIME < 1e-6, 6.3e-6, 6.4e-6)
+    current = current - np.where((GLITCH_TIME >= 1e-6) & (GLITCH_TIME < 1.05e-6), 1e-6, 0)
+    charge = measure.glitch_charge(GLITCH_TIME, current, 1e-6, 4e-6, 3e-6)
+    assert charge == pytest.approx(-50e-15, rel=2e-3)
+
+
+def test_glitch_of_a_slow_rise_is_step_times_tau():
+    after = np.clip(GLITCH_TIME - 1e-6, 0, None)
+    current = 12.7e-6 * (1 - np.exp(-after / 100e-9))
+    charge = measure.glitch_charge(GLITCH_TIME, current, 1e-6, 4e-6, 3e-6)
+    assert charge == pytest.approx(-12.7e-6 * 100e-9, rel=2e-3)
+
+
+@pytest.mark.parametrize("t0, final_from, until", [
+    (3e-6, 2e-6, 4e-6), (1e-6, 3e-6, 5e-6), (-1e-6, 3e-6, 4e-6)])
+def test_glitch_windows_out_of_order_fail(t0, final_from, until):
+    with pytest.raises(measure.MeasureError):
+        measure.glitch_charge(GLITCH_TIME, np.zeros_like(GLITCH_TIME), t0, until, final_from)
+
+
+def test_glitch_command(tmp_path, capsys):
+    current = np.where(GLITCH_TIME < 1e-6, 6.3e-6, 6.4e-6)
+    current = current + np.where((GLITCH_TIME >= 1e-6) & (GLITCH_TIME < 1.1e-6), 1e-6, 0)
+    path = write_wrdata(tmp_path / "step.txt", GLITCH_TIME[::10], current[::10])
+    status, out, _ = run(capsys, "glitch", path, "--t0", 1e-6, "--final-from", 3e-6,
+                         "--until", 4e-6, "--name", "glitch_fc")
+    assert status == 0
+    assert figures(out)["glitch_fc"] == pytest.approx(100, rel=0.02)
+    assert_fails(capsys, "cannot read", "glitch", tmp_path / "none.txt", "--t0", 1e-6,
+                 "--final-from", 3e-6, "--until", 4e-6, "--name", "glitch_fc")

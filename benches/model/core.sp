@@ -11,7 +11,7 @@ BURCA model: PMOS mirror ratio, input current and supply step at full scale
 xdut iref out dump sel_t6 sel_t5 sel_t4 sel_t3 sel_t2 sel_t1 sel_t0 sel_b3 sel_b2 sel_b1 sel_b0
 +    go go gd gd gr gr y y avdd avss burca_core
 
-vsup   supc   0      {vdd}
+vsup   supc   0      dc {vdd} ac 1
 vstep  sup    supc   0
 rsup   sup    avdd   1
 vgnd   avss   0      0
@@ -41,5 +41,10 @@ print full_scale
 dc vstep -0.02 0.02 0.04
 let supply_slope = (i(vout)[1] - i(vout)[0]) / 0.04
 print supply_slope
+
+* Small-signal full-scale movement for 50 mV on avdd, against frequency
+ac dec 10 10 10meg
+let ripple_na = mag(i(vout)) * 50e-3 * 1e9
+wrdata ripple_ac.txt ripple_na
 .endc
 .end

@@ -31,5 +31,11 @@ write noise.raw
 let total = onoise_spectrum[0]
 let noise_total = total
 print noise_total
+
+* Spectrum for the datasheet, totals only. The new density plot is noise3.
+noise v(sense) iin dec 10 10 1meg
+setplot noise3
+let noise_pa = onoise_spectrum * 1e12
+wrdata noise_spectrum.txt noise_pa
 .endc
 .end

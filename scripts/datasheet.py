@@ -1,0 +1,514 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# datasheet.py  BURCA datasheet from recorded results
+# ==============================================================================
+"""Writes doc/datasheet.md and its curves in doc/figures/ from the last
+`signoff run` (build/signoff/burca), the model records (doc/records/model.json),
+the flow run (build/flow) and signoff/pending.
+
+Usage: python3 scripts/datasheet.py [--run DIR] [--records FILE] [--out FILE]
+"""
+
+import argparse
+import csv
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from burca import measure, model  # noqa: E402
+from burca.measure import MeasureError, fail  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+COLOURS = {"tt": "C0", "ss_cold": "C1", "ff_hot": "C3"}
+SIZE = (6.0, 3.4)
+DPI = 80
+
+# Step bench edges, from scripts/gen_codes.py's step sequence
+STEPS = {
+    "63 to 64":  (35.5e-6, 41e-6),
+    "0 to 127":  (59.5e-6, 65e-6),
+    "127 to 0":  (65.5e-6, 71e-6),
+    "0 to 64":   (71.5e-6, 77e-6),
+}
+FINAL_WINDOW = 1.0e-6     # s, before the end of each step window
+
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+def rows_of(config):
+    """Every [[spec]] of the configuration and the limits file it includes."""
+    data = tomllib.loads(config.read_text())
+    rows = []
+    if "include" in data:
+        rows += tomllib.loads((ROOT / data["include"]).read_text()).get("spec", [])
+    return rows + data.get("spec", [])
+
+
+def read_values(path):
+    """Row figures of the run by row and corner, as lists."""
+    if not path.exists():
+        fail(f"{path} is missing, so there is no sign-off run to report")
+    values = {}
+    with open(path) as file:
+        for record in csv.DictReader(file):
+            if record["value"] == "":
+                continue
+            corner = record["where"].split()[0]
+            try:
+                value = float(record["value"])
+            except ValueError:
+                fail(f"{path} holds a value that is not a number: {record['value']}")
+            values.setdefault(record["row"], {}).setdefault(corner, []).append(value)
+    return values
+
+
+def worst(values, row):
+    """Worst value of a row at each corner: the largest for a max, the least for a min."""
+    return {corner: (min(v) if "min" in row and "max" not in row else max(v))
+            for corner, v in values.get(row["name"], {}).items()}
+
+
+def model_records(run):
+    records = {}
+    for path in sorted((run / "spec" / "model").glob("*_sample_*/model.json")):
+        corner, sample = path.parent.name.rsplit("_sample_", 1)
+        records.setdefault(corner, {})[int(sample)] = json.loads(path.read_text())
+    if not records:
+        fail(f"{run / 'spec' / 'model'} holds no model records")
+    return records
+
+
+def printed(path):
+    """Lines 'name = number' that a command bench printed."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.fullmatch(r"(\w+) = ([-+0-9.eE]+)", line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Curves
+# ------------------------------------------------------------------------------
+def save(figure, output, name):
+    figure.tight_layout()
+    figure.savefig(output / name, dpi=DPI)
+    plt.close(figure)
+    return f"figures/{name}"
+
+
+def linearity_plot(models, output):
+    figure, (dnl_axis, inl_axis) = plt.subplots(2, 1, figsize=(SIZE[0], 4.6), sharex=True)
+    record = models["tt"][min(models["tt"])]
+    codes = model.CODES
+    dnl_axis.plot(codes[1:], record["dnl_transistors"], "C0", lw=0.9, label="transistors")
+    dnl_axis.plot(codes[1:], record["dnl_model"], "C3--", lw=0.9, label="model")
+    inl_axis.plot(codes, record["inl_transistors"], "C0", lw=0.9)
+    inl_axis.plot(codes, record["inl_model"], "C3--", lw=0.9)
+    dnl_axis.set_ylabel("DNL (LSB)")
+    inl_axis.set_ylabel("INL (LSB)")
+    inl_axis.set_xlabel("code")
+    dnl_axis.legend(fontsize=7)
+    dnl_axis.set_title(f"End-point linearity, tt sample {min(models['tt'])} "
+                       "(extracted array; model from block decks)", fontsize=9)
+    return save(figure, output, "datasheet_linearity.png")
+
+
+def transfer_plot(spec, output):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        time, (current,) = measure.read_wrdata(spec / "transfer" / corner / "transfer.txt", 1)
+        axis.plot(time * 1e6, current * 1e6, COLOURS[corner], lw=0.8, label=corner)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("output current (uA)")
+    axis.set_title("Code sequence through the logic (top level, extracted array)", fontsize=9)
+    axis.legend(fontsize=7)
+    return save(figure, output, "datasheet_transfer.png")
+
+
+def step_plot(spec, output):
+    figure, axes = plt.subplots(1, len(STEPS), figsize=(SIZE[0] + 2, 3.0))
+    for corner in CORNERS:
+        time, (current,) = measure.read_wrdata(spec / "step" / corner / "step_out.txt", 1)
+        for axis, (name, (t0, _)) in zip(axes, STEPS.items()):
+            keep = (time > t0 - 0.2e-6) & (time < t0 + 2.5e-6)
+            axis.plot((time[keep] - t0) * 1e6, current[keep] * 1e6, COLOURS[corner], lw=0.8,
+                      label=corner)
+            axis.set_title(name, fontsize=8)
+            axis.set_xlabel("time after edge (us)", fontsize=7)
+            axis.tick_params(labelsize=7)
+    axes[0].set_ylabel("output current (uA)")
+    axes[0].legend(fontsize=6)
+    return save(figure, output, "datasheet_steps.png")
+
+
+def noise_plot(run, models, output):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        sample = min(models[corner])
+        path = run / "spec" / "model" / f"{corner}_sample_{sample}" / "noise_spectrum.txt"
+        frequency, (noise,) = measure.read_wrdata(path, 1)
+        axis.loglog(frequency, noise, COLOURS[corner], lw=0.9, label=f"{corner} sample {sample}")
+    axis.axhline(15, color="k", ls=":", lw=0.8)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output noise (pA/rtHz)")
+    axis.set_title("Output current noise at code 127 (.noise estimate, extracted array)", fontsize=9)
+    axis.legend(fontsize=7)
+    return save(figure, output, "datasheet_noise.png")
+
+
+def ripple_plot(run, models, values, output):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        sample = min(models[corner])
+        path = run / "spec" / "model" / f"{corner}_sample_{sample}" / "ripple_ac.txt"
+        frequency, (ripple,) = measure.read_wrdata(path, 1)
+        axis.loglog(frequency, ripple, COLOURS[corner], lw=0.9, label=f"{corner} .ac")
+        for row, hertz in (("ripple", 1e5), ("ripple_1meg", 1e6)):
+            for value in values.get(row, {}).get(corner, []):
+                axis.plot(hertz, value, "o", color=COLOURS[corner], ms=4)
+    axis.axhline(25, color="k", ls=":", lw=0.8)
+    axis.set_xlabel("ripple frequency (Hz)")
+    axis.set_ylabel("full-scale movement (nA peak)")
+    axis.set_title("50 mV peak on avdd: small signal (lines), ripple bench (dots)", fontsize=9)
+    axis.legend(fontsize=7)
+    return save(figure, output, "datasheet_ripple.png")
+
+
+def loop_plot(spec, output):
+    figure, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(SIZE[0], 4.6), sharex=True)
+    for name, label in (("pm_out_c1", "output, code 1"), ("pm_dump_c126", "dump, code 126"),
+                        ("pm_ref_outer", "reference, at y"), ("pm_ref_inner_1p", "reference, 1 pF")):
+        frequency, (real, imag) = measure.read_wrdata(spec / "stability" / "tt" / f"{name}.txt", 2)
+        loop = real + 1j * imag
+        gain_axis.semilogx(frequency, 20 * np.log10(np.abs(loop)), lw=0.9, label=label)
+        phase_axis.semilogx(frequency, np.degrees(np.unwrap(np.angle(loop))), lw=0.9)
+    gain_axis.axhline(0, color="k", lw=0.6)
+    gain_axis.set_ylabel("|T| (dB)")
+    phase_axis.set_ylabel("phase of T (deg)")
+    phase_axis.set_xlabel("frequency (Hz)")
+    gain_axis.legend(fontsize=7)
+    gain_axis.set_title("Loop gains at tt (stability bench, extracted array)", fontsize=9)
+    return save(figure, output, "datasheet_loops.png")
+
+
+# ------------------------------------------------------------------------------
+# Figures of the run
+# ------------------------------------------------------------------------------
+def glitches(spec):
+    """Charge against an ideal step, in fC, for each step and corner."""
+    table = {}
+    for corner in CORNERS:
+        time, (current,) = measure.read_wrdata(spec / "step" / corner / "step_out.txt", 1)
+        for name, (t0, until) in STEPS.items():
+            charge = measure.glitch_charge(time, current, t0, until, until - FINAL_WINDOW)
+            table.setdefault(name, {})[corner] = charge * 1e15
+    return table
+
+
+def area_of(gds):
+    import gdstk
+    library = gdstk.read_gds(str(gds))
+    (x0, y0), (x1, y1) = library.top_level()[0].bounding_box()
+    return x1 - x0, y1 - y0
+
+
+def table(head, rows):
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def number(value, digits=3):
+    if value is None:
+        return "not run"
+    return f"{value:.{digits}g}"
+
+
+# ------------------------------------------------------------------------------
+# Document
+# ------------------------------------------------------------------------------
+def document(run, records_path, output):
+    spec = run / "spec"
+    report = json.loads((run / "report.json").read_text())
+    values = read_values(spec / "values.csv")
+    rows = rows_of(ROOT / "signoff" / "burca.toml")
+    models = model_records(run)
+    records = json.loads(records_path.read_text())
+    flow = printed(spec / "flow" / "tt" / "command.log")
+    pending = (ROOT / "signoff" / "pending").read_text().rstrip("\n")
+    figures = output / "figures"
+    figures.mkdir(parents=True, exist_ok=True)
+
+    def model_mean(corner, name):
+        return float(np.mean([r["figures"][name] for r in models[corner].values()]))
+
+    def model_range(corner, name, digits=3):
+        found = [r["figures"][name] for r in models[corner].values()]
+        return f"{min(found):.{digits}g} to {max(found):.{digits}g}"
+
+    units_width, units_height = area_of(ROOT / "build" / "gds" / "burca_units.gds")
+    logic_gds = ROOT / "build" / "flow" / "results" / "sky130hd" / "burca_logic" / "base" / "6_final.gds"
+    logic_width, logic_height = area_of(logic_gds)
+
+    out = []
+    add = out.append
+    add("# BURCA 7-bit current-sinking DAC")
+    add("")
+    add("Generated by `make datasheet` (scripts/datasheet.py) from the last `make check` run, "
+        "the model records and the logic flow run; do not edit. Verdict of that run: "
+        f"SIGNOFF {report['verdict']}. Every figure names its source: *extracted* means a "
+        "transistor simulation with the drawn unit array as Magic's extraction (capacitance "
+        "only) and the other analog blocks as schematics with estimated wire loads; *model* "
+        "means the error-budget model of burca/model.py.")
+    add("")
+
+    add("## 1. Description")
+    add("")
+    add("BURCA sinks code x 100 nA into its output pin, 0 to 12.7 uA in 127 steps, to "
+        "cancel ambient light at the transimpedance input of a photoplethysmography front "
+        "end. The reference current of 1 uA enters a regulated node, the reference section of "
+        "the unit array mirrors it to the unit current of 100 nA, and 127 unit cells are "
+        "steered to the output or to a dump node. The three most significant bits are "
+        "decoded to seven thermometer segments of 16 units, and the four least significant "
+        "bits drive binary segments. A regulated cascode holds each summing node at one "
+        "voltage, so every unit sees the same drain voltage whichever way it is steered, and "
+        "the output resistance stays high with 0.7 V of headroom. Every bias is a copy of "
+        "the unit current.")
+    add("")
+    add("    iref ─► xref ─┬─ reference section (24 series pairs) ──────┐")
+    add("                  │                                            │ y (array gate line)")
+    add("           A1 ─┬─► Mci (follower, y → xref)                    │")
+    add("               └─► Mcc (copy cascode) ◄─ copy section (3 pairs)├─► burca_vbias")
+    add("                      └─► cascoded PMOS 1:1 ─► Ib into y       │")
+    add("                                                              └─ 127 unit cells ─► 11 segments")
+    add("    code[6:0] ─► burca_logic (11 flops) ─► burca_steer ─┬─► xout  ─ burca_rgc ─► out")
+    add("                 clk, rst_n                             └─► xdump ─ burca_rgc ─► dump")
+    add("")
+
+    add("## 2. Pins")
+    add("")
+    add("The pins of burca_top are listed in the following table.")
+    add("")
+    add(table(["Pin", "Direction", "Function"], [
+        ["iref", "input", "Reference current, 1 uA into the pin from a PMOS source on avdd"],
+        ["out", "output", "DAC output, sinks code x 100 nA, 0.7 to 1.3 V"],
+        ["dump", "output", "Sinks the units that are not steered to out; tie to avdd"],
+        ["clk", "input", "Update clock; the code is taken on the rising edge"],
+        ["rst_n", "input", "Asynchronous reset to code 0, active low"],
+        ["code[6:0]", "input", "Code, binary"],
+        ["avdd, avss", "supply", "Analog supply and ground"],
+        ["dvdd, dvss", "supply", "Logic supply and ground"],
+    ]))
+    add("")
+
+    add("## 3. Operating conditions")
+    add("")
+    add("The DAC is specified over the following conditions. The corners of every "
+        "table are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and "
+        "capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).")
+    add("")
+    add(table(["Parameter", "Min", "Typ", "Max", "Unit"], [
+        ["avdd, dvdd", "1.62", "1.8", "1.98", "V"],
+        ["Temperature", "-20", "27", "85", "C"],
+        ["Reference current", "", "1", "", "uA"],
+        ["Capacitance on iref", "", "0.5", "1", "pF"],
+        ["Output voltage", "0.7", "0.9", "1.3", "V"],
+        ["Update rate (each code held at least 2 us in the benches)", "", "", "1", "MHz"],
+        ["Logic clock, as constrained in the flow", "", "", "100", "MHz"],
+    ]))
+    add("")
+
+    add("## 4. Electrical characteristics")
+    add("")
+    add("The following table gives the worst figure of each row at each corner (of every "
+        "mismatch sample where the row takes samples) against its limit, from the last "
+        "`make check` run on the extracted array. Rows marked *stretch* gate nothing.")
+    add("")
+    body = []
+    for row in rows:
+        if row["name"] in ("model_agreement", "model_gain", "logic_bench", "logic_reset",
+                           "flow_route", "flow_setup", "flow_hold"):
+            continue
+        limit = (f"at most {row['max']:g}" if "max" in row else "") + \
+                (" and " if "max" in row and "min" in row else "") + \
+                (f"at least {row['min']:g}" if "min" in row else "")
+        found = worst(values, row)
+        about = row.get("about", row["name"]) + (" (stretch)" if row.get("stretch") else "")
+        body.append([about, f"{limit} {row.get('unit', '')}".strip()]
+                    + [number(found.get(corner)) for corner in CORNERS])
+    add(table(["Parameter", "Limit", "tt", "ss_cold", "ff_hot"], body))
+    add("")
+    add("Figures of rows that run at one corner (the logic bench, the flow) are in sections "
+        "11 and 12.")
+    add("")
+
+    add("## 5. Transfer function")
+    add("")
+    add("The zero-code current is the keep-alive stack of the output summing node, which "
+        "keeps its cascode and amplifier awake. The gain error is full scale over 12.7 "
+        "times the current into iref, less one. The transistor figures come from the model "
+        "bench's linearity sweep of each mismatch sample (extracted), the model figures from "
+        "its block decks at the same seed.")
+    add("")
+    body = []
+    for corner in CORNERS:
+        body.append([corner, len(models[corner]),
+                     model_range(corner, "zero_code_transistors_na"),
+                     model_range(corner, "gain_error_transistors_pct"),
+                     model_range(corner, "gain_error_signed_pct"),
+                     model_range(corner, "inl_error_lsb", 2)])
+    add(table(["Corner", "Samples", "Zero code, extracted (nA)", "Gain error, extracted (%)",
+               "Gain error, model (%)", "Model INL error (LSB)"], body))
+    add("")
+    add(f"The model's long records ({records[CORNERS[0]]['draws']} mismatch draws a corner, "
+        "`make records`) give the spread of the gain error and the linearity yield against "
+        "the specification's limits.")
+    add("")
+    body = []
+    for corner in CORNERS:
+        r = records[corner]
+        body.append([corner, f"{r['spread']['sigma_unit'] * 100:.2f}",
+                     f"{r['gain_mean_pct']:+.3f}", f"{r['gain_sigma_pct']:.3f}",
+                     f"{r['dnl_p99']:.3f}", f"{r['inl_p99']:.3f}", f"{r['yield_pct']:.2f}"])
+    add(table(["Corner", "Unit sigma (%)", "Gain error mean (%)", "Gain error sigma (%)",
+               "DNL 99 % (LSB)", "INL 99 % (LSB)", "Yield (%)"], body))
+    add("")
+    add(f"![DNL and INL]({linearity_plot(models, figures)})")
+    add("")
+    add(f"![Transfer]({transfer_plot(spec, figures)})")
+    add("")
+
+    add("## 6. Dynamic behaviour")
+    add("")
+    add("Code steps are taken through the logic into the standard load (10 kohm and 20 pF "
+        "to 0.9 V). The charge is the integral of the output current less its final value "
+        "from the clock edge to the end of the step window (5.5 us), so it holds the "
+        "finite rise of a large step as well as its glitch. Extracted, step bench.")
+    add("")
+    body = [[name] + [f"{charges[corner]:+.1f}" for corner in CORNERS]
+            for name, charges in glitches(spec).items()]
+    add(table(["Step", "tt (fC)", "ss_cold (fC)", "ff_hot (fC)"], body))
+    add("")
+    add(f"![Step responses]({step_plot(spec, figures)})")
+    add("")
+
+    add("## 7. Reference input")
+    add("")
+    rin = worst(values, {"name": "input_resistance", "max": 1})
+    add("The input resistance at iref at 1 Hz is "
+        + ", ".join(f"{rin[corner]:.1f} kohm at {corner}" for corner in CORNERS if corner in rin)
+        + " (input bench, extracted). A1's bias is a copy of the unit current, so its trip "
+        "point moves with the reference and the input looks like the 1/gm of a diode at 1 uA. "
+        "The reference loops hold their phase margin with up to 1 pF on iref, the largest "
+        "source capacitance (row pm_ref_1p in section 4).")
+    add("")
+
+    add("## 8. Loop stability")
+    add("")
+    add("The phase margins of section 4 come from the stability bench, which breaks each "
+        "loop at the cascode gate (and the reference loop also at y) at the codes that "
+        "load it least and most. The curves below are at tt.")
+    add("")
+    add(f"![Loop gains]({loop_plot(spec, figures)})")
+    add("")
+
+    add("## 9. Noise")
+    add("")
+    add("Output current noise at 1 kHz and code 127 is an estimate from ngspice's .noise, "
+        "which has no periodic noise analysis. The split by group comes from the per-device "
+        "contributions of the model bench's noise deck, mean of the mismatch samples "
+        "(extracted); the groups add in power. The bench's reference source is included, "
+        "as it is in the noise row.")
+    add("")
+    groups = list(model.NOISE_GROUPS)
+    body = [[group] + [f"{model_mean(corner, f'noise_{group}_pa'):.2f}" for corner in CORNERS]
+            for group in groups]
+    body.append(["total"] + [f"{model_mean(corner, 'noise_pa'):.2f}" for corner in CORNERS])
+    add(table(["Group (pA/rtHz)", "tt", "ss_cold", "ff_hot"], body))
+    add("")
+    add(f"![Noise spectrum]({noise_plot(run, models, figures)})")
+    add("")
+
+    add("## 10. Supply rejection")
+    add("")
+    add("A DC step of avdd moves full scale by "
+        + ", ".join(f"{model_mean(corner, 'supply_na_per_mv'):.3f} nA/mV at {corner}"
+                    for corner in CORNERS)
+        + " (model bench, extracted core at code 127), so 50 mV of slow ripple moves it by "
+        + ", ".join(f"{model_mean(corner, 'ripple_dc_na'):.1f} nA" for corner in CORNERS)
+        + ". The curve gives the small-signal movement for 50 mV peak from 10 Hz to 10 MHz; "
+        "the dots are the ripple bench's transient figures at 100 kHz and 1 MHz.")
+    add("")
+    add(f"![Supply rejection]({ripple_plot(run, models, values, figures)})")
+    add("")
+
+    add("## 11. Logic")
+    add("")
+    add("burca_logic is checked by a self-checking Icarus testbench and a reset test (rows "
+        "logic_bench and logic_reset), and placed and routed by the stock ORFS flow for "
+        "sky130hd with the clock constrained at 100 MHz and a 5 % derate. The flow figures "
+        "below come from the flow bench of the same run.")
+    add("")
+    add(table(["Figure", "Slow", "Fast"], [
+        ["Setup slack (ns)", number(flow.get("setup_slack_slow_ns")), number(flow.get("setup_slack_fast_ns"))],
+        ["Hold slack (ns)", number(flow.get("hold_slack_slow_ns")), number(flow.get("hold_slack_fast_ns"))],
+        ["Routing violations", number(flow.get("route_violations")), ""],
+    ]))
+    add("")
+    add("![Logic layout](figures/burca_logic_layout.png)")
+    add("")
+
+    add("## 12. Area")
+    add("")
+    add("Only the unit array and the logic are drawn. The other analog blocks are "
+        "schematics, so the area of the whole DAC is not known yet.")
+    add("")
+    add(table(["Block", "Width (um)", "Height (um)", "Area (um2)"], [
+        ["burca_units", f"{units_width:.2f}", f"{units_height:.2f}", f"{units_width * units_height:.0f}"],
+        ["burca_logic (die)", f"{logic_width:.2f}", f"{logic_height:.2f}", f"{logic_width * logic_height:.0f}"],
+    ]))
+    add("")
+    add("![Unit array layout](figures/burca_units_layout.png)")
+    add("")
+
+    add("## 13. Open items")
+    add("")
+    add("The open list of the project (signoff/pending) at the time of this datasheet, "
+        "verbatim:")
+    add("")
+    add("\n".join("    " + line for line in pending.splitlines()))
+    add("")
+    return "\n".join(out)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="scripts/datasheet.py")
+    parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "burca"))
+    parser.add_argument("--records", default=str(ROOT / "doc" / "records" / "model.json"))
+    parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
+    args = parser.parse_args(argv)
+    output = Path(args.out)
+    try:
+        text = document(Path(args.run), Path(args.records), output.parent)
+    except (MeasureError, OSError, KeyError, ValueError) as error:
+        print(f"datasheet.py: {error}", file=sys.stderr)
+        return 1
+    output.write_text(text)
+    print(f"datasheet.py: wrote {output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
