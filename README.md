@@ -145,7 +145,7 @@ worst corner is given for each row.
 | step_dump_127_0 | 2 us | 1.119 us | ff_hot | extracted array |
 | dac_to_reference | 10.9 to 11.45 | 11.00 to 11.33 | ss_cold to ff_hot | extracted array |
 | model_agreement | 0.2 LSB | not built | pending | |
-| logic_bench, logic_reset | 0 | not built | pending | |
+| logic_bench, logic_reset | 0 | 0 and 0 | no corner, section 8 | RTL and gate netlist |
 | flow_route, flow_setup, flow_hold | 0 | not built | pending | |
 
 The rows from transfer_codes down are the project's own. The wake rows step each
@@ -194,10 +194,56 @@ the unit array into `build/gds/burca_units.gds`, and checks that the committed g
 
 ## 7. Tools
 
-The flow needs ngspice, Yosys with read_slang, Magic, Netgen and KLayout, Python 3
+The flow needs ngspice, Yosys with read_slang, Icarus Verilog, Magic, Netgen and KLayout, Python 3
 with numpy, pytest and gdstk, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
 project's sign-off tool. The figures are drawn by `scripts/plot_results.py` and
 `scripts/plot_layout.py`, which also need matplotlib (`requirements-plot.txt`) and
 are not part of CI. The last
 line that signoff prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in `signoff/pending`.
+
+## 8. Logic testbench
+
+burca_logic is simulated in Icarus Verilog (`-g2012`) by two testbenches in
+`tb/`. Each runs on the RTL and on the synthesised gate netlist
+`build/logic/burca_logic.v`, which uses the kit's functional cell models with a
+unit delay of 1 ns a flop.
+
+The self-checking testbench (`tb/burca_logic_tb.sv`) holds its own model of the
+latches, with sel_t written as a shift of ones. It steps every code up and down,
+the thermometer carries (15 to 16, 63 to 64, 111 to 112), binary steps inside a
+group, full scale both ways and every one of the 16384 code-to-code pairs. Reset
+is asserted ten times, eight of them from code 127, and clocked while low with
+code 127 on the inputs. The outputs are compared after every clock edge, and again
+between each code change and the edge that loads it, to show that nothing moves
+without an edge. A pair that was never stepped counts as a failure.
+
+The reset test (`tb/burca_logic_reset_tb.sv`) asserts rst_n by an assignment at
+time zero, because a variable initialiser gives the asynchronous reset no falling
+edge. It counts the output bits that are x or z after reset, first with clk and
+code unknown, then with each of them driven, after release between edges, and
+after a second reset from an unknown state.
+
+    make build/logic/burca_logic.spice
+    scripts/logic_bench.sh
+
+The script prints the checks and failures of each netlist, then `failures` and
+`reset_unknowns` summed over both netlists, which are the figures of the rows
+logic_bench and logic_reset (command bench logic of `signoff/burca.toml`). It
+exits non-zero when a testbench does not compile or run, when a figure line is
+missing or repeated, and when the gate netlist is missing or older than the RTL.
+
+The following figures come from `signoff sim signoff/burca.toml logic` (Icarus
+Verilog 13.0), which took about 2 s.
+
+| Netlist | Checks | Failures | Reset checks | Unknown output bits |
+|---|---|---|---|---|
+| RTL | 66140 | 0 | 13 | 0 |
+| Gate netlist | 66140 | 0 | 13 | 0 |
+
+The planted logic fault writes `>=` for `>` in the thermometer decode. Its build
+remakes only the Verilog netlist, because `scripts/logic_to_spice.py` stops on the
+tie cell that synthesis then inserts (listed in `signoff/pending`). The faults
+check (`signoff run signoff/burca.toml --only faults`) reported it caught by
+logic_bench with 115646 failures, and `signoff sim` of the logic bench in a
+patched copy gave 57823 on each netlist.
