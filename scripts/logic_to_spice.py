@@ -77,7 +77,16 @@ def name_nets(module):
 
 
 # Instances
-def instance_line(cell_name, cell, kit_cell, names):
+def pin_direction(cell, port, modules):
+    """Yosys lists no direction for a pin left open (conb_1's unused LO, say),
+    so the cell's own blackbox module in the same netlist is asked too."""
+    direction = cell.get("port_directions", {}).get(port)
+    if direction is None:
+        direction = modules.get(cell["type"], {}).get("ports", {}).get(port, {}).get("direction")
+    return direction
+
+
+def instance_line(cell_name, cell, kit_cell, names, modules):
     connections = cell["connections"]
     for pin in connections:
         if pin not in kit_cell["ports"]:
@@ -91,7 +100,7 @@ def instance_line(cell_name, cell, kit_cell, names):
             if len(bits) != 1 or not isinstance(bits[0], int):
                 fail(f"{cell['type']} pin {port} (instance {cell_name}) is connected to {bits}")
             nodes.append(names.get(bits[0], f"n{bits[0]}"))
-        elif cell.get("port_directions", {}).get(port) == "output":
+        elif pin_direction(cell, port, modules) == "output":
             nodes.append(f"{cell_name}_{port}_open")
         else:
             fail(f"{cell['type']} pin {port} (instance {cell_name}) has no connection")
@@ -125,7 +134,7 @@ def main():
             fail(f"cell type {cell['type']} (instance {cell_name}) is not in {args.cells}")
         local = cell_name if not cell["hide_name"] else f"U{index}"
         local = re.sub(r"[^A-Za-z0-9_]", "_", local)
-        lines.append(instance_line(local, cell, kit[cell["type"]], names))
+        lines.append(instance_line(local, cell, kit[cell["type"]], names, design["modules"]))
         if cell["type"] not in used:
             used.append(cell["type"])
 

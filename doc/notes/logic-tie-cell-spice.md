@@ -10,8 +10,8 @@ to the HI pin of a conb_1 cell and leaves LO unused. Yosys lists only connected
 pins under an instance's port directions, so logic_to_spice.py cannot tell that the
 unused LO pin is an output and refuses it. The clean design uses no tie cell.
 
-**Fix.** The fault's build remakes only the Verilog netlist (`yosys -q -c
-scripts/synth_logic.tcl`), which is all that the logic testbench reads. The
-converter should take the direction of an unconnected pin from the cell's own
-module in the same JSON file, where Yosys lists every port of the Liberty cell.
-That change stands as a row in `signoff/pending` until the converter is mended.
+**Fix.** logic_to_spice.py now takes the direction of a pin that Yosys leaves out
+of an instance's port directions from the cell's own blackbox module in the same
+JSON file, where every port of the Liberty cell is listed. With the fault applied,
+the converter writes conb_1 with its LO pin on an open node (17 instances). The
+fault's build remakes both netlists again through make.
