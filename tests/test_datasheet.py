@@ -1,0 +1,56 @@
+# ==============================================================================
+# test_datasheet.py  tests of the datasheet's figure picking
+# ==============================================================================
+import importlib.util
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from burca.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("datasheet", ROOT / "scripts" / "datasheet.py")
+datasheet = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(datasheet)
+
+VALUES = """row,where,value,unit,netlist
+dnl,tt sample 1,0.13,LSB,schematic
+dnl,tt sample 2,0.19,LSB,schematic
+dnl,ss_cold sample 1,0.21,LSB,schematic
+dnl,ss_cold sample 2,0.11,LSB,schematic
+pm_out,tt,84.5,deg,schematic
+pm_out,ff_hot,83.9,deg,schematic
+pm_out,ff_hot,86.0,deg,schematic
+logic_bench,,,,
+"""
+
+
+def values(tmp_path, text=VALUES):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    return datasheet.read_values(path)
+
+
+def test_worst_of_a_max_row_in_either_order(tmp_path):
+    found = datasheet.worst(values(tmp_path), {"name": "dnl", "max": 0.5})
+    assert found == {"tt": 0.19, "ss_cold": 0.21}
+
+
+def test_worst_of_a_min_row_is_the_least(tmp_path):
+    found = datasheet.worst(values(tmp_path), {"name": "pm_out", "min": 55})
+    assert found == {"tt": 84.5, "ff_hot": 83.9}
+
+
+def test_garbled_value_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        values(tmp_path, VALUES.replace("0.21", "0.2l"))
+
+
+def test_missing_run_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "datasheet.py"),
+                             "--run", str(tmp_path / "none"), "--out", str(tmp_path / "ds.md")],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert not (tmp_path / "ds.md").exists()
