@@ -185,6 +185,7 @@ class Spread:
     mirror_ratio: float
     sigma_unit: float             # sigma(dI/I) of one unit
     sigma_pair: float             # sigma(dI/I) of one series pair
+    sigma_mirror: float = 0.0     # sigma of the PMOS mirror ratio, relative
 
 
 def draw_segments(spread, rng):
@@ -200,7 +201,8 @@ def draw_gain_error(spread, segments, rng):
     pairs = 1 + spread.sigma_pair * rng.standard_normal(REFERENCE_PAIRS + COPY_PAIRS)
     reference = spread.reference_pair * pairs[:REFERENCE_PAIRS].sum()
     copy = spread.copy_pair * pairs[REFERENCE_PAIRS:].sum()
-    return gain_error(segments, reference, copy, spread.mirror_ratio)
+    mirror = spread.mirror_ratio * (1 + spread.sigma_mirror * rng.standard_normal())
+    return gain_error(segments, reference, copy, mirror)
 
 
 def monte_carlo(spread, draws, seed):

@@ -21,6 +21,7 @@ from burca.measure import MeasureError, fail
 DNL_LIMIT     = 0.5     # LSB, the specification's
 INL_LIMIT     = 1.0     # LSB, the specification's
 INL_STRETCH   = 0.5     # LSB, the specification's stretch row
+GAIN_LIMIT    = 0.03    # the project's row model_gain
 FOLDER        = re.compile(r"(?P<corner>\w+?)_sample_(?P<sample>\d+)")
 
 
@@ -50,7 +51,22 @@ def read_runs(runs):
     return corners
 
 
-def spread_of(samples):
+def mirror_sigma(corners):
+    """Relative sigma of the PMOS mirror ratio, pooled over every corner's
+    samples about that corner's mean. The model bench reads the ratio from the
+    core's operating point and has no deck of its own for it, so this rests on
+    few samples and is a rough figure."""
+    deviations, count = 0.0, 0
+    for samples in corners.values():
+        ratios = np.array([s["core"]["mirror_ratio"] for s in samples], dtype=float)
+        deviations += float(np.sum((ratios / ratios.mean() - 1) ** 2))
+        count += ratios.size - 1
+    if count < 1:
+        fail("the mirror sigma needs at least two samples at one corner")
+    return float(np.sqrt(deviations / count))
+
+
+def spread_of(samples, sigma_mirror):
     """Nominal currents as the mean over the samples, sigmas pooled in power."""
     def mean(values):
         values = np.array(values, dtype=float)
@@ -68,14 +84,15 @@ def spread_of(samples):
         mirror_ratio=mean([s["core"]["mirror_ratio"] for s in samples]),
         sigma_unit=float(np.sqrt(mean([s["sigma"]["unit"] ** 2 for s in samples]))),
         sigma_pair=float(np.sqrt(mean([s["sigma"]["pair"] ** 2 for s in samples]))),
+        sigma_mirror=sigma_mirror,
     )
 
 
 # ------------------------------------------------------------------------------
 # Records
 # ------------------------------------------------------------------------------
-def corner_record(samples, draws, seed):
-    spread = spread_of(samples)
+def corner_record(samples, draws, seed, sigma_mirror):
+    spread = spread_of(samples, sigma_mirror)
     dnl, inl, gain = model.monte_carlo(spread, draws, seed)
     meets = (dnl <= DNL_LIMIT) & (inl <= INL_LIMIT)
     return {
@@ -91,6 +108,7 @@ def corner_record(samples, draws, seed):
         "stretch_yield_pct": float(np.mean(inl <= INL_STRETCH) * 100),
         "gain_mean_pct": float(gain.mean() * 100), "gain_sigma_pct": float(gain.std(ddof=1) * 100),
         "gain_min_pct": float(gain.min() * 100), "gain_max_pct": float(gain.max() * 100),
+        "gain_over_limit": int(np.count_nonzero(np.abs(gain) > GAIN_LIMIT)),
         "agreement_lsb": [float(s["figures"]["inl_error_lsb"]) for s in samples],
     }
 
@@ -105,8 +123,9 @@ def markdown(records, draws, seed, runs):
         "which simulates the extracted unit array and the other blocks as schematics at",
         "each corner and seed. The draws vary each DAC unit and each reference and copy",
         "pair about the corner's nominal current with the sigma of the bench's mismatch",
-        f"deck. {draws} draws a corner, generator seed {seed}. The PMOS mirror ratio is",
-        "held at its nominal value in the draws.",
+        f"deck. {draws} draws a corner, generator seed {seed}. The PMOS mirror ratio",
+        "varies with the sigma of the bench's samples about each corner's mean, pooled",
+        "over the corners, which rests on few samples.",
         "",
         "## 1. Linearity and yield",
         "",
@@ -128,15 +147,18 @@ def markdown(records, draws, seed, runs):
         "## 2. Full-scale gain error",
         "",
         "The gain error is full scale over 12.7 times the current into iref, less one.",
-        "Its spread comes from the reference and copy pairs and the DAC units.",
+        "Its spread comes from the reference and copy pairs, the PMOS mirror and the",
+        "DAC units.",
         "",
-        "| Corner | sigma pair | Mean | Sigma | Min | Max |",
-        "|---|---|---|---|---|---|",
+        "| Corner | sigma pair | sigma mirror | Mean | Sigma | Min | Max | Draws over 3 % |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for corner, r in records.items():
         lines.append(
-            f"| {corner} | {r['spread']['sigma_pair'] * 100:.2f} % | {r['gain_mean_pct']:+.3f} % | "
-            f"{r['gain_sigma_pct']:.3f} % | {r['gain_min_pct']:+.3f} % | {r['gain_max_pct']:+.3f} % |")
+            f"| {corner} | {r['spread']['sigma_pair'] * 100:.2f} % | "
+            f"{r['spread']['sigma_mirror'] * 100:.2f} % | {r['gain_mean_pct']:+.3f} % | "
+            f"{r['gain_sigma_pct']:.3f} % | {r['gain_min_pct']:+.3f} % | {r['gain_max_pct']:+.3f} % | "
+            f"{r['gain_over_limit']} |")
     lines += [
         "",
         "## 3. Agreement of the model bench",
@@ -163,7 +185,8 @@ def main(argv=None):
         if args.draws < 1000:
             fail(f"a long record needs at least 1000 draws a corner, got {args.draws}")
         corners = read_runs(args.runs)
-        records = {corner: corner_record(samples, args.draws, args.seed)
+        sigma_mirror = mirror_sigma(corners)
+        records = {corner: corner_record(samples, args.draws, args.seed, sigma_mirror)
                    for corner, samples in sorted(corners.items())}
     except MeasureError as error:
         print(f"burca.records: {error}", file=sys.stderr)

@@ -1,12 +1,13 @@
 # ==============================================================================
 # test_model.py  tests of the error-budget model and its bench
 # ==============================================================================
+import json
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from burca import model, model_bench
+from burca import model, model_bench, records
 from burca.measure import MeasureError
 
 CASES = Path(__file__).resolve().parent / "cases" / "model"
@@ -256,3 +257,72 @@ def test_bad_raw_files_fail(tmp_path, damage):
         path.write_text(text.replace("No. Variables: 8", "No. Variables: 9"))
     with pytest.raises(MeasureError):
         model_bench.read_ascii_raw(path)
+
+
+# ------------------------------------------------------------------------------
+# Long records
+# ------------------------------------------------------------------------------
+def record(mirror=1.0, unit=LSB):
+    units = {f"seg_t{k}": 16 * unit for k in range(1, 8)}
+    units.update({"seg_b3": 8 * unit, "seg_b2": 4 * unit, "seg_b1": 2 * unit, "seg_b0": unit,
+                  "keep_out": 11e-9, "keep_dump": 11e-9, "reference": 1.14e-6, "copy": 0.14e-6})
+    return {"parameters": {"units": units, "core": {"mirror_ratio": mirror},
+                           "sigma": {"unit": 0.02, "pair": 0.01}},
+            "figures": {"inl_error_lsb": 0.001}}
+
+
+def write_runs(folder, corners):
+    for corner, mirrors in corners.items():
+        for sample, mirror in enumerate(mirrors, start=1):
+            path = folder / f"{corner}_sample_{sample}"
+            path.mkdir(parents=True)
+            (path / "model.json").write_text(json.dumps(record(mirror)))
+
+
+def test_mirror_sigma_is_pooled_about_each_corner(tmp_path):
+    write_runs(tmp_path, {"tt": [0.99, 1.01], "ff_hot": [1.98, 2.02]})
+    corners = records.read_runs(tmp_path)
+    # each corner deviates by 1 % either way, one degree of freedom each
+    assert records.mirror_sigma(corners) == pytest.approx(np.sqrt(4e-4 / 2), rel=1e-9)
+
+
+def test_spread_takes_the_unit_from_the_dac_total(tmp_path):
+    write_runs(tmp_path, {"tt": [1.0, 1.0]})
+    spread = records.spread_of(records.read_runs(tmp_path)["tt"], 0.0)
+    assert spread.unit == pytest.approx(LSB)
+    assert spread.reference_pair == pytest.approx(1.14e-6 / 24)
+    assert spread.copy_pair == pytest.approx(0.14e-6 / 3)
+
+
+def test_gain_over_the_limit_is_counted(tmp_path):
+    write_runs(tmp_path, {"tt": [1.0, 1.0]})
+    samples = records.read_runs(tmp_path)["tt"]
+    quiet = records.corner_record(samples, 200, seed=1, sigma_mirror=0.0)
+    assert quiet["gain_over_limit"] == 0
+    loud = records.corner_record(samples, 200, seed=1, sigma_mirror=0.5)
+    assert 0 < loud["gain_over_limit"] < 200
+
+
+@pytest.mark.parametrize("damage", ["garble", "missing_key", "bad_name", "empty"])
+def test_bad_runs_fail(tmp_path, damage):
+    write_runs(tmp_path, {"tt": [1.0, 1.0]})
+    path = tmp_path / "tt_sample_1" / "model.json"
+    if damage == "garble":
+        path.write_text(path.read_text()[:40])
+    elif damage == "missing_key":
+        data = json.loads(path.read_text())
+        del data["parameters"]["sigma"]
+        path.write_text(json.dumps(data))
+    elif damage == "bad_name":
+        path.parent.rename(tmp_path / "tt-one")
+    elif damage == "empty":
+        for folder in tmp_path.iterdir():
+            (folder / "model.json").unlink()
+    with pytest.raises(MeasureError):
+        records.read_runs(tmp_path)
+
+
+def test_records_refuse_short_runs(tmp_path):
+    write_runs(tmp_path, {"tt": [1.0, 1.0]})
+    assert records.main([str(tmp_path), "--draws", "999", "--seed", "1",
+                         "--out", str(tmp_path / "r.md")]) == 1
