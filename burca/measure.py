@@ -250,10 +250,10 @@ def settle(time, current, t0, tol, final_from=None, step=None, step_tol=None):
     return settling_time(time, current, t0, final, tol)
 
 
-def glitch_charge(time, current, t0, until, final_from):
-    """Charge in coulombs between the output and an ideal step to its final
-    value at t0: the integral of I - I_final from t0 to until. I_final is the
-    mean from final_from to until."""
+def glitch_lobes(time, current, t0, until, final_from):
+    """Areas in coulombs of the parts of I - I_final above and below zero from
+    t0 to until, where I_final is the mean from final_from to until. Kept apart,
+    so that a glitch of two lobes does not cancel itself."""
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
     check_increasing(time, "time")
@@ -262,7 +262,24 @@ def glitch_charge(time, current, t0, until, final_from):
              f"must rise in that order within the record, which runs from {time[0]:g} "
              f"to {time[-1]:g} s")
     final = window_mean(time, current, final_from, until)
-    return window_mean(time, current - final, t0, until) * (until - t0)
+
+    # Zero crossings are added as samples, so each lobe is integrated whole.
+    inside = (time > t0) & (time < until)
+    t = np.concatenate(([t0], time[inside], [until]))
+    error = np.interp(t, time, current) - final
+    crossing = np.flatnonzero(np.sign(error[:-1]) * np.sign(error[1:]) < 0)
+    t_cross = t[crossing] - error[crossing] * (t[crossing + 1] - t[crossing]) / \
+        (error[crossing + 1] - error[crossing])
+    t = np.insert(t, crossing + 1, t_cross)
+    error = np.insert(error, crossing + 1, 0.0)
+    return (np.trapezoid(np.clip(error, 0, None), t),
+            np.trapezoid(np.clip(error, None, 0), t))
+
+
+def glitch_charge(time, current, t0, until, final_from):
+    """The larger lobe of glitch_lobes, with its sign."""
+    above, below = glitch_lobes(time, current, t0, until, final_from)
+    return above if above >= -below else below
 
 
 def wake(time, current, t0, target, tol):

@@ -172,6 +172,16 @@ def agreement(model_currents, transistor_currents):
     return float(np.max(np.abs(inl_model - inl_transistors)))
 
 
+def agreement_share(model_currents, transistor_currents):
+    """Agreement over the transistors' worst |INL|. A model that lost its
+    mismatch term, or took another seed's draws, scores near 1."""
+    _, inl_transistors = end_point(transistor_currents)
+    worst = float(np.max(np.abs(inl_transistors)))
+    if worst == 0:
+        fail("the transistor INL is zero at every code, so the share is undefined")
+    return agreement(model_currents, transistor_currents) / worst
+
+
 # ------------------------------------------------------------------------------
 # Mismatch draws for the long records
 # ------------------------------------------------------------------------------

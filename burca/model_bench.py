@@ -319,8 +319,11 @@ def run(work, header, netlist):
     gain_model = model.gain_error(segments, units["reference"], units["copy"], core["mirror_ratio"])
     gain_transistors = (transistors[-1] - transistors[0]) / core["iin"] / model.IDEAL_GAIN - 1
 
+    if not sigma_unit > 0 or not sigma_pair > 0:
+        fail("the mismatch deck shows no spread, so the run has no mismatch")
     figures = [
         ("inl_error_lsb", model.agreement(currents, transistors)),
+        ("inl_error_share", model.agreement_share(currents, transistors)),
         ("inl_lsb", np.max(np.abs(inl_model))),
         ("dnl_lsb", np.max(np.abs(dnl_model))),
         ("inl_transistors_lsb", np.max(np.abs(inl_transistors))),

@@ -51,19 +51,15 @@ def read_runs(runs):
     return corners
 
 
-def mirror_sigma(corners):
-    """Relative sigma of the PMOS mirror ratio, pooled over every corner's
-    samples about that corner's mean. The model bench reads the ratio from the
-    core's operating point and has no deck of its own for it, so this rests on
-    few samples and is a rough figure."""
-    deviations, count = 0.0, 0
-    for samples in corners.values():
-        ratios = np.array([s["core"]["mirror_ratio"] for s in samples], dtype=float)
-        deviations += float(np.sum((ratios / ratios.mean() - 1) ** 2))
-        count += ratios.size - 1
-    if count < 1:
-        fail("the mirror sigma needs at least two samples at one corner")
-    return float(np.sqrt(deviations / count))
+def mirror_sigma(samples):
+    """Relative sigma of the PMOS mirror ratio over one corner's samples. The
+    model bench reads the ratio from the core's operating point and has no deck
+    of its own for it, and a seed gives the same draws at every corner, so this
+    rests on few samples and is a rough figure."""
+    ratios = np.array([s["core"]["mirror_ratio"] for s in samples], dtype=float)
+    if ratios.size < 2:
+        fail("the mirror sigma needs at least two samples")
+    return float(np.std(ratios, ddof=1) / ratios.mean())
 
 
 def spread_of(samples, sigma_mirror):
@@ -123,9 +119,10 @@ def markdown(records, draws, seed, runs):
         "which simulates the extracted unit array and the other blocks as schematics at",
         "each corner and seed. The draws vary each DAC unit and each reference and copy",
         "pair about the corner's nominal current with the sigma of the bench's mismatch",
-        f"deck. {draws} draws a corner, generator seed {seed}. The PMOS mirror ratio",
-        "varies with the sigma of the bench's samples about each corner's mean, pooled",
-        "over the corners, which rests on few samples.",
+        f"deck. {draws} draws a corner, from generator seeds {seed} upward in the order",
+        "of the table. The PMOS mirror ratio varies with the sigma of the three typical",
+        "samples, which is a rough figure. A seed gives the same draws at every corner,",
+        "so the corners' samples are not independent of each other.",
         "",
         "## 1. Linearity and yield",
         "",
@@ -185,9 +182,13 @@ def main(argv=None):
         if args.draws < 1000:
             fail(f"a long record needs at least 1000 draws a corner, got {args.draws}")
         corners = read_runs(args.runs)
-        sigma_mirror = mirror_sigma(corners)
-        records = {corner: corner_record(samples, args.draws, args.seed, sigma_mirror)
-                   for corner, samples in sorted(corners.items())}
+        # The typical corner's samples give the mirror sigma for every corner, and
+        # each corner draws from its own generator seed.
+        if "tt" not in corners:
+            fail("the records need the typical corner's samples for the mirror sigma")
+        sigma_mirror = mirror_sigma(corners["tt"])
+        records = {corner: corner_record(samples, args.draws, args.seed + index, sigma_mirror)
+                   for index, (corner, samples) in enumerate(sorted(corners.items()))}
     except MeasureError as error:
         print(f"burca.records: {error}", file=sys.stderr)
         return 1

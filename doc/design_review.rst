@@ -201,7 +201,91 @@ the following table.
      - The comment gives the measured figure.
      - noise row
 
-4. Notes on the cases
+4. Review of the model, logic testbench and flow
+------------------------------------------------
+
+The error-budget model, the logic testbenches and the logic flow were read by one
+reviewer who had no part in them, against the requirements and the plan. The
+reviewer reran the model's figures from the recorded runs, ran the logic
+testbenches on altered RTL copies, ran the flow in a scratch copy and built
+small scratch decks. Every finding below was shown by such a case, and each was
+mended before the closing CI run unless the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A model whose INL is the straight line scores 0.10 to 0.19 LSB against the
+       nine recorded sweeps, inside model_agreement's 0.2 LSB, and so does a model
+       that took another seed's draws. The transistor INL is itself under 0.2 LSB.
+     - could pass a failing model
+     - The bench also prints the error over the worst transistor INL, and the
+       project's row model_agreement_share holds it to 0.1. The bench fails when
+       the mismatch deck shows no spread.
+     - model bench, tests of agreement_share
+   * - M2
+     - A transparent latch, or a flop on both edges, passed the logic testbench
+       with 66140 checks and no failure, because the code moved only while clk was
+       low.
+     - could pass a failing design
+     - The testbench also moves the code in the high phase and on the falling
+       edge. Both altered RTL copies now fail.
+     - logic bench, tests of the logic bench
+   * - M3
+     - The planted mirror fault gives a mirror ratio of about 0.63, not 0.5. At
+       ff_hot two of three samples stay inside model_gain's 3 % (estimate from the
+       recorded block currents).
+     - degrades margin
+     - None. tt and ss_cold catch it by 0.9 points or more, and one corner is
+       enough.
+     - faults check
+   * - M4
+     - The 24 reference pairs as a plain diode at 1 uA give 86 to 98 kohm, which
+       would have met input_resistance's first limit of 100 kohm.
+     - could pass a failing design
+     - The limit is 60 kohm, against 34 to 45 kohm measured.
+     - input bench
+   * - M5
+     - glitch_charge integrated the signed error, so a two-lobed glitch cancelled.
+       On the tt 63 to 64 step the net was -0.06 fC while the lobes were +0.28 and
+       -0.34 fC.
+     - wrong figure
+     - glitch_lobes keeps the lobes apart, and the datasheet prints both.
+     - tests of glitch_lobes
+   * - M6
+     - The datasheet called every row's figure extracted, while signoff names the
+       runs schematic (any block in them is a schematic).
+     - wrong figure
+     - The datasheet prints signoff's netlist column and says that the unit array
+       is extracted in every run.
+     - datasheet
+   * - M7
+     - A seed gives the same draws at every corner, so the mirror sigma pooled
+       over corners counted six degrees of freedom where there are about two, and
+       every corner drew from one generator seed.
+     - cosmetic
+     - The mirror sigma comes from the typical samples alone, and each corner has
+       its own generator seed.
+     - tests of records
+
+The reviewer also found these holding: the block decks take the sweep's
+mismatch draws (agreement 0.00014 to 0.00056 LSB in all nine samples), the
+model's gain error meets the sweep's within 0.005 points, the model's
+full-scale shift meets the compliance bench's within 5 %, the small-signal
+ripple at 100 kHz (6.4 nA at tt) is near the ripple bench's 7.07 nA, the array's
+devices are classed as 127 DAC, 48 reference, 6 copy, 16 keep-alive and 104
+dummy devices, and the flow's derate, corners and constraints are as the README
+gives them. The routed netlist of the flow (6_final.v) also passes both logic
+testbenches. Not checked by the review: the mirror fault through signoff at
+ss_cold and ff_hot, and the Liberty corners above 85 C.
+
+5. Notes on the cases
 ---------------------
 
 S1 could not be reproduced on the schematic. Without the added device, both the

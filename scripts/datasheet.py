@@ -54,6 +54,16 @@ def rows_of(config):
     return rows + data.get("spec", [])
 
 
+def netlist_marks(path):
+    """The netlist column that signoff gives each row."""
+    marks = {}
+    with open(path) as file:
+        for record in csv.DictReader(file):
+            if record["value"] != "":
+                marks.setdefault(record["row"], set()).add(record["netlist"])
+    return {row: ", ".join(sorted(found)) for row, found in marks.items()}
+
+
 def read_values(path):
     """Row figures of the run by row and corner, as lists."""
     if not path.exists():
@@ -207,13 +217,13 @@ def loop_plot(spec, output):
 # Figures of the run
 # ------------------------------------------------------------------------------
 def glitches(spec):
-    """Charge against an ideal step, in fC, for each step and corner."""
+    """Lobes above and below the final value, in fC, for each step and corner."""
     table = {}
     for corner in CORNERS:
         time, (current,) = measure.read_wrdata(spec / "step" / corner / "step_out.txt", 1)
         for name, (t0, until) in STEPS.items():
-            charge = measure.glitch_charge(time, current, t0, until, until - FINAL_WINDOW)
-            table.setdefault(name, {})[corner] = charge * 1e15
+            above, below = measure.glitch_lobes(time, current, t0, until, until - FINAL_WINDOW)
+            table.setdefault(name, {})[corner] = (above * 1e15, below * 1e15)
     return table
 
 
@@ -334,11 +344,15 @@ def document(run, records_path, output):
     add("")
     add("The following table gives the worst figure of each row at each corner (of every "
         "mismatch sample where the row takes samples) against its limit, from the last "
-        "`make check` run on the extracted array. Rows marked *stretch* gate nothing.")
+        "`make check` run. The last column is the netlist that signoff names for the row. "
+        "signoff calls a run schematic while any block in it is one. In every run the "
+        "unit array is Magic's extraction of the drawn layout, and the other analog blocks "
+        "are schematics. Rows marked *stretch* gate nothing.")
     add("")
+    marks = netlist_marks(spec / "values.csv")
     body = []
     for row in rows:
-        if row["name"] in ("model_agreement", "model_gain", "logic_bench", "logic_reset",
+        if row["name"] in ("model_agreement", "model_agreement_share", "model_gain", "logic_bench", "logic_reset",
                            "flow_route", "flow_setup", "flow_hold"):
             continue
         limit = (f"at most {row['max']:g}" if "max" in row else "") + \
@@ -347,8 +361,9 @@ def document(run, records_path, output):
         found = worst(values, row)
         about = row.get("about", row["name"]) + (" (stretch)" if row.get("stretch") else "")
         body.append([about, f"{limit} {row.get('unit', '')}".strip()]
-                    + [number(found.get(corner)) for corner in CORNERS])
-    add(table(["Parameter", "Limit", "tt", "ss_cold", "ff_hot"], body))
+                    + [number(found.get(corner)) for corner in CORNERS]
+                    + [marks.get(row["name"], "not run")])
+    add(table(["Parameter", "Limit", "tt", "ss_cold", "ff_hot", "Netlist"], body))
     add("")
     add("Figures of rows that run at one corner (the logic bench, the flow) are in sections "
         "11 and 12.")
@@ -393,13 +408,15 @@ def document(run, records_path, output):
     add("## 6. Dynamic behaviour")
     add("")
     add("Code steps are taken through the logic into the standard load (10 kohm and 20 pF "
-        "to 0.9 V). The charge is the integral of the output current less its final value "
-        "from the clock edge to the end of the step window (5.5 us), so it holds the "
-        "finite rise of a large step as well as its glitch. Extracted, step bench.")
+        "to 0.9 V). The charge is the area of the output current less its final value "
+        "from the clock edge to the end of the step window (5.5 us), kept apart above and "
+        "below zero so that a glitch of two lobes does not cancel. For a large step the "
+        "lobe below zero holds the finite rise as well as any glitch. Step bench, "
+        "extracted array.")
     add("")
-    body = [[name] + [f"{charges[corner]:+.1f}" for corner in CORNERS]
+    body = [[name] + [f"{charges[corner][0]:+.2f} / {charges[corner][1]:+.2f}" for corner in CORNERS]
             for name, charges in glitches(spec).items()]
-    add(table(["Step", "tt (fC)", "ss_cold (fC)", "ff_hot (fC)"], body))
+    add(table(["Step", "tt (fC, above / below)", "ss_cold (fC)", "ff_hot (fC)"], body))
     add("")
     add(f"![Step responses]({step_plot(spec, figures)})")
     add("")

@@ -78,7 +78,14 @@ module burca_logic_tb;
         #4 check("update");
         edge_window = 0;
 
-        #6 clk = 0;
+        // A transparent latch or a flop on both edges would pass a code that
+        // only moves while clk is low, so it also moves in the high phase and
+        // on the falling edge.
+        #1 code = ~value;
+        #2 check("high phase");
+        #3 clk = 0;
+        code = value ^ 7'b1010101;
+        #1 check("falling edge");
 
         if (last_code >= 0)
             pairs_seen[last_code][value] = 1;

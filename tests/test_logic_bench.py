@@ -25,7 +25,7 @@ def project(tmp_path):
 def run(project):
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     return subprocess.run(["bash", str(project / "scripts/logic_bench.sh")], env=environment,
-                          capture_output=True, text=True, timeout=300)
+                          capture_output=True, text=True)
 
 
 def figures(out):
@@ -64,6 +64,22 @@ def test_fault_in_rtl_counts_once(project):
     assert rows["gates"][1] == 0
     assert figures(result.stdout)["failures"] == rows["rtl"][1]
     assert "FAIL" in result.stderr
+
+
+@pytest.mark.parametrize("old, new", [
+    ("always_ff @(posedge clk or negedge rst_n)", "always_latch"),
+    ("always_ff @(posedge clk or negedge rst_n)", "always @(clk or negedge rst_n)"),
+])
+def test_latch_and_double_edge_rtl_are_caught(project, old, new):
+    # A transparent latch and a flop on both edges load a code that moves
+    # while clk is high or at its falling edge.
+    edit(project / "rtl/burca_logic.sv", old, new)
+    if new == "always_latch":
+        edit(project / "rtl/burca_logic.sv", "end else begin", "end else if (clk) begin")
+    os.utime(project / "build/logic/burca_logic.v")
+    result = run(project)
+    assert result.returncode == 0, result.stderr
+    assert table(result.stdout)["rtl"][1] > 0
 
 
 # ------------------------------------------------------------------------------

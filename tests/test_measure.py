@@ -642,3 +642,18 @@ def test_glitch_command(tmp_path, capsys):
     assert figures(out)["glitch_fc"] == pytest.approx(100, rel=0.02)
     assert_fails(capsys, "cannot read", "glitch", tmp_path / "none.txt", "--t0", 1e-6,
                  "--final-from", 3e-6, "--until", 4e-6, "--name", "glitch_fc")
+
+
+def test_glitch_of_two_lobes_does_not_cancel():
+    current = np.full_like(GLITCH_TIME, 6.4e-6)
+    current += np.where((GLITCH_TIME >= 1e-6) & (GLITCH_TIME < 1.02e-6), 1e-6, 0)
+    current -= np.where((GLITCH_TIME >= 1.02e-6) & (GLITCH_TIME < 1.05e-6), 1e-6, 0)
+    above, below = measure.glitch_lobes(GLITCH_TIME, current, 1e-6, 4e-6, 3e-6)
+    assert above == pytest.approx(20e-15, rel=0.01)
+    assert below == pytest.approx(-30e-15, rel=0.01)
+    assert measure.glitch_charge(GLITCH_TIME, current, 1e-6, 4e-6, 3e-6) \
+        == pytest.approx(-30e-15, rel=0.01)
+    # the other way round
+    mirrored = 12.8e-6 - current
+    assert measure.glitch_charge(GLITCH_TIME, mirrored, 1e-6, 4e-6, 3e-6) \
+        == pytest.approx(30e-15, rel=0.01)

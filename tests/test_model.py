@@ -279,11 +279,11 @@ def write_runs(folder, corners):
             (path / "model.json").write_text(json.dumps(record(mirror)))
 
 
-def test_mirror_sigma_is_pooled_about_each_corner(tmp_path):
-    write_runs(tmp_path, {"tt": [0.99, 1.01], "ff_hot": [1.98, 2.02]})
+def test_mirror_sigma_is_relative_to_the_mean(tmp_path):
+    write_runs(tmp_path, {"tt": [0.99, 1.01], "ff_hot": [1.96, 2.04]})
     corners = records.read_runs(tmp_path)
-    # each corner deviates by 1 % either way, one degree of freedom each
-    assert records.mirror_sigma(corners) == pytest.approx(np.sqrt(4e-4 / 2), rel=1e-9)
+    assert records.mirror_sigma(corners["tt"]) == pytest.approx(np.sqrt(2e-4), rel=1e-9)
+    assert records.mirror_sigma(corners["ff_hot"]) == pytest.approx(np.sqrt(8e-4), rel=1e-9)
 
 
 def test_spread_takes_the_unit_from_the_dac_total(tmp_path):
@@ -326,3 +326,14 @@ def test_records_refuse_short_runs(tmp_path):
     write_runs(tmp_path, {"tt": [1.0, 1.0]})
     assert records.main([str(tmp_path), "--draws", "999", "--seed", "1",
                          "--out", str(tmp_path / "r.md")]) == 1
+
+
+def test_share_of_a_model_without_mismatch_is_one():
+    transistors = ramp(bump(40, 0.15) + bump(90, -0.1))
+    assert model.agreement_share(ramp(), transistors) == pytest.approx(1.0, abs=1e-6)
+    assert model.agreement_share(transistors, transistors) == pytest.approx(0, abs=1e-9)
+
+
+def test_share_of_a_straight_sweep_fails():
+    with pytest.raises(MeasureError):
+        model.agreement_share(ramp(bump(40, 0.1)), ramp())

@@ -173,7 +173,54 @@ as single-thread runs of the CI decks while ten simulations shared the machine. 
 longest transient, took 105 to 134 s. In the clean-clone run that produced the
 table, `make check` took 556 s and the whole CI script 560 s on 8 cores.
 
-## 5. Crossing corners and mismatch
+## 5. Error-budget model
+
+`burca/model.py` forms the DAC's error budget from four terms, each with its
+parameters from block simulations at the same corner and seed:
+
+| Term | Block deck (benches/model/) | Parameter |
+|---|---|---|
+| Mismatch | units.sp: the extracted array alone, gate, sections and drains held at the sweep's code-64 bias | the 11 segment currents, the keep-alive current, the reference and copy section currents |
+| Mismatch | core.sp: the core at code 127 | the PMOS mirror ratio, from its devices' currents |
+| Mismatch | sigma.sp: 256 single units and 64 series pairs (typed out by scripts/gen_sigma.py) | sigma(dI/I) of a unit and of a pair |
+| Finite output resistance | rout.sp: burca_rgc fed by the held array, out swept 0.7 to 1.3 V | R_out at full scale |
+| Supply coupling | core.sp: avdd stepped by 40 mV, then .ac from avdd | full scale against avdd, DC to 10 MHz |
+| Noise | noise.sp: .noise at 1 kHz with every device's contribution | noise of each group (DAC units, reference and copy sections, keep-alive stacks, PMOS mirror, amplifiers and cascodes, bias, switches, bench source) |
+
+The output current of code n is the keep-alive current plus the segments that
+the code turns on, corrected by (V_out - 0.9 V) / R_out(n) on the linearity load.
+The gain error is the DAC units' current over I_ref - m_P I_copy, the current into
+iref, against 12.7. Noise groups add in power.
+
+The command bench `model` of `signoff/burca.toml` (`python3 -m burca.model_bench`)
+runs the linearity deck and the block decks through the header and netlist that
+signoff hands it, so the array is the extracted one. ngspice draws mismatch in the
+order in which it expands instances, so the array is the first instance of
+burca_core and every deck instantiates it first; the block decks then see the
+same draws as the sweep (`doc/notes/model-mismatch-draws.md`). The bench prints
+`model.inl_error_lsb`, the worst |INL_model - INL_transistors| over the 128 codes,
+for the locked row model_agreement, and `model.gain_error_pct` for the project's
+row model_gain (3 %). Every other figure that it prints names its source in its
+name (`_transistors` for the sweep, none for the model).
+
+`make records` runs the model bench at three fixed seeds a corner and then draws
+2000 mismatch samples a corner from its parameters (`burca/records.py`). The
+results are in `doc/records/model.md`. In that run the model met the sweep within
+0.0006 LSB at every corner and seed. No draw missed the specification's DNL or
+INL limit, and the worst draw reached 0.41 LSB DNL and 0.42 LSB INL (ss_cold).
+The gain error has a spread of about 0.46 % (sigma) about +0.74 % at tt, -0.33 %
+at ss_cold and +1.81 % at ff_hot, and 9 of the 2000 ff_hot draws exceed 3 %. The
+one-point gain trim that later work would add takes this out.
+
+The planted circuit fault `tests/faults/refmirror_half_output.patch` enters the
+PMOS mirror's output device at half width. The mirror ratio falls to 0.65 and the
+model's gain error to -3.9 to -4.9 % at tt (signoff sim of the patched copy), so
+the row model_gain catches it.
+
+`make datasheet` writes `doc/datasheet.md` and its curves from the last
+`make check` run, the records and the flow run.
+
+## 6. Crossing corners and mismatch
 
 The crossing corners (ff at 85 C and 1.62 V, the MIM corner against slow and fast
 transistors, the passives against tt, and each supply against the other) and five
@@ -182,7 +229,7 @@ ff_hot were run once outside CI by `scripts/crossings.py`. Every row was met in
 every run. `doc/crossings.rst` has the conditions, figures and CPU time of each
 run.
 
-## 6. Use
+## 7. Use
 
     make          # builds, then runs every bench at the typical corner (signoff sim)
     make check    # the CI command: build, pytest, then signoff run of both configurations
@@ -192,7 +239,7 @@ run.
 the unit array into `build/gds/burca_units.gds`, and checks that the committed generated files (`spice/burca_units.spice`,
 `benches/include/codes_*`) equal what their scripts write.
 
-## 7. Tools
+## 8. Tools
 
 The flow needs ngspice, Yosys with read_slang, Icarus Verilog, Magic, Netgen and KLayout, OpenROAD
 and OpenROAD-flow-scripts (ORFS) under `$FLOW_HOME`, Python 3
@@ -203,7 +250,7 @@ are not part of CI. The last
 line that signoff prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in `signoff/pending`.
 
-## 8. Logic layout
+## 9. Logic layout
 
 burca_logic is placed and routed by the stock ORFS flow for sky130hd.
 `scripts/flow.sh` runs it with the design settings in `flow/config.mk` and the
@@ -286,7 +333,7 @@ GDS of the same run.
 
 ![Routed burca_logic](doc/figures/burca_logic_layout.png)
 
-## 9. Logic testbench
+## 10. Logic testbench
 
 burca_logic is simulated in Icarus Verilog (`-g2012`) by two testbenches in
 `tb/`. Each runs on the RTL and on the synthesised gate netlist

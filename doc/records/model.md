@@ -6,9 +6,10 @@ below comes from the model. Its parameters come from the model bench
 which simulates the extracted unit array and the other blocks as schematics at
 each corner and seed. The draws vary each DAC unit and each reference and copy
 pair about the corner's nominal current with the sigma of the bench's mismatch
-deck. 2000 draws a corner, generator seed 1. The PMOS mirror ratio
-varies with the sigma of the bench's samples about each corner's mean, pooled
-over the corners, which rests on few samples.
+deck. 2000 draws a corner, from generator seeds 1 upward in the order
+of the table. The PMOS mirror ratio varies with the sigma of the three typical
+samples, which is a rough figure. A seed gives the same draws at every corner,
+so the corners' samples are not independent of each other.
 
 ## 1. Linearity and yield
 
@@ -19,8 +20,8 @@ INL, with the stretch limit of 0.5 LSB INL alone.
 | Corner | sigma unit | DNL mean | DNL 99 % | DNL max | INL mean | INL 99 % | INL max | Yield | Failed draws | INL 0.5 yield |
 |---|---|---|---|---|---|---|---|---|---|---|
 | ff_hot | 1.76 % | 0.156 | 0.317 | 0.412 | 0.170 | 0.326 | 0.473 | 100.00 % | 0 | 100.00 % |
-| ss_cold | 1.96 % | 0.174 | 0.354 | 0.459 | 0.190 | 0.364 | 0.527 | 100.00 % | 0 | 99.95 % |
-| tt | 1.87 % | 0.166 | 0.337 | 0.437 | 0.181 | 0.347 | 0.503 | 100.00 % | 0 | 99.95 % |
+| ss_cold | 1.96 % | 0.177 | 0.344 | 0.475 | 0.194 | 0.372 | 0.466 | 100.00 % | 0 | 100.00 % |
+| tt | 1.87 % | 0.166 | 0.328 | 0.444 | 0.183 | 0.339 | 0.415 | 100.00 % | 0 | 100.00 % |
 
 ## 2. Full-scale gain error
 
@@ -30,9 +31,9 @@ DAC units.
 
 | Corner | sigma pair | sigma mirror | Mean | Sigma | Min | Max | Draws over 3 % |
 |---|---|---|---|---|---|---|---|
-| ff_hot | 1.30 % | 1.81 % | +1.807 % | 0.448 % | +0.374 % | +3.243 % | 9 |
-| ss_cold | 1.47 % | 1.81 % | -0.334 % | 0.476 % | -1.868 % | +1.192 % | 0 |
-| tt | 1.39 % | 1.81 % | +0.742 % | 0.464 % | -0.749 % | +2.223 % | 0 |
+| ff_hot | 1.30 % | 1.77 % | +1.807 % | 0.445 % | +0.382 % | +3.224 % | 8 |
+| ss_cold | 1.47 % | 1.77 % | -0.329 % | 0.465 % | -1.997 % | +1.170 % | 0 |
+| tt | 1.39 % | 1.77 % | +0.763 % | 0.453 % | -0.685 % | +2.469 % | 0 |
 
 ## 3. Agreement of the model bench
 
