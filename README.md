@@ -343,7 +343,8 @@ unit delay of 1 ns a flop.
 The self-checking testbench (`tb/burca_logic_tb.sv`) holds its own model of the
 latches, with sel_t written as a shift of ones. It steps every code up and down,
 the thermometer carries (15 to 16, 63 to 64, 111 to 112), binary steps inside a
-group, full scale both ways and every one of the 16384 code-to-code pairs. Reset
+group, full scale both ways and every one of the 16384 code-to-code pairs. After
+each update the code moves again in the high phase and on the falling edge. Reset
 is asserted ten times, eight of them from code 127, and clocked while low with
 code 127 on the inputs. The outputs are compared after every clock edge, and again
 between each code change and the edge that loads it, to show that nothing moves
@@ -364,17 +365,23 @@ logic_bench and logic_reset (command bench logic of `signoff/burca.toml`). It
 exits non-zero when a testbench does not compile or run, when a figure line is
 missing or repeated, and when the gate netlist is missing or older than the RTL.
 
-The following figures come from `signoff sim signoff/burca.toml logic` (Icarus
-Verilog 13.0), which took about 2 s.
+The following figures come from `scripts/logic_bench.sh` (Icarus Verilog 13.0)
+on the final RTL, as the logic bench of `make check` runs it.
 
 | Netlist | Checks | Failures | Reset checks | Unknown output bits |
 |---|---|---|---|---|
-| RTL | 66140 | 0 | 13 | 0 |
-| Gate netlist | 66140 | 0 | 13 | 0 |
+| RTL | 132240 | 0 | 13 | 0 |
+| Gate netlist | 132240 | 0 | 13 | 0 |
 
-The planted logic fault writes `>=` for `>` in the thermometer decode. Its build
-remakes only the Verilog netlist, because `scripts/logic_to_spice.py` stops on the
-tie cell that synthesis then inserts (listed in `signoff/pending`). The faults
-check (`signoff run signoff/burca.toml --only faults`) reported it caught by
-logic_bench with 115646 failures, and `signoff sim` of the logic bench in a
-patched copy gave 57823 on each netlist.
+The DAC's transistor benches simulate the synthesised netlist
+(`build/logic/burca_logic.spice`, 11 flops and 6 gates). The routed block adds
+19 port buffers, 4 clock-tree cells, 5 hold delay cells and a reset buffer, which
+those benches do not see. The routed netlist (`6_final.v`) passed both
+testbenches once in a scratch copy, outside CI.
+
+The planted logic fault writes `>=` for `>` in the thermometer decode, and its
+build remakes both netlists. Synthesis then ties sel_t[0]'s flop to a conb_1
+cell, whose unused LO pin `scripts/logic_to_spice.py` now takes as an output from
+the cell's own module (`doc/notes/logic-tie-cell-spice.md`). The testbench also
+moves the code while clk is high and on its falling edge, so a transparent latch
+or a flop on both edges fails it (tests in `tests/test_logic_bench.py`).
