@@ -196,21 +196,23 @@ The command bench `model` of `signoff/burca.toml` (`python3 -m burca.model_bench
 runs the linearity deck and the block decks through the header and netlist that
 signoff hands it, so the array is the extracted one. ngspice draws mismatch in the
 order in which it expands instances, so the array is the first instance of
-burca_core and every deck instantiates it first; the block decks then see the
+burca_core and every deck instantiates it first. The block decks then see the
 same draws as the sweep (`doc/notes/model-mismatch-draws.md`). The bench prints
 `model.inl_error_lsb`, the worst |INL_model - INL_transistors| over the 128 codes,
-for the locked row model_agreement, and `model.gain_error_pct` for the project's
-row model_gain (3 %). Every other figure that it prints names its source in its
+for the locked row model_agreement. The transistor INL is itself under 0.2 LSB,
+so a model that lost its mismatch term would still meet that row. The project's
+row model_agreement_share therefore holds the error to a tenth of the worst
+transistor INL. `model.gain_error_pct` serves the project's row model_gain (3 %). Every other figure that it prints names its source in its
 name (`_transistors` for the sweep, none for the model).
 
 `make records` runs the model bench at three fixed seeds a corner and then draws
 2000 mismatch samples a corner from its parameters (`burca/records.py`). The
 results are in `doc/records/model.md`. In that run the model met the sweep within
 0.0006 LSB at every corner and seed. No draw missed the specification's DNL or
-INL limit, and the worst draw reached 0.41 LSB DNL and 0.42 LSB INL (ss_cold).
-The gain error has a spread of about 0.46 % (sigma) about +0.74 % at tt, -0.33 %
-at ss_cold and +1.81 % at ff_hot, and 9 of the 2000 ff_hot draws exceed 3 %. The
-one-point gain trim that later work would add takes this out.
+INL limit, and the worst draws reached 0.475 LSB DNL (ss_cold) and 0.473 LSB INL
+(ff_hot). The gain error has a sigma of about 0.46 % about +0.76 % at tt,
+-0.33 % at ss_cold and +1.81 % at ff_hot, and 8 of the 2000 ff_hot draws exceed
+3 %. The one-point gain trim that later work would add takes this out.
 
 The planted circuit fault `tests/faults/refmirror_half_output.patch` enters the
 PMOS mirror's output device at half width. The mirror ratio falls to 0.65 and the
