@@ -7,9 +7,11 @@ BURCA idle: supply current at code 0 with the clock running
 .include include/top_conditions.spice
 .include include/codes_idle.spice
 
+* Sparse 1.3 is used rather than KLU. ngspice refactors KLU with its first pivot
+* order, and on the extracted logic cells Newton then stalls from the supply ramp on.
 .control
 set num_threads=1
-option klu method=gear
+option sparse method=gear
 save i(vramp) i(vrampd) i(vout)
 tran 10n 40u
 meas tran idle_avdd avg i(vramp) from=30u to=40u

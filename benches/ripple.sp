@@ -7,9 +7,11 @@ BURCA ripple: full scale with 50 mV on both supplies
 .include include/top_conditions.spice
 .include include/codes_ripple.spice
 
+* Sparse 1.3 is used rather than KLU. ngspice refactors KLU with its first pivot
+* order, and on the extracted logic cells Newton then stalls from the supply ramp on.
 .control
 set num_threads=1
-option klu method=gear
+option sparse method=gear
 save i(vout)
 tran 5n 55u
 meas tran ripple_max max i(vout) from=35u to=55u

@@ -7,9 +7,11 @@ BURCA startup: output and dump currents after the supply ramp, code 64
 .include include/top_conditions.spice
 .include include/codes_startup.spice
 
+* Sparse 1.3 is used rather than KLU. ngspice refactors KLU with its first pivot
+* order, and on the extracted logic cells Newton then stalls from the supply ramp on.
 .control
 set num_threads=1
-option klu method=gear
+option sparse method=gear
 save i(vout) i(vdump)
 tran 10n 41u
 meas tran start_out avg i(vout) from=40.4u to=40.9u

@@ -7,9 +7,11 @@ BURCA transfer: code sequence through the logic, top level
 .include include/top_conditions.spice
 .include include/codes_transfer.spice
 
+* Sparse 1.3 is used rather than KLU. ngspice refactors KLU with its first pivot
+* order, and on the extracted logic cells Newton then stalls from the supply ramp on.
 .control
 set num_threads=1
-option klu method=gear
+option sparse method=gear
 save i(vout)
 tran 10n 70u
 let iout = i(vout)

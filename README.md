@@ -81,8 +81,13 @@ it. Magic extracts 1201 fF of wiring, 464 fF of it on y.
 
 ![Unit array layout](doc/figures/burca_units_layout.png)
 
-Every bench of `signoff/burca.toml` simulates this extracted array. The other
-blocks are still schematics with estimated wire loads.
+Every bench of `signoff/burca.toml` simulates this extracted array. The logic's
+kit cells are simulated the same way, as Magic's extraction of the kit's own
+layout with capacitance only, so that their junctions and wiring load the
+top-level benches. Those benches use ngspice's Sparse solver, because KLU stalls
+on the extracted cells (`doc/notes/kit-cell-junctions.md`), and take 21 to 44 %
+more CPU time than with the kit's SPICE cells. The other blocks are still
+schematics with estimated wire loads.
 
 ## 3. Reference input
 
@@ -112,8 +117,10 @@ Every figure below comes from `make check` (`signoff run` of both configurations
 in a clean clone, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C,
 passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). Every bench simulates
 the extracted unit array, and the other blocks as schematics with estimated
-wire loads. Linearity takes five fixed-seed mismatch samples at each corner. The
-worst corner is given for each row.
+wire loads. The logic was still simulated from the kit's SPICE cells in that run,
+and `doc/records/kit_cell_junctions.md` compares its top-level benches with the
+extracted kit cells. Linearity takes five fixed-seed mismatch samples at each
+corner. The worst corner is given for each row.
 
 | Row | Limit | Worst figure | Where | From |
 |---|---|---|---|---|
