@@ -12,6 +12,8 @@ import re
 import sys
 from pathlib import Path
 
+from burca.measure import print_figures
+
 CORNERS = ("slow", "fast")
 CHECKS  = ("setup", "hold")
 
@@ -176,20 +178,10 @@ def build_parser():
 
 
 def main(argv=None):
-    # The sign-off tool reads every name=value on stdout and stderr as a figure,
-    # so a failure is one sentence with no equals sign.
-    try:
+    def compute():
         args = build_parser().parse_args(argv)
-        result = figures(read_text(args.route_log), read_text(args.drc), read_text(args.slack))
-    except Exception as error:
-        kind = "" if isinstance(error, ReportError) else f"{type(error).__name__}, "
-        message = f"{kind}{error}".replace("=", "-")
-        print(f"burca.flow_report: {message}", file=sys.stderr)
-        return 1
-
-    for name, value in result:
-        print(f"{name} = {value:.6g}")
-    return 0
+        return figures(read_text(args.route_log), read_text(args.drc), read_text(args.slack))
+    return print_figures("burca.flow_report", compute, known=(ReportError,))
 
 
 if __name__ == "__main__":

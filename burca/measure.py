@@ -542,28 +542,37 @@ def build_parser():
     return parser
 
 
-def main(argv=None):
-    # The sign-off tool reads every name=value on stdout and stderr as a figure.
-    # Every failure is therefore reduced to one sentence with no equals sign and
-    # no traceback, whose quoted source lines are full of them.
+def print_figures(program, compute, known=(MeasureError,)):
+    """Runs compute, prints its (name, value) figures and returns the exit code.
+
+    The sign-off tool reads every name=value on stdout and stderr as a figure.
+    Every failure is therefore reduced to one sentence with no equals sign and
+    no traceback, whose quoted source lines are full of them.
+    """
     try:
         with np.errstate(divide="raise", over="raise", invalid="raise"):
-            args = build_parser().parse_args(argv)
-            if args.log:
-                check_log(args.log)
-            figures = args.run(args)
+            figures = compute()
         for name, value in figures:
             if not np.isfinite(value):
                 fail(f"the figure {name} is not finite")
     except Exception as error:
-        kind = "" if isinstance(error, MeasureError) else f"{type(error).__name__}, "
+        kind = "" if isinstance(error, known) else f"{type(error).__name__}, "
         message = f"{kind}{error}".replace("=", "-")
-        print(f"burca.measure: {message}", file=sys.stderr)
+        print(f"{program}: {message}", file=sys.stderr)
         return 1
 
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    def compute():
+        args = build_parser().parse_args(argv)
+        if args.log:
+            check_log(args.log)
+        return args.run(args)
+    return print_figures("burca.measure", compute)
 
 
 if __name__ == "__main__":

@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from burca import model
-from burca.measure import MeasureError, check_log, fail, read_wrdata
+from burca.measure import check_log, fail, print_figures, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 PARENTS = ("burca_refmirror", "burca_rgc", "burca_core")
@@ -364,23 +364,7 @@ def main(argv=None):
     parser.add_argument("--netlist", required=True)
     parser.add_argument("--dir", required=True)
     args = parser.parse_args(argv)
-
-    # Figures go to stdout only at the end, so a failure prints none.
-    try:
-        with np.errstate(divide="raise", over="raise", invalid="raise"):
-            figures = run(Path(args.dir), args.header, args.netlist)
-        for name, value in figures:
-            if not np.isfinite(value):
-                fail(f"the figure {name} is not finite")
-    except Exception as error:
-        kind = "" if isinstance(error, MeasureError) else f"{type(error).__name__}, "
-        message = f"{kind}{error}".replace("=", "-")
-        print(f"burca.model_bench: {message}", file=sys.stderr)
-        return 1
-
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("burca.model_bench", lambda: run(Path(args.dir), args.header, args.netlist))
 
 
 if __name__ == "__main__":

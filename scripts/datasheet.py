@@ -359,14 +359,17 @@ def document(run, records_path, output):
                 (" and " if "max" in row and "min" in row else "") + \
                 (f"at least {row['min']:g}" if "min" in row else "")
         found = worst(values, row)
-        about = row.get("about", row["name"]) + (" (stretch)" if row.get("stretch") else "")
-        body.append([about, f"{limit} {row.get('unit', '')}".strip()]
-                    + [number(found.get(corner)) for corner in CORNERS]
+        about = row.get("about", row["name"])
+        if row.get("stretch") and "stretch" not in about:
+            about += " (stretch)"
+        cells = [number(found.get(corner)) if corner in row.get("corners", CORNERS)
+                 else "not a corner of the row" for corner in CORNERS]
+        body.append([about, f"{limit} {row.get('unit', '')}".strip()] + cells
                     + [marks.get(row["name"], "not run")])
     add(table(["Parameter", "Limit", "tt", "ss_cold", "ff_hot", "Netlist"], body))
     add("")
-    add("Figures of rows that run at one corner (the logic bench, the flow) are in sections "
-        "11 and 12.")
+    add("The model's rows are in section 5, and the rows of the logic bench and the flow, "
+        "which run once with no corner, are in section 11.")
     add("")
 
     add("## 5. Transfer function")
@@ -386,6 +389,17 @@ def document(run, records_path, output):
                      model_range(corner, "inl_error_lsb", 2)])
     add(table(["Corner", "Samples", "Zero code, extracted (nA)", "Gain error, extracted (%)",
                "Gain error, model (%)", "Model INL error (LSB)"], body))
+    add("")
+    add("The model's rows are met as the following table gives (worst of the samples at "
+        "each corner, model against the model bench's sweep of the extracted array).")
+    add("")
+    body = []
+    for name in ("model_agreement", "model_agreement_share", "model_gain"):
+        row = next(r for r in rows if r["name"] == name)
+        found = worst(values, row)
+        body.append([row["about"], f"at most {row['max']:g} {row.get('unit', '')}".strip()]
+                    + [number(found.get(corner)) for corner in CORNERS])
+    add(table(["Row", "Limit", "tt", "ss_cold", "ff_hot"], body))
     add("")
     add(f"The model's long records ({records[CORNERS[0]]['draws']} mismatch draws a corner, "
         "`make records`) give the spread of the gain error and the linearity yield against "
@@ -424,9 +438,11 @@ def document(run, records_path, output):
     add("## 7. Reference input")
     add("")
     rin = worst(values, {"name": "input_resistance", "max": 1})
+    if set(rin) != set(CORNERS):
+        fail("the run holds no input resistance at every corner")
     add("The input resistance at iref at 1 Hz is "
-        + ", ".join(f"{rin[corner]:.1f} kohm at {corner}" for corner in CORNERS if corner in rin)
-        + " (input bench, extracted). A1's bias is a copy of the unit current, so its trip "
+        + ", ".join(f"{rin[corner]:.1f} kohm at {corner}" for corner in CORNERS)
+        + " (input bench, extracted), against the project's limit of 60 kohm. A1's bias is a copy of the unit current, so its trip "
         "point moves with the reference and the input looks like the 1/gm of a diode at 1 uA. "
         "The reference loops hold their phase margin with up to 1 pF on iref, the largest "
         "source capacitance (row pm_ref_1p in section 4).")
@@ -478,6 +494,12 @@ def document(run, records_path, output):
         "sky130hd with the clock constrained at 100 MHz and a 5 % derate. The flow figures "
         "below come from the flow bench of the same run.")
     add("")
+    logic = {name: worst(values, {"name": name, "max": 1}).get("tt")
+             for name in ("logic_bench", "logic_reset")}
+    add(f"The logic bench found {number(logic['logic_bench'])} failures, and the reset test "
+        f"{number(logic['logic_reset'])} unknown output bits, on the RTL and the gate netlist "
+        "together.")
+    add("")
     add(table(["Figure", "Slow", "Fast"], [
         ["Setup slack (ns)", number(flow.get("setup_slack_slow_ns")), number(flow.get("setup_slack_fast_ns"))],
         ["Hold slack (ns)", number(flow.get("hold_slack_slow_ns")), number(flow.get("hold_slack_fast_ns"))],
@@ -502,10 +524,14 @@ def document(run, records_path, output):
 
     add("## 13. Open items")
     add("")
-    add("The open list of the project (signoff/pending) at the time of this datasheet, "
-        "verbatim:")
-    add("")
-    add("\n".join("    " + line for line in pending.splitlines()))
+    if pending.strip():
+        add("The open list of the project (signoff/pending) at the time of this datasheet, "
+            "verbatim:")
+        add("")
+        add("\n".join("    " + line for line in pending.splitlines()))
+    else:
+        add("The open list of the project (signoff/pending) was empty at the time of this "
+            "datasheet.")
     add("")
     return "\n".join(out)
 

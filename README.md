@@ -100,16 +100,12 @@ iref, which is the largest source capacitance (row pm_ref_1p).
 The input resistance at iref is far from the near-zero value that the regulation
 aims at, because A1's bias is a copy of Iu. Its trip point therefore moves with
 the reference by n UT times the relative change of Iu, so the input looks like the
-1/gm of a diode at 1 uA. The following figures come from the input bench (signoff
-sim, extracted array, code 127).
-
-| Corner | At 1 Hz | At 10 kHz | At 100 kHz |
-|---|---|---|---|
-| tt | 38.7 kohm | 37.9 kohm | 30.8 kohm |
-| ss_cold | 34.2 kohm | 33.5 kohm | 27.8 kohm |
-| ff_hot | 45.0 kohm | 44.0 kohm | 37.7 kohm |
-
-With a source of 100 Mohm or more the gain error from it stays under 0.05 %.
+1/gm of a diode at 1 uA. The project's row input_resistance holds it under
+60 kohm at 1 Hz. The 24 reference pairs as a plain diode give 86 to 98 kohm, so
+the row still shows that the loop acts. The input bench (extracted array, code
+127) gave 38.7, 34.2 and 45.0 kohm at 1 Hz at tt, ss_cold and ff_hot in the CI
+run of section 4, and 30.8, 27.8 and 37.7 kohm at 100 kHz. With a source of
+100 Mohm or more the gain error from it stays under 0.05 %.
 
 ## 4. Results
 
@@ -240,24 +236,29 @@ run.
 
 ## 7. Use
 
-    make          # builds, then runs every bench at the typical corner (signoff sim)
-    make check    # the CI command: build, pytest, then signoff run of both configurations
+    make              # builds, then runs every bench at the typical corner (signoff sim)
+    make check        # the CI command: build, pytest, then signoff run of both configurations
+    make records      # model bench at three seeds a corner, 2000 draws a corner (doc/records/)
+    make datasheet    # doc/datasheet.md and its curves from the last make check and the records
+    make flow         # the logic's ORFS flow alone (build/flow/)
+    scripts/logic_bench.sh    # the logic testbenches alone
 
 `make build` synthesises the logic and converts it to kit cells in
 `build/logic/burca_logic.spice`, writes the gm/ID tables to `build/gmid/`, draws
-the unit array into `build/gds/burca_units.gds`, and checks that the committed generated files (`spice/burca_units.spice`,
-`benches/include/codes_*`) equal what their scripts write.
+the unit array into `build/gds/burca_units.gds`, and checks that the committed
+generated files (`spice/burca_units.spice`, `benches/include/codes_*`,
+`benches/model/sigma.sp`) equal what their scripts write. `make records` and
+`make datasheet` are not part of CI.
 
 ## 8. Tools
 
-The flow needs ngspice, Yosys with read_slang, Icarus Verilog, Magic, Netgen and KLayout, OpenROAD
-and OpenROAD-flow-scripts (ORFS) under `$FLOW_HOME`, Python 3
-with numpy, pytest and gdstk, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
-project's sign-off tool. The figures are drawn by `scripts/plot_results.py` and
-`scripts/plot_layout.py`, which also need matplotlib (`requirements-plot.txt`) and
-are not part of CI. The last
-line that signoff prints decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is listed in `signoff/pending`.
+The flow needs ngspice, Yosys with read_slang, Icarus Verilog, Magic, Netgen,
+KLayout, OpenROAD and OpenROAD-flow-scripts (ORFS) under `$FLOW_HOME`, Python 3
+with numpy, pytest, gdstk and matplotlib (`requirements.txt`,
+`requirements-plot.txt`), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
+project's sign-off tool. The last line that signoff prints decides: only SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`.
 
 ## 9. Logic layout
 
