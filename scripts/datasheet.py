@@ -3,10 +3,11 @@
 # datasheet.py  BURCA datasheet from recorded results
 # ==============================================================================
 """Writes doc/datasheet.md and its curves in doc/figures/ from the last
-`signoff run` (build/signoff/burca), the model records (doc/records/model.json),
-the flow run (build/flow) and signoff/pending.
+`signoff run` (build/signoff/burca), the model records (doc/records/model.json)
+and their model bench runs (build/records), the flow run (build/flow) and
+signoff/pending.
 
-Usage: python3 scripts/datasheet.py [--run DIR] [--records FILE] [--out FILE]
+Usage: python3 scripts/datasheet.py [--run DIR] [--records FILE] [--models DIR] [--out FILE]
 """
 
 import argparse
@@ -88,13 +89,16 @@ def worst(values, row):
             for corner, v in values.get(row["name"], {}).items()}
 
 
-def model_records(run):
+def model_records(models):
+    """Model bench runs by corner and sample, from the folder that `make records`
+    fills, since signoff run takes the model's mismatch samples at tt alone."""
     records = {}
-    for path in sorted((run / "spec" / "model").glob("*_sample_*/model.json")):
+    for path in sorted(models.glob("*_sample_*/model.json")):
         corner, sample = path.parent.name.rsplit("_sample_", 1)
         records.setdefault(corner, {})[int(sample)] = json.loads(path.read_text())
-    if not records:
-        fail(f"{run / 'spec' / 'model'} holds no model records")
+    missing = [corner for corner in CORNERS if corner not in records]
+    if missing:
+        fail(f"{models} holds no model bench runs at {', '.join(missing)}")
     return records
 
 
@@ -163,11 +167,11 @@ def step_plot(spec, output):
     return save(figure, output, "datasheet_steps.png")
 
 
-def noise_plot(run, models, output):
+def noise_plot(folder, models, output):
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         sample = min(models[corner])
-        path = run / "spec" / "model" / f"{corner}_sample_{sample}" / "noise_spectrum.txt"
+        path = folder / f"{corner}_sample_{sample}" / "noise_spectrum.txt"
         frequency, (noise,) = measure.read_wrdata(path, 1)
         axis.loglog(frequency, noise, COLOURS[corner], lw=0.9, label=f"{corner} sample {sample}")
     axis.axhline(15, color="k", ls=":", lw=0.8)
@@ -178,11 +182,11 @@ def noise_plot(run, models, output):
     return save(figure, output, "datasheet_noise.png")
 
 
-def ripple_plot(run, models, values, output):
+def ripple_plot(folder, models, values, output):
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         sample = min(models[corner])
-        path = run / "spec" / "model" / f"{corner}_sample_{sample}" / "ripple_ac.txt"
+        path = folder / f"{corner}_sample_{sample}" / "ripple_ac.txt"
         frequency, (ripple,) = measure.read_wrdata(path, 1)
         axis.loglog(frequency, ripple, COLOURS[corner], lw=0.9, label=f"{corner} .ac")
         for row, hertz in (("ripple", 1e5), ("ripple_1meg", 1e6)):
@@ -249,12 +253,12 @@ def number(value, digits=3):
 # ------------------------------------------------------------------------------
 # Document
 # ------------------------------------------------------------------------------
-def document(run, records_path, output):
+def document(run, records_path, models_folder, output):
     spec = run / "spec"
     report = json.loads((run / "report.json").read_text())
     values = read_values(spec / "values.csv")
     rows = rows_of(ROOT / "signoff" / "burca.toml")
-    models = model_records(run)
+    models = model_records(models_folder)
     records = json.loads(records_path.read_text())
     flow = printed(spec / "flow" / "tt" / "command.log")
     pending = (ROOT / "signoff" / "pending").read_text().rstrip("\n")
@@ -378,7 +382,8 @@ def document(run, records_path, output):
         "keeps its cascode and amplifier awake. The gain error is full scale over 12.7 "
         "times the current into iref, less one. The transistor figures come from the model "
         "bench's linearity sweep of each mismatch sample (extracted), the model figures from "
-        "its block decks at the same seed.")
+        "its block decks at the same seed, both from the model bench runs of `make records` "
+        "at three seeds a corner.")
     add("")
     body = []
     for corner in CORNERS:
@@ -390,16 +395,17 @@ def document(run, records_path, output):
     add(table(["Corner", "Samples", "Zero code, extracted (nA)", "Gain error, extracted (%)",
                "Gain error, model (%)", "Model INL error (LSB)"], body))
     add("")
-    add("The model's rows are met as the following table gives (worst of the samples at "
-        "each corner, model against the model bench's sweep of the extracted array).")
+    add("The model's rows are met as the following table gives (worst of the three samples, "
+        "model against the model bench's sweep of the extracted array). signoff takes these "
+        "rows' mismatch samples at tt alone.")
     add("")
     body = []
     for name in ("model_agreement", "model_agreement_share", "model_gain"):
         row = next(r for r in rows if r["name"] == name)
         found = worst(values, row)
         body.append([row["about"], f"at most {row['max']:g} {row.get('unit', '')}".strip()]
-                    + [number(found.get(corner)) for corner in CORNERS])
-    add(table(["Row", "Limit", "tt", "ss_cold", "ff_hot"], body))
+                    + [number(found.get("tt"))])
+    add(table(["Row", "Limit", "tt"], body))
     add("")
     add(f"The model's long records ({records[CORNERS[0]]['draws']} mismatch draws a corner, "
         "`make records`) give the spread of the gain error and the linearity yield against "
@@ -461,8 +467,8 @@ def document(run, records_path, output):
     add("")
     add("Output current noise at 1 kHz and code 127 is an estimate from ngspice's .noise, "
         "which has no periodic noise analysis. The split by group comes from the per-device "
-        "contributions of the model bench's noise deck, mean of the mismatch samples "
-        "(extracted); the groups add in power. The bench's reference source is included, "
+        "contributions of the model bench's noise deck in the runs of `make records`, mean "
+        "of the three mismatch samples (extracted). The groups add in power. The bench's reference source is included, "
         "as it is in the noise row.")
     add("")
     groups = list(model.NOISE_GROUPS)
@@ -471,7 +477,7 @@ def document(run, records_path, output):
     body.append(["total"] + [f"{model_mean(corner, 'noise_pa'):.2f}" for corner in CORNERS])
     add(table(["Group (pA/rtHz)", "tt", "ss_cold", "ff_hot"], body))
     add("")
-    add(f"![Noise spectrum]({noise_plot(run, models, figures)})")
+    add(f"![Noise spectrum]({noise_plot(models_folder, models, figures)})")
     add("")
 
     add("## 10. Supply rejection")
@@ -479,12 +485,12 @@ def document(run, records_path, output):
     add("A DC step of avdd moves full scale by "
         + ", ".join(f"{model_mean(corner, 'supply_na_per_mv'):.3f} nA/mV at {corner}"
                     for corner in CORNERS)
-        + " (model bench, extracted core at code 127), so 50 mV of slow ripple moves it by "
+        + " (model bench runs of `make records`, extracted core at code 127), so 50 mV of slow ripple moves it by "
         + ", ".join(f"{model_mean(corner, 'ripple_dc_na'):.1f} nA" for corner in CORNERS)
         + ". The curve gives the small-signal movement for 50 mV peak from 10 Hz to 10 MHz; "
         "the dots are the ripple bench's transient figures at 100 kHz and 1 MHz.")
     add("")
-    add(f"![Supply rejection]({ripple_plot(run, models, values, figures)})")
+    add(f"![Supply rejection]({ripple_plot(models_folder, models, values, figures)})")
     add("")
 
     add("## 11. Logic")
@@ -540,11 +546,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="scripts/datasheet.py")
     parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "burca"))
     parser.add_argument("--records", default=str(ROOT / "doc" / "records" / "model.json"))
+    parser.add_argument("--models", default=str(ROOT / "build" / "records"),
+                        help="model bench runs of make records, CORNER_sample_N")
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
     args = parser.parse_args(argv)
     output = Path(args.out)
     try:
-        text = document(Path(args.run), Path(args.records), output.parent)
+        text = document(Path(args.run), Path(args.records), Path(args.models), output.parent)
     except (MeasureError, OSError, KeyError, ValueError) as error:
         print(f"datasheet.py: {error}", file=sys.stderr)
         return 1

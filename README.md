@@ -109,47 +109,54 @@ run of section 4, and 30.8, 27.8 and 37.7 kohm at 100 kHz. With a source of
 
 ## 4. Results
 
-Every figure below comes from `make check` (`signoff run` of both configurations)
-in a clean clone, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C,
-passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). Every bench simulates
-the extracted unit array, and the other blocks as schematics with estimated
-wire loads. The logic was still simulated from the kit's SPICE cells in that run,
-and `doc/records/kit_cell_junctions.md` compares its top-level benches with the
-extracted kit cells. Linearity takes five fixed-seed mismatch samples at each
-corner. The worst corner is given for each row.
+Every figure below comes from the CI run (`.ci/run`, which calls `make check`) in
+a clean clone of commit fd00660, at the corners tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, -20 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low).
+Every bench simulates the extracted unit array and the logic's kit cells as their
+extracted kit layout, and the other analog blocks as schematics with estimated
+wire loads. Linearity takes five fixed-seed mismatch samples at each corner, and
+the model's rows three samples at tt. The worst corner is given for each row.
+signoff returned SIGNOFF PASS for both configurations, with all four planted
+faults caught. `doc/datasheet.md`, generated from this run and the model records,
+gives every row at every corner.
 
-| Row | Limit | Worst figure | Where | From |
-|---|---|---|---|---|
-| dnl | 0.5 LSB | 0.197 LSB | ss_cold, sample 4 | extracted array |
-| inl | 1 LSB | 0.230 LSB | ss_cold, sample 5 | extracted array |
-| inl_stretch (stretch) | 0.5 LSB | 0.230 LSB | ss_cold, sample 5 | extracted array |
-| compliance | 10 nA | 0.018 nA | ff_hot | extracted array |
-| ripple, 100 kHz | 25 nA | 11.2 nA | ss_cold | extracted array |
-| ripple_1meg (stretch) | 25 nA | 20.3 nA | ss_cold | extracted array |
-| settling, 63 to 64 | 2 us | 0.0017 us | ss_cold | extracted array |
-| noise at 1 kHz | 15 pA/rtHz | 14.49 pA/rtHz | ss_cold | extracted array |
-| idle | 50 uA | 18.8 uA | tt | extracted array |
-| pm_out | 55 deg min | 83.9 deg | ff_hot | extracted array |
-| pm_dump | 55 deg min | 85.8 deg | ff_hot | extracted array |
-| pm_ref | 55 deg min | 78.0 deg | ff_hot | extracted array |
-| startup | 3 % | 1.04 % | ff_hot | extracted array |
-| function_typical | 3 % | 0.71 % | tt | extracted array |
-| function | 3 % | 1.97 % | ff_hot | extracted array |
-| transfer_codes | 0.5 LSB | 0.151 LSB | ss_cold | extracted array |
-| startup_slow | 3 % | 1.04 % | ff_hot | extracted array |
-| startup_forced | 3 % | 1.04 % | ff_hot | extracted array |
-| wake_out | 2 us | 0.282 us | ff_hot | extracted array |
-| wake_dump | 2 us | 0.233 us | ff_hot | extracted array |
-| pm_ref_1p | 55 deg min | 67.2 deg | ff_hot | extracted array |
-| step_out_0_127 | 2 us | 1.148 us | ff_hot | extracted array |
-| step_out_127_0 | 2 us | 0.058 us | ff_hot | extracted array |
-| step_out_0_64 | 2 us | 0.164 us | ff_hot | extracted array |
-| step_dump_0_127 | 2 us | 0.046 us | ff_hot | extracted array |
-| step_dump_127_0 | 2 us | 1.119 us | ff_hot | extracted array |
-| dac_to_reference | 10.9 to 11.45 | 11.00 to 11.33 | ss_cold to ff_hot | extracted array |
-| model_agreement | 0.2 LSB | not built | pending | |
-| logic_bench, logic_reset | 0 | 0 and 0 | no corner, section 9 | RTL and gate netlist |
-| flow_route, flow_setup, flow_hold | 0 violations, 0 ns min | not in this run | section 8 | |
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| dnl | 0.5 LSB | 0.157 LSB | ss_cold, sample 4 |
+| inl | 1 LSB | 0.239 LSB | ss_cold, sample 4 |
+| inl_stretch (stretch) | 0.5 LSB | 0.239 LSB | ss_cold, sample 4 |
+| compliance | 10 nA | 0.018 nA | ff_hot |
+| ripple, 100 kHz | 25 nA | 11.2 nA | ss_cold |
+| ripple_1meg (stretch) | 25 nA | 20.3 nA | ss_cold |
+| settling, 63 to 64 | 2 us | 0.0035 us | ss_cold |
+| noise at 1 kHz | 15 pA/rtHz | 14.49 pA/rtHz | ss_cold |
+| idle | 50 uA | 19.0 uA | tt |
+| pm_out | 55 deg min | 83.9 deg | ff_hot |
+| pm_dump | 55 deg min | 85.8 deg | ff_hot |
+| pm_ref | 55 deg min | 78.0 deg | ff_hot |
+| startup | 3 % | 1.04 % | ff_hot |
+| function_typical | 3 % | 0.71 % | tt |
+| function | 3 % | 1.97 % | ff_hot |
+| model_agreement | 0.2 LSB | 0.00015 LSB | tt, sample 1 |
+| logic_bench, logic_reset | 0 | 0 and 0 | no corner (section 10) |
+| flow_route | 0 | 0 violations | no corner (section 9) |
+| flow_setup | 0 ns min | 4.833 ns | slow (section 9) |
+| flow_hold | 0 ns min | 0.135 ns | fast (section 9) |
+| transfer_codes | 0.5 LSB | 0.151 LSB | ss_cold |
+| startup_slow | 3 % | 1.04 % | ff_hot |
+| startup_forced | 3 % | 1.04 % | ff_hot |
+| wake_out | 2 us | 0.282 us | ff_hot |
+| wake_dump | 2 us | 0.233 us | ff_hot |
+| pm_ref_1p | 55 deg min | 67.2 deg | ff_hot |
+| step_out_0_127 | 2 us | 1.147 us | ff_hot |
+| step_out_127_0 | 2 us | 0.058 us | ff_hot |
+| step_out_0_64 | 2 us | 0.165 us | ff_hot |
+| step_dump_0_127 | 2 us | 0.046 us | ff_hot |
+| step_dump_127_0 | 2 us | 1.119 us | ff_hot |
+| input_resistance | 60 kohm | 45.0 kohm | ff_hot |
+| model_agreement_share | 0.1 | 0.0015 | tt, sample 3 |
+| model_gain | 3 % | 1.14 % | tt, sample 1 |
+| dac_to_reference | 10.9 to 11.45 | 11.00 to 11.33 | ss_cold to ff_hot, burca_units.toml |
 
 The rows from transfer_codes down are the project's own. The wake rows step each
 summing node by one unit, one clock after the full-scale step that emptied it,
@@ -157,24 +164,24 @@ and the phase margins include each loop at the code that leaves only the
 keep-alive stack in its cascode. The step rows start from a node that rested 6 us
 at code 0 (or 127 for the dump) and settle to 50 nA through the logic into the
 standard load. The 0 to 127 step is the slowest at ff_hot, where the unit drains
-still dip into triode for about 80 ns and kick the gate line, so the step is
-still 3.8 uA high 100 ns after the edge. In the transfer sequence the first code
-(0, 1 us after reset) reads 24.6 nA at ss_cold, because the empty output node is
-still settling from start-up. The keep-alive current at code 0 is 11.5 nA once
-settled (operating point at ss_cold, schematic). Rows that are not met, and
-parts not built yet, are listed with their reasons in `signoff/pending`. The two
-curves below were drawn by `scripts/plot_results.py` from the same run.
+still dip into triode for about 80 ns and kick the gate line. In the transfer
+sequence the first code (0, 1 us after reset) reads 24.6 nA at ss_cold, because
+the empty output node is still settling from start-up. The keep-alive current at
+code 0 is 11.3 to 11.6 nA once settled (model bench sweeps, extracted). The
+planted faults are the compensation capacitor of burca_rgc at a tenth of its
+area (caught by pm_out), the PMOS mirror's output device at half width (caught
+by model_gain), the LSB cell drawn on db1 (caught by LVS in burca_units.toml) and
+`>=` for `>` in the thermometer decode (caught by logic_bench).
 
-![End-point DNL and INL](doc/figures/linearity.png)
+![End-point DNL and INL, transistors and model](doc/figures/datasheet_linearity.png)
 
-![Output current of the transfer sequence](doc/figures/transfer.png)
+![Output current of the transfer sequence](doc/figures/datasheet_transfer.png)
 
-One linearity run (128 operating points, extracted array) took 63 s of CPU time
-on average for the two samples at ff, 85 C and 1.62 V, as one of seven runs
-sharing 8 cores, and 74 to 101 s (ss_cold sample 5, ff_hot sample 1, tt sample 1)
-as single-thread runs of the CI decks while ten simulations shared the machine. That is over the plan's 60 s. The step bench, the
-longest transient, took 105 to 134 s. In the clean-clone run that produced the
-table, `make check` took 556 s and the whole CI script 560 s on 8 cores.
+In that run `make check` took 1317 s and the whole CI script 22 min on 8 cores.
+The specification's rows took 442 s. The faults check took 855 s, most of it in
+the model bench of the mirror fault, whose sweeps run long in gmin stepping. One
+model bench run (the linearity sweep and five block decks) took about 2 minutes
+at tt while other runs shared the machine.
 
 ## 5. Error-budget model
 
