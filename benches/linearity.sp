@@ -65,10 +65,10 @@ rb0 sb0 sel_b0 1k
 .control
 set num_threads=1
 option klu itl2=200
-save i(vout) v(y) v(iref) v(xdut.icopy) v(xdut.xout) v(xdut.xdump) v(out)
+save i(vout) v(y) v(iref) v(xdut.icopy) v(xdut.xout) v(xdut.xdump)
 dc vcode 0 127 1
 let iout = i(vout)
 wrdata linearity.txt iout
-wrdata linearity_nodes.txt v(y) v(iref) v(xdut.icopy) v(xdut.xout) v(xdut.xdump) v(out)
+wrdata linearity_nodes.txt v(y) v(iref) v(xdut.icopy) v(xdut.xout) v(xdut.xdump)
 .endc
 .end

@@ -89,8 +89,10 @@ def segment_current(segments, codes=CODES):
 # Finite output resistance
 # ------------------------------------------------------------------------------
 def output_resistance(rout_full_scale, current_full_scale, current):
-    """R_out(n) = R_out,FS I_FS / I(n). The cascode's gm ro, and with it the
-    regulated output resistance, falls as its current rises."""
+    """R_out(n) = R_out,FS I_FS / I(n). The regulated cascode multiplies the
+    resistance at x, which is that of the units steered to it, so it falls as
+    more units are on. The cascode's own gm ro stays near constant in weak
+    inversion."""
     return rout_full_scale * current_full_scale / np.maximum(current, 1e-12)
 
 

@@ -68,12 +68,15 @@ def prepare(work, header, netlist):
     for path in (ROOT / "benches" / "model").glob("*.sp"):
         shutil.copyfile(path, work / path.name)
 
-    sweep = (ROOT / "benches" / "linearity.sp").read_text()
-    if sweep.count(CORE_INCLUDE) != 1:
-        fail(f"the linearity deck must hold exactly one line '{CORE_INCLUDE}'")
-    sweep = sweep.replace(CORE_INCLUDE, ".include header.spice\n.include cells.spice\n"
-                                        ".include parents.spice")
-    (work / "sweep.sp").write_text(sweep)
+    # The linearity and noise benches run as they stand, with the cells that
+    # sign-off hands over in place of their include of the schematic core.
+    for bench, deck in (("linearity", "sweep.sp"), ("noise", "noise.sp")):
+        text = (ROOT / "benches" / f"{bench}.sp").read_text()
+        if text.count(CORE_INCLUDE) != 1:
+            fail(f"the {bench} deck must hold exactly one line '{CORE_INCLUDE}'")
+        text = text.replace(CORE_INCLUDE, ".include header.spice\n.include cells.spice\n"
+                                          ".include parents.spice")
+        (work / deck).write_text(text)
     return netlist_text
 
 
@@ -252,7 +255,7 @@ def noise_groups(raw, roles):
 # ------------------------------------------------------------------------------
 def held_bias(work):
     """Gate, section and summing-node voltages of the sweep at the hold code."""
-    codes, nodes = read_wrdata(work / "linearity_nodes.txt", 6)
+    codes, nodes = read_wrdata(work / "linearity_nodes.txt", 5)
     if codes.size != model.CODES.size or HOLD_CODE not in codes:
         fail("the sweep's node record does not hold codes 0 to 127")
     k = int(np.flatnonzero(codes == HOLD_CODE)[0])
@@ -301,7 +304,7 @@ def run(work, header, netlist):
 
     # Noise by group
     noise_text = run_deck(work, "noise.sp")
-    scalars(noise_text, ["noise_total"], "noise.sp")
+    scalars(noise_text, ["in_1k_pa"], "noise.sp")
     groups = noise_groups(read_ascii_raw(work / "noise.raw"), array_roles(netlist_text))
     parameters["noise"] = groups
 

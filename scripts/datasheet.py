@@ -167,37 +167,39 @@ def step_plot(spec, output):
     return save(figure, output, "datasheet_steps.png")
 
 
-def noise_plot(folder, models, output):
+def model_curve_plot(folder, models, record, limit, labels, output, dots=None):
+    """A log-log curve that the model bench wrote for each corner's first sample,
+    with the row's limit and, where given, the row's figures as dots."""
+    xlabel, ylabel, title, name = labels
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         sample = min(models[corner])
-        path = folder / f"{corner}_sample_{sample}" / "noise_spectrum.txt"
-        frequency, (noise,) = measure.read_wrdata(path, 1)
-        axis.loglog(frequency, noise, COLOURS[corner], lw=0.9, label=f"{corner} sample {sample}")
-    axis.axhline(15, color="k", ls=":", lw=0.8)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("output noise (pA/rtHz)")
-    axis.set_title("Output current noise at code 127 (.noise estimate, extracted array)", fontsize=9)
+        frequency, (curve,) = measure.read_wrdata(folder / f"{corner}_sample_{sample}" / record, 1)
+        axis.loglog(frequency, curve, COLOURS[corner], lw=0.9, label=f"{corner} sample {sample}")
+        for hertz, value in (dots or {}).get(corner, []):
+            axis.plot(hertz, value, "o", color=COLOURS[corner], ms=4)
+    axis.axhline(limit, color="k", ls=":", lw=0.8)
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=9)
     axis.legend(fontsize=7)
-    return save(figure, output, "datasheet_noise.png")
+    return save(figure, output, name)
+
+
+def noise_plot(folder, models, output):
+    labels = ("frequency (Hz)", "output noise (pA/rtHz)",
+              "Output current noise at code 127 (.noise estimate, extracted array)",
+              "datasheet_noise.png")
+    return model_curve_plot(folder, models, "noise_spectrum.txt", 15, labels, output)
 
 
 def ripple_plot(folder, models, values, output):
-    figure, axis = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
-        sample = min(models[corner])
-        path = folder / f"{corner}_sample_{sample}" / "ripple_ac.txt"
-        frequency, (ripple,) = measure.read_wrdata(path, 1)
-        axis.loglog(frequency, ripple, COLOURS[corner], lw=0.9, label=f"{corner} .ac")
-        for row, hertz in (("ripple", 1e5), ("ripple_1meg", 1e6)):
-            for value in values.get(row, {}).get(corner, []):
-                axis.plot(hertz, value, "o", color=COLOURS[corner], ms=4)
-    axis.axhline(25, color="k", ls=":", lw=0.8)
-    axis.set_xlabel("ripple frequency (Hz)")
-    axis.set_ylabel("full-scale movement (nA peak)")
-    axis.set_title("50 mV peak on avdd: small signal (lines), ripple bench (dots)", fontsize=9)
-    axis.legend(fontsize=7)
-    return save(figure, output, "datasheet_ripple.png")
+    dots = {corner: [(hertz, value) for row, hertz in (("ripple", 1e5), ("ripple_1meg", 1e6))
+                     for value in values.get(row, {}).get(corner, [])] for corner in CORNERS}
+    labels = ("ripple frequency (Hz)", "full-scale movement (nA peak)",
+              "50 mV peak on avdd: small signal (lines), ripple bench (dots)",
+              "datasheet_ripple.png")
+    return model_curve_plot(folder, models, "ripple_ac.txt", 25, labels, output, dots)
 
 
 def loop_plot(spec, output):

@@ -4,12 +4,14 @@
 # ==============================================================================
 """Writes benches/model/sigma.sp. Usage: python3 scripts/gen_sigma.py [OUTPUT]"""
 
+import os
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from gen_units import device  # noqa: E402   the array's own unit cell
 
 UNITS = 256
 PAIRS = 64
-DEVICE = ("sky130_fd_pr__nfet_01v8 W=0.5 L=16 "
-          "ad=0.145 as=0.145 pd=1.58 ps=1.58")     # the array's unit, as gen_units.py
 
 
 def deck():
@@ -25,18 +27,19 @@ def deck():
         "",
         "vy     y      0      {y_held}",
         "vdrain drain  0      {x_held}",
+        "vgnd   avss   0      0",
         "",
         "* single units",
     ]
     for k in range(UNITS):
         lines.append(f"vu{k} drain du{k} 0")
-        lines.append(f"XU{k} du{k} y 0 0 {DEVICE}")
+        lines.append(device(f"unit{k}", f"du{k}", "y", "avss"))
 
     lines += ["", "* series pairs, as the reference and copy sections"]
     for k in range(PAIRS):
         lines.append(f"vp{k} drain dp{k} 0")
-        lines.append(f"XPA{k} dp{k} y mp{k} 0 {DEVICE}")
-        lines.append(f"XPB{k} mp{k} y 0 0 {DEVICE}")
+        lines.append(device(f"pair{k}a", f"dp{k}", "y", f"mp{k}"))
+        lines.append(device(f"pair{k}b", f"mp{k}", "y", "avss"))
 
     lines += ["", ".control", "set num_threads=1", "set numdgt=12", "op"]
     for k in range(UNITS):

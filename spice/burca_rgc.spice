@@ -31,7 +31,7 @@ XCC   ga   avss sky130_fd_pr__cap_mim_m3_1 W=36 L=36
 XPK   clamp  vbp    avdd  avdd  sky130_fd_pr__pfet_01v8     W=2    L=4    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 1/4 of the vbp diode's W/L, 100 nA
 XRK   clamp  clamp  rgate avss  sky130_fd_pr__nfet_01v8_lvt W=4    L=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58   $ replica of XMK, wide for headroom at ss_cold
 XRC   rgate  rgate  rx    avss  sky130_fd_pr__nfet_01v8_lvt W=8    L=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ replica of XMC at the clamp current
-XRI   rx     rx     avss  avss  sky130_fd_pr__nfet_01v8_lvt W=8    L=1    ad=2.32  as=2.32  pd=16.58 ps=16.58  $ replica of the amplifier input, about 50 mV under x
+XRI   rx     rx     avss  avss  sky130_fd_pr__nfet_01v8_lvt W=8    L=1    ad=2.32  as=2.32  pd=16.58 ps=16.58  $ replica of the amplifier input, 39 mV under x at full scale, 73 mV when empty (tt)
 XMK   avdd   clamp  ga    avss  sky130_fd_pr__nfet_01v8_lvt W=4    L=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58   $ same size as XRK
 
 * ------------------------------------------------------------------------------

@@ -11,6 +11,42 @@ from burca import model, model_bench, records
 from burca.measure import MeasureError
 
 CASES = Path(__file__).resolve().parent / "cases" / "model"
+
+# Noise plot in ngspice's ASCII raw layout, typed in for these tests: four
+# devices whose contributions add in power to the 13 pA total.
+NOISE_RAW = """Title: hand-written noise plot of four devices
+Date: none
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 8
+No. Points: 2
+Variables:
+	0	frequency	frequency grid=3
+	1	inoise_spectrum	current-density
+	2	onoise_spectrum	voltage-density
+	3	onoise.m.xdut.xunits.x1.msky130_fd_pr__nfet_01v8	voltage-density
+	4	onoise.m.xdut.xunits.x1.msky130_fd_pr__nfet_01v8.1overf	voltage-density
+	5	onoise.m.xdut.xref.xp2.msky130_fd_pr__pfet_01v8	voltage-density
+	6	onoise.m.xpro2.msky130_fd_pr__pfet_01v8	voltage-density
+	7	onoise_rt0	voltage-density
+Values:
+ 0	1.000000000000000e+03
+	1.000000000000000e-06
+	1.300000000000000e-11
+	1.200000000000000e-11
+	1.100000000000000e-11
+	4.000000000000000e-12
+	3.000000000000000e-12
+	0.000000000000000e+00
+ 1	1.000000000000000e+04
+	1.000000000000000e-06
+	1.000000000000000e-11
+	9.000000000000000e-12
+	8.000000000000000e-12
+	3.000000000000000e-12
+	2.000000000000000e-12
+	0.000000000000000e+00
+"""
 CODES = np.arange(128)
 LSB   = 100e-9
 
@@ -226,8 +262,10 @@ def test_array_roles_need_the_array():
         model_bench.array_roles(".subckt burca_amp a b\n.ends\n")
 
 
-def test_noise_groups_from_raw():
-    raw = model_bench.read_ascii_raw(CASES / "noise_small.raw")
+def test_noise_groups_from_raw(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(NOISE_RAW)
+    raw = model_bench.read_ascii_raw(path)
     roles = model_bench.array_roles((CASES / "units_small.spice").read_text())
     groups = model_bench.noise_groups(raw, roles)
     assert groups["dac"] == pytest.approx(12e-12)
@@ -237,7 +275,7 @@ def test_noise_groups_from_raw():
 
 
 def test_noise_groups_must_add_to_the_total(tmp_path):
-    text = (CASES / "noise_small.raw").read_text().replace("1.300000000000000e-11", "1.500000000000000e-11", 1)
+    text = NOISE_RAW.replace("1.300000000000000e-11", "1.500000000000000e-11", 1)
     path = tmp_path / "noise.raw"
     path.write_text(text)
     roles = model_bench.array_roles((CASES / "units_small.spice").read_text())
@@ -247,7 +285,7 @@ def test_noise_groups_must_add_to_the_total(tmp_path):
 
 @pytest.mark.parametrize("damage", ["truncate", "garble", "count", "missing"])
 def test_bad_raw_files_fail(tmp_path, damage):
-    text = (CASES / "noise_small.raw").read_text()
+    text = NOISE_RAW
     path = tmp_path / "noise.raw"
     if damage == "truncate":
         path.write_text(text[:text.index("Values:") + 40])

@@ -188,14 +188,14 @@ at tt while other runs shared the machine.
 `burca/model.py` forms the DAC's error budget from four terms, each with its
 parameters from block simulations at the same corner and seed:
 
-| Term | Block deck (benches/model/) | Parameter |
+| Term | Deck (benches/model/ unless named) | Parameter |
 |---|---|---|
 | Mismatch | units.sp: the extracted array alone, gate, sections and drains held at the sweep's code-64 bias | the 11 segment currents, the keep-alive current, the reference and copy section currents |
 | Mismatch | core.sp: the core at code 127 | the PMOS mirror ratio, from its devices' currents |
 | Mismatch | sigma.sp: 256 single units and 64 series pairs (typed out by scripts/gen_sigma.py) | sigma(dI/I) of a unit and of a pair |
 | Finite output resistance | rout.sp: burca_rgc fed by the held array, out swept 0.7 to 1.3 V | R_out at full scale |
 | Supply coupling | core.sp: avdd stepped by 40 mV, then .ac from avdd | full scale against avdd, DC to 10 MHz |
-| Noise | noise.sp: .noise at 1 kHz with every device's contribution | noise of each group (DAC units, reference and copy sections, keep-alive stacks, PMOS mirror, amplifiers and cascodes, bias, switches, bench source) |
+| Noise | benches/noise.sp, the noise row's own deck, which keeps every device's contribution at 1 kHz | noise of each group (DAC units, reference and copy sections, keep-alive stacks, PMOS mirror, amplifiers and cascodes, bias, switches, bench source) |
 
 The output current of code n is the keep-alive current plus the segments that
 the code turns on, corrected by (V_out - 0.9 V) / R_out(n) on the linearity load.
@@ -203,7 +203,7 @@ The gain error is the DAC units' current over I_ref - m_P I_copy, the current in
 iref, against 12.7. Noise groups add in power.
 
 The command bench `model` of `signoff/burca.toml` (`python3 -m burca.model_bench`)
-runs the linearity deck and the block decks through the header and netlist that
+runs the linearity and noise benches' own decks and the block decks through the header and netlist that
 signoff hands it, so the array is the extracted one. ngspice draws mismatch in the
 order in which it expands instances, so the array is the first instance of
 burca_core and every deck instantiates it first. The block decks then see the
