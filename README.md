@@ -110,7 +110,7 @@ run of section 4, and 30.8, 27.8 and 37.7 kohm at 100 kHz. With a source of
 ## 4. Results
 
 Every figure below comes from the CI run (`.ci/run`, which calls `make check`) in
-a clean clone of commit fd00660, at the corners tt (1.8 V, 27 C), ss_cold (ss,
+a clean clone of commit 9c49383, at the corners tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, -20 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low).
 Every bench simulates the extracted unit array and the logic's kit cells as their
 extracted kit layout, and the other analog blocks as schematics with estimated
@@ -177,8 +177,8 @@ by model_gain), the LSB cell drawn on db1 (caught by LVS in burca_units.toml) an
 
 ![Output current of the transfer sequence](doc/figures/datasheet_transfer.png)
 
-In that run `make check` took 1317 s and the whole CI script 22 min on 8 cores.
-The specification's rows took 442 s. The faults check took 855 s, most of it in
+In that run `make check` took 1286 s and the whole CI script 21.5 min on 8 cores.
+The specification's rows took 416 s. The faults check took 850 s, most of it in
 the model bench of the mirror fault, whose sweeps run long in gmin stepping. One
 model bench run (the linearity sweep and five block decks) took about 2 minutes
 at tt while other runs shared the machine.
