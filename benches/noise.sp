@@ -7,7 +7,7 @@ BURCA noise: output current noise at full scale
 * The core comes first, so its array takes the first mismatch draws of the deck,
 * as in the linearity deck. The model bench runs this deck as it stands.
 xdut iref out dump sel_t6 sel_t5 sel_t4 sel_t3 sel_t2 sel_t1 sel_t0 sel_b3 sel_b2 sel_b1 sel_b0
-+    go go gd gd gr gr y y avdd 0 burca_core
++     0 go go gd gd gr gr y y avdd 0 dvdd burca_core
 
 .include include/core_conditions.spice
 .param code = 127

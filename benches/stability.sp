@@ -32,7 +32,7 @@ vsy    yr     py     0
 iiy    0      py     dc 0 ac 0
 
 xdut iref out dump sel_t6 sel_t5 sel_t4 sel_t3 sel_t2 sel_t1 sel_t0 sel_b3 sel_b2 sel_b1 sel_b0
-+    gao gco gad gcd gar gcr y yr avdd 0 burca_core
++     0 gao gco gad gcd gar gcr y yr avdd 0 dvdd burca_core
 
 * The default iteration limit fell back to a transient operating point at
 * ss_cold once the slew boost was in.

@@ -8,6 +8,8 @@ BURCA forced start-up: released from the state with no copy current
 * supply on, reference present throughout
 vsup   sup    0      {vdd}
 rsup   sup    avdd   1
+vdsup  dsup   0      {dvdd}
+rdsup  dsup   dvdd   1
 .include include/ref_source.spice
 vdump  avdd   dump   0
 
@@ -18,7 +20,7 @@ vout   force  out    0
 .include include/static_code.spice
 
 xdut iref out dump sel_t6 sel_t5 sel_t4 sel_t3 sel_t2 sel_t1 sel_t0 sel_b3 sel_b2 sel_b1 sel_b0
-+    go go gd gd gr gcr y y avdd 0 burca_core
++     0 go go gd gd gr gcr y y avdd 0 dvdd burca_core
 
 * The state to escape: Mci and Mcc held off for 50 us, so Ib is zero and the
 * reference section alone sinks Iin through the start-up diode. A1's output is

@@ -8,6 +8,8 @@ BURCA slow start-up: supply ramped over 10 ms, static code 64
 * supply ramped over 10 ms; the reference mirror sits on avdd and ramps with it
 vsup   sup    0      pwl(0 0 10m {vdd})
 rsup   sup    avdd   1
+vdsup  dsup   0      pwl(0 0 10m {dvdd})
+rdsup  dsup   dvdd   1
 .include include/ref_source.spice
 vdump  avdd   dump   0
 
@@ -18,7 +20,7 @@ vout   force  out    0
 .include include/static_code.spice
 
 xdut iref out dump sel_t6 sel_t5 sel_t4 sel_t3 sel_t2 sel_t1 sel_t0 sel_b3 sel_b2 sel_b1 sel_b0
-+    go go gd gd gr gr y y avdd 0 burca_core
++     0 go go gd gd gr gr y y avdd 0 dvdd burca_core
 
 .control
 set num_threads=1

@@ -282,6 +282,30 @@ def glitch_charge(time, current, t0, until, final_from):
     return above if above >= -below else below
 
 
+def overshoot(time, current, t0, until):
+    """Amperes by which the current rises above the mean of the last fifth of
+    the record from t0 to until. Negative when it never reaches that mean."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    check_increasing(time, "time")
+    if not time[0] <= t0 < until <= time[-1]:
+        fail(f"the window {t0:g} to {until:g} s is not inside the record, "
+             f"which runs from {time[0]:g} to {time[-1]:g} s")
+    final = window_mean(time, current, t0 + (1 - FINAL_FRACTION) * (until - t0), until)
+    inside = (time >= t0) & (time <= until)
+    return current[inside].max() - final
+
+
+def wakes(time, current, windows, tol, step_tol):
+    """Settling time and overshoot of each (t0, until, step) window."""
+    results = []
+    for t0, until, step in windows:
+        cut_time, cut_current = cut_record(time, current, until)
+        seconds = settle(cut_time, cut_current, t0, tol, step=step, step_tol=step_tol)
+        results.append((seconds, overshoot(time, current, t0, until)))
+    return results
+
+
 def wake(time, current, t0, target, tol):
     """Seconds from t0 until the current enters target +/- tol for good."""
     return settling_time(time, current, t0, target, tol)
@@ -413,6 +437,19 @@ def run_wake(args):
     return [(args.name, seconds * 1e6)]
 
 
+def run_wakes(args):
+    time, (current,) = read_wrdata(args.file, 1)
+    results = wakes(time, current, args.window, args.tol, args.step_tol)
+    figures = []
+    for (t0, _, _), (seconds, peak) in zip(args.window, results):
+        label = f"{t0 * 1e6:.0f}us"
+        figures += [(f"{args.name}_{label}_us", seconds * 1e6),
+                    (f"{args.name}_{label}_peak_ua", peak * 1e6)]
+    figures += [(f"{args.name}_us", max(seconds for seconds, _ in results) * 1e6),
+                (f"{args.name}_peak_ua", max(peak for _, peak in results) * 1e6)]
+    return figures
+
+
 def run_glitch(args):
     time, (current,) = read_wrdata(args.file, 1)
     charge = glitch_charge(time, current, args.t0, args.until, args.final_from)
@@ -464,6 +501,16 @@ def code_list(text):
     if min(codes) < 0 or len(set(codes)) != len(codes):
         raise argparse.ArgumentTypeError(f"codes must be distinct and from 0 up: {text}")
     return codes
+
+
+def window(text):
+    try:
+        t0, until, step = (float(token) for token in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not T0,UNTIL,STEP: {text}")
+    if not all(np.isfinite(value) for value in (t0, until, step)) or not t0 < until:
+        raise argparse.ArgumentTypeError(f"T0 must come before UNTIL: {text}")
+    return t0, until, step
 
 
 def figure_name(text):
@@ -526,6 +573,15 @@ def build_parser():
                          help="end of the record used (default: its end)")
     command.add_argument("--name", type=figure_name, required=True)
     command.set_defaults(run=run_wake)
+
+    command = commands.add_parser("wakes", help="worst settling time and overshoot of several steps")
+    command.add_argument("file", metavar="FILE")
+    command.add_argument("--window", type=window, action="append", required=True,
+                         metavar="T0,UNTIL,STEP", help="a step of STEP amperes at T0, settled by UNTIL")
+    command.add_argument("--tol", type=positive, metavar="AMPERES", required=True)
+    command.add_argument("--step-tol", type=positive, metavar="AMPERES", required=True)
+    command.add_argument("--name", type=figure_name, required=True)
+    command.set_defaults(run=run_wakes)
 
     command = commands.add_parser("glitch", help="charge against an ideal step at t0, in fC")
     command.add_argument("file", metavar="FILE")

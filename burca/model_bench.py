@@ -22,7 +22,7 @@ from burca.measure import check_log, fail, print_figures, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 PARENTS = ("burca_refmirror", "burca_rgc", "burca_core")
-LEAVES = ("burca_vbias", "burca_amp", "burca_units", "burca_steer")
+LEAVES = ("burca_vbias", "burca_amp", "burca_units", "burca_steer", "burca_pdctl")
 HOLD_CODE = 64
 SIGMA_UNITS = 256
 SIGMA_PAIRS = 64
@@ -218,7 +218,7 @@ def device_group(path, roles):
         return "amplifiers"
     if block == "xbias":
         return "bias"
-    if block == "xsteer":
+    if block in ("xsteer", "xpd"):
         return "switches"
     fail(f"the noise plot names {path}, which belongs to no group")
 

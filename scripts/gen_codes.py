@@ -26,10 +26,24 @@ SEQUENCES = {
     "transfer": [(code, 4) for code in (0, 1, 2, 4, 8, 16, 32, 63, 64, 85, 126, 127)],
     "step":     [(63, 14), (64, 6), (127, 5), (0, 1), (1, 6), (0, 6), (127, 6), (0, 6), (64, 6),
                  (127, 1), (126, 6)],
-    "idle":     [(0, 20)],
+    "idle":     [(0, 20), (127, 20)],
     "ripple":   [(127, 34)],
     "startup":  [(64, 20)],
+    "powerdown": [(127, 50), (1, 230), (64, 240), (127, 281)],
+    "pdcurrent": [(127, 80)],
 }
+
+# Power-down windows, clock windows and extra resets of a sequence, in us. A
+# sequence that is not listed keeps pd low and the clock running from 10.5 us.
+# The power-down sequence ramps the supplies with pd high and writes each code,
+# and one reset, while powered down. The clock runs only to write a code, so
+# the power-down currents (pdcurrent) are those of a stopped clock.
+POWER_DOWN = {"powerdown": [(0, 30), (60, 262), (300, 502), (540, 742), (780, 802)],
+              "pdcurrent": [(30, 101)]}
+CLOCK = {"powerdown": [(10, 73), (300, 303), (540, 543)],
+         "pdcurrent": [(10, 24)]}
+RESETS = {"powerdown": [(781, 782)]}
+CLOCK_START = 10.5
 
 
 def windows(sequence):
@@ -52,6 +66,36 @@ def bit_source(bit, sequence):
     return f"vc{bit} uc{bit} 0 pwl({values})"
 
 
+def end_time(sequence):
+    return FIRST_CODE + sum(hold for _, hold in sequence)
+
+
+def window_pwl(windows, low, high):
+    """PWL points of a signal that is high inside each window."""
+    points = [(0.0, low)]
+    for start, stop in windows:
+        if start == 0:
+            points = [(0.0, high)]
+        else:
+            points += [(start, low), (start + EDGE, high)]
+        points += [(stop, high), (stop + EDGE, low)]
+    return " ".join(f"{time:g}u {value}" for time, value in points)
+
+
+def clock_lines(name, sequence):
+    if name not in CLOCK:
+        return ["vclk  clks  0 pulse(0 {dvdd} 10.5u 1n 1n 0.499u 1u)"]
+    points = [(0.0, "0")]
+    for start, stop in CLOCK[name]:
+        edge = max(CLOCK_START, start + 0.5)
+        while edge + 0.5 <= stop:
+            points += [(edge, "0"), (edge + EDGE, "{dvdd}"),
+                       (edge + 0.5 - EDGE, "{dvdd}"), (edge + 0.5, "0")]
+            edge += 1.0
+    values = " ".join(f"{time:g}u {value}" for time, value in points)
+    return [f"vclk  clks  0 pwl({values})"]
+
+
 def deck_text(name, sequence):
     lines = [
         "* " + "=" * 78,
@@ -62,15 +106,27 @@ def deck_text(name, sequence):
     ]
     for code, start, hold in windows(sequence):
         lines.append(f"*   code {code:3d} from {start:6.1f}, latched at {start + 0.5:6.1f}, held {hold} us")
+    for start, stop in POWER_DOWN.get(name, []):
+        lines.append(f"*   power-down from {start:6.1f} to {stop:6.1f}")
+    for start, stop in CLOCK.get(name, []):
+        lines.append(f"*   clock from {start:6.1f} to {stop:6.1f}")
+    for start, stop in RESETS.get(name, []):
+        lines.append(f"*   reset from {start:6.1f} to {stop:6.1f}")
+    resets = [(0, RESET_RELEASE)] + RESETS.get(name, [])
     lines += [
         "",
         "* clock, 1 MHz from the end of the supply ramp, rising on the half microsecond",
-        "vclk  clks  0 pulse(0 {dvdd} 10.5u 1n 1n 0.499u 1u)",
+        *clock_lines(name, sequence),
         "rclk  clks  clk 1k",
         "",
         "* reset, released after the supply ramp",
-        f"vrst  rsts  0 pwl(0 0 {RESET_RELEASE:g}u 0 {RESET_RELEASE + EDGE:g}u {{dvdd}})",
+        f"vrst  rsts  0 pwl({window_pwl(resets, '{dvdd}', '0')})",
         "rrst  rsts  rst_n 1k",
+        "",
+        "* power-down, high = powered down",
+        (f"vpd   pds   0 pwl({window_pwl(POWER_DOWN[name], '0', '{dvdd}')})"
+         if name in POWER_DOWN else "vpd   pds   0 0"),
+        "rpd   pds   pd 1k",
         "",
         "* code bits at dvdd levels through 1 kOhm",
     ]

@@ -7,13 +7,14 @@
 .include burca_amp.spice
 .include burca_vbias.spice
 .include burca_refmirror.spice
+.include burca_pdctl.spice
 .include burca_units.spice
 .include burca_steer.spice
 .include burca_rgc.spice
 
 .subckt burca_core iref out dump
 + sel_t6 sel_t5 sel_t4 sel_t3 sel_t2 sel_t1 sel_t0 sel_b3 sel_b2 sel_b1 sel_b0
-+ ga_out gc_out ga_dump gc_dump ga_ref gc_ref y yref avdd avss
++ pd ga_out gc_out ga_dump gc_dump ga_ref gc_ref y yref avdd avss dvdd
 
 * ------------------------------------------------------------------------------
 * Unit array
@@ -27,14 +28,19 @@ xunits y yref iref icopy dt1 dt2 dt3 dt4 dt5 dt6 dt7 db3 db2 db1 db0 xout xdump 
 * Bias and reference
 * ------------------------------------------------------------------------------
 xbias  y vbp vbpc vbn avdd avss burca_vbias
-xref   iref y icopy ga_ref gc_ref vbp vbpc vbn avdd avss burca_refmirror
+xref   iref y icopy ga_ref gc_ref vbp vbpc vbn pda pdb avdd avss burca_refmirror
+
+* ------------------------------------------------------------------------------
+* Power-down input
+* ------------------------------------------------------------------------------
+xpd    pd pda pdb avdd dvdd avss burca_pdctl
 
 * ------------------------------------------------------------------------------
 * Steering
 * ------------------------------------------------------------------------------
 xsteer dt1 dt2 dt3 dt4 dt5 dt6 dt7 db3 db2 db1 db0 xout xdump
 +      sel_t6 sel_t5 sel_t4 sel_t3 sel_t2 sel_t1 sel_t0 sel_b3 sel_b2 sel_b1 sel_b0
-+      avdd avss burca_steer
++      avdd dvdd avss burca_steer
 
 * ------------------------------------------------------------------------------
 * Output and dump regulated cascodes

@@ -1,18 +1,25 @@
 * ==============================================================================
 * burca_refmirror.spice  reference input mirror with its regulation loop
 * ==============================================================================
-* ga (A1 output) and gc (Mci and Mcc gates) are one net in the core. They are
+* ga (A1 side) and gc (Mci and Mcc gates) are one net in the core. They are
 * separate ports only so that the stability testbench can open the loop there.
+* pd and pdb are on avdd levels.
 
-.subckt burca_refmirror xref y icopy ga gc vbp vbpc vbn avdd avss
+.subckt burca_refmirror xref y icopy ga gc vbp vbpc vbn pd pdb avdd avss
 
 * ------------------------------------------------------------------------------
 * Regulation amplifier A1 and its dominant pole
 * ------------------------------------------------------------------------------
-xa1 xref ga vbp vbpc vbn avdd avss burca_amp
+xa1 a1in hold vbp vbpc vbn avdd avss burca_amp
 * 7.2 pF puts the loop near 0.2 MHz, below the Mci pole at xref, which a 1 pF
 * route on iref pulls down. 4.2 pF left 48 degrees at ff_hot with that route.
-XCA ga avss sky130_fd_pr__cap_mim_m3_1 W=60 L=60
+XCA hold avss sky130_fd_pr__cap_mim_m3_1 W=60 L=60
+
+* Opens in power-down, so the capacitor keeps the gate level that the replica
+* below sets while gc is pulled off
+XHN   hold   pdb    ga     avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XHP   hold   pd     ga     avdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XGOFF gc     pd     avss   avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------------------
 * Follower Mci and copy cascode Mcc
@@ -30,17 +37,65 @@ XMSB pin vbn icopy avss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=
 * ------------------------------------------------------------------------------
 * Cascoded PMOS 1:1 mirror, Ib into y
 * ------------------------------------------------------------------------------
-* W=8 L=2 keeps VSG near 1.0 V at 140 nA (pfet_01v8 L=2, weak inversion), so pin
-* leaves Mcc 0.09 V of drain voltage at ss_cold (pin 0.55 V, icopy 0.46 V)
-XP1 p1 pin avdd avdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* W/L of 4 keeps VSG near 1.0 V at 140 nA (weak inversion), so pin leaves Mcc
+* 0.09 V of drain voltage at ss_cold (pin 0.55 V, icopy 0.46 V). W=16 L=4 has four
+* times the gate area of W=8 L=2 and takes the mirror's flicker noise from 6.3 to
+* 3.4 pA/rtHz of full scale at ss_cold. The cascodes add under 0.03 pA/rtHz.
+XP1 p1 pin avdd avdd sky130_fd_pr__pfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XP2 pin vbpc p1 avdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP3 p3 pin avdd avdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XP3 p3 pin avdd avdd sky130_fd_pr__pfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XP4 y vbpc p3 avdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * ------------------------------------------------------------------------------
 * Start-up diode
 * ------------------------------------------------------------------------------
-* Conducts while xref is a threshold above y at power-up, reverse biased after
-XSU xref xref y avss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Conducts while xref is a threshold above y at power-up, reverse biased after.
+* Its switch opens in power-down, so the reference current takes the replica.
+XSU   xref   xref   su     avss sky130_fd_pr__nfet_01v8     W=0.42 L=1    ad=0.122 as=0.122 pd=1.42  ps=1.42
+XSUS  su     pdb    y      avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+* ------------------------------------------------------------------------------
+* Power-down
+* ------------------------------------------------------------------------------
+* y at avss stops every unit and bias copy, and with them every current of the DAC
+XPDY  y      pd     avss   avss sky130_fd_pr__nfet_01v8     W=0.42 L=4    ad=0.122 as=0.122 pd=1.42  ps=1.42   $ weak, so y falls over about 1 us
+
+* The reference current runs through a replica of the loop's gate level, the
+* A1 input at its trip point under an Mci at Ib, both at the density they have
+* in regulation. The held capacitor then wakes within 10 mV of its level.
+XRTN  xref   pd     replica avss sky130_fd_pr__nfet_01v8    W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XRTP  xref   pdb    replica avdd sky130_fd_pr__pfet_01v8    W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XRGN  hold   pd     replica avss sky130_fd_pr__nfet_01v8    W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XRGP  hold   pdb    replica avdd sky130_fd_pr__pfet_01v8    W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XRD1  replica replica rmid  avss sky130_fd_pr__nfet_01v8_lvt W=10  L=1    ad=2.9   as=2.9   pd=20.58 ps=20.58  $ Mci at 1 uA, five times its width
+XRD2  rmid   rmid   avss   avss sky130_fd_pr__nfet_01v8_lvt W=20   L=1    ad=5.8   as=5.8   pd=40.58 ps=40.58  $ A1 input at 1 uA, 2.5 times its width
+
+* ------------------------------------------------------------------------------
+* Wake
+* ------------------------------------------------------------------------------
+* A plain release leaves xref to the start-up diode, A1 sees it far above its
+* trip point and pulls ga down, and y overshoots by three times full scale. The
+* wake therefore shorts xref to y while y charges, which makes the reference
+* section a diode at the operating point. A copy of Iu ramps the short's gate
+* down once y is up, so the short opens slowly and xref falls to its level
+* without kicking y. A1 regulates the copy node until then, since icopy sits
+* where xref will settle.
+XPRE  ramp   pdb    avdd   avdd sky130_fd_pr__pfet_01v8     W=0.42 L=1    ad=0.122 as=0.122 pd=1.42  ps=1.42
+XDIS  ramp   y      avss   avss sky130_fd_pr__nfet_01v8     W=0.5  L=16   ad=0.145 as=0.145 pd=1.58  ps=1.58   $ array unit, Iu
+XCR   ramp   avss sky130_fd_pr__cap_mim_m3_1 W=20 L=20                                                              $ 0.8 pF, about 1 V in 8 us
+XSH   xref   ramp   short  avss sky130_fd_pr__nfet_01v8     W=1    L=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XSHS  short  pdb    y      avss sky130_fd_pr__nfet_01v8     W=1    L=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* Balanced inverter, trips near 0.9 V, after the short is off
+XI1N  a1on   ramp   avss   avss sky130_fd_pr__nfet_01v8     W=0.42 L=1    ad=0.122 as=0.122 pd=1.42  ps=1.42
+XI1P  a1on   ramp   avdd   avdd sky130_fd_pr__pfet_01v8     W=0.42 L=1    ad=0.122 as=0.122 pd=1.42  ps=1.42
+XI2N  a1off  a1on   avss   avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XI2P  a1off  a1on   avdd   avdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+* A1 input
+XTXN  xref   a1on   a1in   avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XTXP  xref   a1off  a1in   avdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XTCN  icopy  a1off  a1in   avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XTCP  icopy  a1on   a1in   avdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 .ends burca_refmirror

@@ -5,7 +5,7 @@
 .include burca_core.spice
 .include ../build/logic/burca_logic.spice
 
-.subckt burca_top iref out dump clk rst_n code6 code5 code4 code3 code2 code1 code0
+.subckt burca_top iref out dump clk rst_n pd code6 code5 code4 code3 code2 code1 code0
 + avdd avss dvdd dvss
 
 * ------------------------------------------------------------------------------
@@ -19,7 +19,7 @@ xlogic clk rst_n code6 code5 code4 code3 code2 code1 code0
 * Analog core, every loop closed
 * ------------------------------------------------------------------------------
 xcore  iref out dump sel_t6 sel_t5 sel_t4 sel_t3 sel_t2 sel_t1 sel_t0 sel_b3 sel_b2 sel_b1 sel_b0
-+      ga_out ga_out ga_dump ga_dump ga_ref ga_ref y y avdd avss burca_core
++      pd ga_out ga_out ga_dump ga_dump ga_ref ga_ref y y avdd avss dvdd burca_core
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads, logic to steering drivers

@@ -450,6 +450,95 @@ def test_wake_command(tmp_path, capsys):
 
 
 # ------------------------------------------------------------------------------
+# Wakes from power-down
+# ------------------------------------------------------------------------------
+def wake_record(steps, bumps=(), dt=5e-9, span=10e-6):
+    """Steps from zero at each t0, one after the other, each span long and
+    settling with TAU, and a current bump of (t0, amperes, width) added."""
+    time = np.arange(0, len(steps) * span + dt / 2, dt)
+    current = np.zeros_like(time)
+    for index, size in enumerate(steps):
+        t0 = index * span + T0
+        inside = (time >= t0) & (time <= (index + 1) * span)
+        current[inside] = size * (1 - np.exp(-(time[inside] - t0) / TAU))
+    for start, height, width in bumps:
+        current[(time >= start) & (time < start + width)] += height
+    return time, current
+
+
+def test_overshoot_of_a_bump():
+    time, current = wake_record([6.4e-6], bumps=[(3e-6, 0.5e-6, 100e-9)])
+    assert measure.overshoot(time, current, T0, 9e-6) == pytest.approx(0.5e-6, rel=1e-3)
+
+
+def test_overshoot_without_bump_is_not_positive():
+    time, current = wake_record([6.4e-6])
+    assert measure.overshoot(time, current, T0, 9e-6) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_overshoot_window_outside_record_fails():
+    time, current = wake_record([6.4e-6])
+    with pytest.raises(measure.MeasureError, match="not inside the record"):
+        measure.overshoot(time, current, T0, 20e-6)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["slow-first", "slow-last"])
+def test_wakes_command_reports_worst_window(tmp_path, capsys, order):
+    # The second step of each pair settles with 3 TAU, and its bump is larger
+    # and later, so it sets both the settling time and the overshoot.
+    taus = [TAU, 3 * TAU]
+    steps = [1e-6, 12.7e-6]
+    time = np.arange(0, 20e-6 + 2.5e-9, 5e-9)
+    current = np.zeros_like(time)
+    for slot, which in enumerate(order):
+        t0 = slot * 10e-6 + T0
+        inside = (time >= t0) & (time <= (slot + 1) * 10e-6)
+        current[inside] = steps[which] * (1 - np.exp(-(time[inside] - t0) / taus[which]))
+        late = 4e-6 if which == 0 else 5e-6
+        bump = (time >= t0 + late) & (time < t0 + late + 0.1e-6)
+        current[bump] += 0.2e-6 if which == 0 else 0.9e-6
+    path = write_wrdata(tmp_path / "wake.txt", time, current)
+    windows = [f"{slot * 10e-6 + T0},{slot * 10e-6 + 10e-6},{steps[which]}"
+               for slot, which in enumerate(order)]
+    status, out, err = run(capsys, "wakes", path, "--window", windows[0], "--window", windows[1],
+                           "--tol", 50e-9, "--step-tol", 0.381e-6, "--name", "wake")
+    assert status == 0, err
+    values = figures(out)
+    assert values["wake_us"] == pytest.approx(5.1, rel=0.01)
+    assert values["wake_peak_ua"] == pytest.approx(0.9, rel=0.01)
+    fast_label = f"{(order.index(0) * 10e-6 + T0) * 1e6:.0f}us"
+    assert values[f"wake_{fast_label}_us"] == pytest.approx(4.1, rel=0.01)
+    assert values[f"wake_{fast_label}_peak_ua"] == pytest.approx(0.2, rel=0.01)
+
+
+def test_wakes_command_needs_the_step(tmp_path, capsys):
+    time, current = wake_record([6.4e-6])
+    path = write_wrdata(tmp_path / "wake.txt", time, current)
+    assert_fails(capsys, "moved by", "wakes", path, "--window", f"{T0},10e-6,12.7e-6",
+                 "--tol", 50e-9, "--step-tol", 0.381e-6, "--name", "wake")
+    assert_fails(capsys, "moved by", "wakes", path, "--window", f"{T0},10e-6,-6.4e-6",
+                 "--tol", 50e-9, "--step-tol", 0.381e-6, "--name", "wake")
+
+
+@pytest.mark.parametrize("window", ["1e-6,10e-6", "10e-6,1e-6,6.4e-6", "a,b,c"])
+def test_wakes_command_bad_window_fails(tmp_path, capsys, window):
+    time, current = wake_record([6.4e-6])
+    path = write_wrdata(tmp_path / "wake.txt", time, current)
+    assert_fails(capsys, "window", "wakes", path, "--window", window,
+                 "--tol", 50e-9, "--step-tol", 0.381e-6, "--name", "wake")
+
+
+def test_wakes_command_garbled_file_fails(tmp_path, capsys):
+    path = tmp_path / "wake.txt"
+    path.write_text("1e-6 2e-6\n2e-6 x\n")
+    status, out, err = run(capsys, "wakes", path, "--window", "1e-6,2e-6,1e-6",
+                           "--tol", 50e-9, "--step-tol", 0.381e-6, "--name", "wake")
+    assert status == 1 and out == ""
+    assert_fails(capsys, "", "wakes", tmp_path / "missing.txt", "--window", "1e-6,2e-6,1e-6",
+                 "--tol", 50e-9, "--step-tol", 0.381e-6, "--name", "wake")
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 def command(*argv):

@@ -5,6 +5,8 @@
 * supplies
 vsup   sup    0      {vdd}
 rsup   sup    avdd   1
+vdsup  dsup   0      {dvdd}
+rdsup  dsup   dvdd   1
 
 * reference
 .include ref_source.spice

@@ -24,4 +24,8 @@ vout   outl   out    0
 * dump pin on avdd through a probe
 vdump  avdd   dump   0
 
-xdut iref out dump clk rst_n code6 code5 code4 code3 code2 code1 code0 avdd 0 dvdd 0 burca_top
+* the DAC's own supply pins, the bench's reference source excluded
+vpina  avdd   avdd_pin  0
+vpind  dvdd   dvdd_pin  0
+
+xdut iref out dump clk rst_n pd code6 code5 code4 code3 code2 code1 code0 avdd_pin 0 dvdd_pin 0 burca_top
