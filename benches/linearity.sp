@@ -1,4 +1,4 @@
-BURCA linearity: 128 operating points of the core, static codes
+BURCA linearity: 128 settled static codes of the core
 * ==============================================================================
 * linearity.sp  end-point DNL and INL of the core
 * ==============================================================================
@@ -31,9 +31,9 @@ vout   outl   out    0
 vdump  avdd   dump   0
 
 * ------------------------------------------------------------------------------
-* Static code through 1 kOhm
+* Static code staircase through 1 kOhm
 * ------------------------------------------------------------------------------
-vcode  code   0      0
+.include include/code_staircase.spice
 .func  thermometer(n, k) {u(floor(n / 16 + 1e-6) - k - 0.5)}
 .func  bit(n, weight) {floor(n / weight + 1e-6) - 2 * floor(n / (2 * weight) + 1e-6)}
 bt6 st6 0 v = {dvdd} * thermometer(v(code), 6)
@@ -59,18 +59,55 @@ rb2 sb2 sel_b2 1k
 rb1 sb1 sel_b1 1k
 rb0 sb0 sel_b0 1k
 
-* Each code starts from the last one's solution. A whole step turns several
-* switches over at once, so nearly every point ends in gmin stepping. With 200
-* Newton iterations a point all 15 runs stayed clear of the transient fallback,
-* which gave wrong currents at ss_cold. 1000 only spent more time first.
+* Each code is held 2 us and read as the mean of its last 0.3 us. A DC sweep
+* of the codes fell back to transient operating points once the power-down
+* circuit was in (doc/notes/linearity-convergence.md). The settled staircase
+* met that sweep within 0.23 nA over codes 0 to 47 at ss_cold.
 * The node record holds the bias that the model's block decks are held at.
 .control
 set num_threads=1
-option klu itl2=200
+option klu method=gear itl1=2000
 save i(vout) v(y) v(iref) v(xdut.icopy) v(xdut.xout) v(xdut.xdump)
-dc vcode 0 127 1
-let iout = i(vout)
+tran 10n 256u 0 0.1u
+
+* Code means, one vector a node
+let codes = 128
+let iout_code = vector(codes)
+let y_code = vector(codes)
+let iref_code = vector(codes)
+let icopy_code = vector(codes)
+let xout_code = vector(codes)
+let xdump_code = vector(codes)
+let k = 0
+while k < codes
+  let read_from = (2 * k + 1.65) * 1e-6
+  let read_to = (2 * k + 1.95) * 1e-6
+  meas tran mean_out avg i(vout) from=$&read_from to=$&read_to
+  meas tran mean_y avg v(y) from=$&read_from to=$&read_to
+  meas tran mean_iref avg v(iref) from=$&read_from to=$&read_to
+  meas tran mean_icopy avg v(xdut.icopy) from=$&read_from to=$&read_to
+  meas tran mean_xout avg v(xdut.xout) from=$&read_from to=$&read_to
+  meas tran mean_xdump avg v(xdut.xdump) from=$&read_from to=$&read_to
+  let iout_code[k] = mean_out
+  let y_code[k] = mean_y
+  let iref_code[k] = mean_iref
+  let icopy_code[k] = mean_icopy
+  let xout_code[k] = mean_xout
+  let xdump_code[k] = mean_xdump
+  let k = k + 1
+end
+
+* Tables by code
+setplot new
+let code = vector(128)
+setscale code
+let iout = tran1.iout_code
+let y = tran1.y_code
+let iref = tran1.iref_code
+let icopy = tran1.icopy_code
+let xout = tran1.xout_code
+let xdump = tran1.xdump_code
 wrdata linearity.txt iout
-wrdata linearity_nodes.txt v(y) v(iref) v(xdut.icopy) v(xdut.xout) v(xdut.xdump)
+wrdata linearity_nodes.txt y iref icopy xout xdump
 .endc
 .end

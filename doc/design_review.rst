@@ -285,7 +285,89 @@ gives them. The routed netlist of the flow (6_final.v) also passes both logic
 testbenches. Not checked by the review: the mirror fault through signoff at
 ss_cold and ff_hot, and the Liberty corners above 85 C.
 
-5. Notes on the cases
+5. Review of the built specification
+------------------------------------
+
+The design was reviewed again once every row of the specification was met, with
+the power-down mode, the remaining blocks and the CI budget in view. Its
+findings, and the repairs that followed, are listed in the following table.
+Figures named "powerdown", "pdcurrent", "idle" or "noise" come from those benches
+of ``signoff/burca.toml`` (extracted array, the other blocks schematics).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Noise met its limit by 3 %: 14.49 pA/rtHz at ss_cold against 15.
+     - degrades margin
+     - The PMOS copy mirror's devices XP1 and XP3 have four times the gate area
+       (W=16 L=4). Three attempts at 12 pA/rtHz are recorded in
+       ``doc/notes/noise-margin.md``, and the row noise_margin stays open.
+     - noise bench, rows noise and noise_margin
+   * - G2
+     - The idle figure counted the bench reference source's own 2 uA.
+     - wrong figure (conservative)
+     - Every top-level bench probes the DAC's own avdd and dvdd pins, and the
+       idle, supply-current and power-down figures read those probes and the
+       dump pin.
+     - idle, pdcurrent and powerdown benches
+   * - G3
+     - A sel line on dvdd levels left the first PMOS of each avdd driver partly
+       on: 37.9 uA at code 127 with avdd 1.98 V and dvdd 1.62 V at ff and 85 C.
+     - degrades the product
+     - sel is level-shifted to avdd in each driver, and every PMOS is hvt or at
+       least 0.35 um long (``doc/notes/steering-supply-crossing.md``).
+     - rows supply_current and supply_current_low_dvdd
+   * - G4
+     - A full-scale step overshoots by 78 % for about 50 ns.
+     - recorded, no change
+     - None. The datasheet gives the glitch lobes of each step.
+     - step bench
+   * - P1
+     - The eleven drivers leaked 0.62 to 0.66 uA at ff_hot, which pulling y to
+       avss does not stop.
+     - blocks power-down
+     - The fix of G3. The block draws at most 2.4 nA from avdd at ff and 85 C.
+     - rows pd_current_avdd and pd_current_avdd_low_dvdd
+   * - P2
+     - Releasing y after power-down re-ran start-up and put 37 uA, three times
+       full scale, into out at code 127 (tt).
+     - blocks the wake
+     - In power-down the reference current runs through a replica of the loop's
+       gate level, which holds A1's capacitor, and gc is pulled off. At the wake
+       xref is shorted to y while y charges, and the short opens on a ramp set by
+       a copy of Iu, with A1 on the copy node until then
+       (``doc/notes/power-down-wake.md``).
+     - rows pd_wake, pd_wake_peak and pd_powerup
+   * - P3
+     - Gate area alone cannot bring noise to 12 pA/rtHz.
+     - blocks the noise target
+     - Budgeted by group (``doc/notes/noise-margin.md``). A smaller Ib took the
+       reference loops under 55 degrees, and longer units with a larger mirror
+       broke the start-up at ss_cold.
+     - row noise_margin, open
+   * - P4
+     - A drawn block that holds burca_amp is unchecked if only leaves are listed.
+     - could pass a failing design
+     - Carried to the drawing of burca_rgc and burca_refmirror, which are not
+       drawn yet.
+     - not yet covered
+   * - P5
+     - The faults check ran the PMOS mirror fault's model bench at 7.5 min a
+       corner in gmin stepping.
+     - blocks CI on a small machine
+     - The mirror fault is aimed at function_typical, which runs the transfer
+       bench once at tt. The power-down cases run as one transient a corner, and
+       the power-down currents as a short bench of their own.
+     - CI times in the README
+
+6. Notes on the cases
 ---------------------
 
 S1 could not be reproduced on the schematic. Without the added device, both the

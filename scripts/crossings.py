@@ -27,19 +27,24 @@ OUT    = "build/crossings"
 # name: (corner keys, benches, samples)
 CROSSINGS = {
     "ff_hot_1v62":    (dict(process="ff", vdd=1.62, temp=85, res="low", cap="low", dvdd=1.62),
-                       ["linearity", "compliance", "noise", "stability", "step", "transfer", "startup", "input"], 0),
+                       ["linearity", "compliance", "noise", "stability", "step", "transfer", "startup", "input",
+                        "idle", "pdcurrent", "powerdown"], 0),
     "ss_cold_caplow": (dict(process="ss", vdd=1.62, temp=-20, res="high", cap="low", dvdd=1.62),
-                       ["stability", "step"], 0),
+                       ["stability", "step", "powerdown"], 0),
     "ff_hot_caphigh": (dict(process="ff", vdd=1.98, temp=85, res="low", cap="high", dvdd=1.98),
-                       ["step"], 0),
+                       ["step", "powerdown"], 0),
     "tt_avdd_high":   (dict(process="tt", vdd=1.98, temp=27, dvdd=1.62),
-                       ["transfer", "step"], 0),
+                       ["transfer", "step", "idle", "pdcurrent", "powerdown"], 0),
     "tt_dvdd_high":   (dict(process="tt", vdd=1.62, temp=27, dvdd=1.98),
-                       ["transfer", "step"], 0),
+                       ["transfer", "step", "idle", "pdcurrent", "powerdown"], 0),
+    "ff_hot_dvdd_low": (dict(process="ff", vdd=1.98, temp=85, res="low", cap="low", dvdd=1.62),
+                       ["transfer", "step", "powerdown"], 0),
+    "ss_cold_dvdd_high": (dict(process="ss", vdd=1.62, temp=-20, res="high", cap="high", dvdd=1.98),
+                       ["transfer", "step", "idle", "pdcurrent", "powerdown"], 0),
     "tt_rc_high":     (dict(process="tt", vdd=1.8, temp=27, res="high", cap="high", dvdd=1.8),
-                       ["stability", "step", "noise"], 0),
+                       ["stability", "step", "noise", "powerdown"], 0),
     "tt_rc_low":      (dict(process="tt", vdd=1.8, temp=27, res="low", cap="low", dvdd=1.8),
-                       ["stability", "step", "noise"], 0),
+                       ["stability", "step", "noise", "powerdown"], 0),
 }
 
 # Mismatch runs on the configuration's own corners, through rows of their own

@@ -42,6 +42,12 @@ STEPS = {
 }
 FINAL_WINDOW = 1.0e-6     # s, before the end of each step window
 
+# Power-down windows and wakes, from scripts/gen_codes.py's powerdown sequence
+PD_WINDOWS = ((0, 30), (60, 262), (300, 502), (540, 742), (780, 802))
+PD_WAKES = (("power-up with pd high, code 127", "powerup_30us"), ("code 1", "wake_262us"),
+            ("code 64", "wake_502us"), ("code 127", "wake_742us"))
+WAKE_WINDOW_US = 38.0     # from pd falling to the next power-down
+
 
 # ------------------------------------------------------------------------------
 # Inputs
@@ -112,6 +118,18 @@ def printed(path):
     return values
 
 
+def frame_average_ua(wake_pc, awake_ua, powered_down_na, wake_us, awake_us=100.0, frame_us=10000.0):
+    """Mean supply current of a frame that wakes, stays awake for awake_us in all
+    and then sleeps. wake_pc is the charge of the first wake_us after pd falls,
+    awake_ua the current once settled, powered_down_na the current asleep."""
+    if not 0 < wake_us <= awake_us < frame_us:
+        fail(f"the wake window ({wake_us:g} us) must lie within the awake time ({awake_us:g} us), "
+             f"which must lie within the frame ({frame_us:g} us)")
+    charge = (wake_pc * 1e-12 + awake_ua * 1e-6 * (awake_us - wake_us) * 1e-6
+              + powered_down_na * 1e-9 * (frame_us - awake_us) * 1e-6)
+    return charge / (frame_us * 1e-6) * 1e6
+
+
 # ------------------------------------------------------------------------------
 # Curves
 # ------------------------------------------------------------------------------
@@ -165,6 +183,21 @@ def step_plot(spec, output):
     axes[0].set_ylabel("output current (uA)")
     axes[0].legend(fontsize=6)
     return save(figure, output, "datasheet_steps.png")
+
+
+def powerdown_plot(spec, output):
+    """Output current through the power-down sequence at each corner."""
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        time, (current,) = measure.read_wrdata(spec / "powerdown" / corner / "powerdown_out.txt", 1)
+        axis.plot(time * 1e6, current * 1e6, color=COLOURS[corner], label=corner, linewidth=0.8)
+    for start, stop in PD_WINDOWS:
+        axis.axvspan(start, stop, color="0.9", zorder=0)
+    axis.set_xlabel("Time (us), grey while pd is high")
+    axis.set_ylabel("Output current (uA)")
+    axis.set_title("Power-down sequence, codes 127, 1, 64, 127 and reset (extracted array)")
+    axis.legend(fontsize=8)
+    return save(figure, output, "datasheet_powerdown.png")
 
 
 def model_curve_plot(folder, models, record, limit, labels, output, dots=None):
@@ -323,6 +356,7 @@ def document(run, records_path, models_folder, output):
         ["dump", "output", "Sinks the units that are not steered to out; tie to avdd"],
         ["clk", "input", "Update clock; the code is taken on the rising edge"],
         ["rst_n", "input", "Asynchronous reset to code 0, active low"],
+        ["pd", "input", "Power-down, active high, on dvdd levels; the flops keep their code"],
         ["code[6:0]", "input", "Code, binary"],
         ["avdd, avss", "supply", "Analog supply and ground"],
         ["dvdd, dvss", "supply", "Logic supply and ground"],
@@ -375,7 +409,7 @@ def document(run, records_path, models_folder, output):
     add(table(["Parameter", "Limit", "tt", "ss_cold", "ff_hot", "Netlist"], body))
     add("")
     add("The model's rows are in section 5, and the rows of the logic bench and the flow, "
-        "which run once with no corner, are in section 11.")
+        "which run once with no corner, are in section 12.")
     add("")
 
     add("## 5. Transfer function")
@@ -456,7 +490,81 @@ def document(run, records_path, models_folder, output):
         "source capacitance (row pm_ref_1p in section 4).")
     add("")
 
-    add("## 8. Loop stability")
+    add("## 8. Supply current and power-down")
+    add("")
+    add("The supply current is the current into the DAC's own avdd, dvdd and dump pins, "
+        "with the clock running at 1 MHz. The dump pin returns to avdd, so its current "
+        "counts. The bench's reference source draws 2 uA of its own from avdd, which is "
+        "not counted. Idle bench, extracted, codes 0 and 127 held 20 us each.")
+    add("")
+    low = worst(values, {"name": "supply_current_low_dvdd", "max": 1})
+    body = []
+    for corner in CORNERS:
+        idle = printed(spec / "idle" / corner / "run.log")
+        body.append([corner, number(idle.get("ivdd_ua")), number(idle.get("ivdd_127_ua")),
+                     number(idle.get("idvdd_ua")), number(low.get(corner))])
+    add(table(["Corner", "Code 0 (uA)", "Code 127 (uA)", "dvdd pin, code 0 (uA)",
+               "Worst, dvdd at 1.62 V (uA)"], body))
+    add("")
+    add("pd high pulls y, the gate line of the array, to avss, which stops every unit and "
+        "bias copy. The reference current then runs to avss through a replica of the "
+        "reference loop's gate level, which holds A1's capacitor at its operating level. "
+        "out and dump sink no more than leakage, and the flops keep their code, so a code or "
+        "a reset written while powered down is output at the wake. The clock may stop. On "
+        "pd falling, xref is shorted to y while y charges from the reference current, the "
+        "short opens on a ramp once the unit current is back, and A1 then closes the "
+        "reference loop. The code stays on out through the wake, so out rises with y. The "
+        "wake figures assume that the reference source stays on while powered down.")
+    add("")
+    add("    pd      ________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\\_______________________")
+    add("    clk     _|‾|_|‾|_|‾|_____ may stop ______|‾|_|‾|_|‾|_|‾|_|‾|_")
+    add("    code    == A ======= B (written) ================ B ==========")
+    add("    out     A ‾‾‾\\                          _/‾‾‾‾‾‾‾ B ‾‾‾‾‾‾‾‾")
+    add("                  \\________________________/")
+    add("                  |<- entry, 2 us ->|       |<- wake, 20 us ->|")
+    add("")
+    add("The power-down figures are listed below. The currents come from the pdcurrent "
+        "bench (pd raised at code 127, clock stopped, read 50 to 70 us later), the "
+        "timings from the powerdown bench, which wakes at each code after 202 us powered "
+        "down. A wake is the time from pd falling until out stays within 50 nA of its "
+        "final value. Both benches run through the logic into the standard load, "
+        "extracted array.")
+    add("")
+    body = []
+    currents = {corner: printed(spec / "pdcurrent" / corner / "run.log") for corner in CORNERS}
+    timing = {corner: printed(spec / "powerdown" / corner / "post.log") for corner in CORNERS}
+    sequence = {corner: printed(spec / "powerdown" / corner / "run.log") for corner in CORNERS}
+    for label, key in (("avdd and dump pins (nA)", "pd_avdd_na"), ("dvdd pin (nA)", "pd_dvdd_na"),
+                       ("avdd, dump and dvdd pins (nA)", "pd_supply_na"),
+                       ("out and dump pins, worst (nA)", "pd_output_na")):
+        body.append([f"Powered down, {label}"] + [number(currents[c].get(key)) for c in CORNERS])
+    low = worst(values, {"name": "pd_current_avdd_low_dvdd", "max": 1})
+    body.append(["Powered down, avdd and dump pins, dvdd at 1.62 V (nA)"]
+                + [number(low.get(c)) for c in CORNERS])
+    body.append(["Entry from code 127 to under 50 nA (us)"] + [number(timing[c].get("enter_us")) for c in CORNERS])
+    for label, key in PD_WAKES:
+        body.append([f"Wake, {label} (us)"] + [number(timing[c].get(f"{key}_us")) for c in CORNERS])
+        body.append([f"Overshoot, {label} (uA)"] + [number(timing[c].get(f"{key}_peak_ua")) for c in CORNERS])
+    body.append(["out after a reset while powered down (nA)"]
+                + [number(sequence[c].get("reset_wake_na")) for c in CORNERS])
+    add(table(["Figure", "tt", "ss_cold", "ff_hot"], body))
+    add("")
+    tt = sequence["tt"]
+    average = frame_average_ua(tt["wake_64_pc"], tt["awake_64_ua"], currents["tt"]["pd_supply_na"],
+                               WAKE_WINDOW_US)
+    add("A PPG front end that wakes the DAC for 100 us in every 10 ms at code 64, with its "
+        f"reference source off while powered down, draws {average:.3f} uA on average at tt "
+        "from the DAC's pins. That is the wake's charge of "
+        f"{tt['wake_64_pc']:.0f} pC over the {WAKE_WINDOW_US:.0f} us after pd falls, "
+        f"{tt['awake_64_ua']:.2f} uA for the rest of the 100 us, and "
+        f"{currents['tt']['pd_supply_na']:.2f} nA for the remaining 9.9 ms (powerdown and "
+        "pdcurrent benches at tt, extracted). The reference source's own 2 uA while awake "
+        f"adds {2.0 * 100 / 10000:.3f} uA.")
+    add("")
+    add(f"![Power-down sequence]({powerdown_plot(spec, figures)})")
+    add("")
+
+    add("## 9. Loop stability")
     add("")
     add("The phase margins of section 4 come from the stability bench, which breaks each "
         "loop at the cascode gate (and the reference loop also at y) at the codes that "
@@ -465,7 +573,7 @@ def document(run, records_path, models_folder, output):
     add(f"![Loop gains]({loop_plot(spec, figures)})")
     add("")
 
-    add("## 9. Noise")
+    add("## 10. Noise")
     add("")
     add("Output current noise at 1 kHz and code 127 is an estimate from ngspice's .noise, "
         "which has no periodic noise analysis. The split by group comes from the per-device "
@@ -482,7 +590,7 @@ def document(run, records_path, models_folder, output):
     add(f"![Noise spectrum]({noise_plot(models_folder, models, figures)})")
     add("")
 
-    add("## 10. Supply rejection")
+    add("## 11. Supply rejection")
     add("")
     add("A DC step of avdd moves full scale by "
         + ", ".join(f"{model_mean(corner, 'supply_na_per_mv'):.3f} nA/mV at {corner}"
@@ -495,7 +603,7 @@ def document(run, records_path, models_folder, output):
     add(f"![Supply rejection]({ripple_plot(models_folder, models, values, figures)})")
     add("")
 
-    add("## 11. Logic")
+    add("## 12. Logic")
     add("")
     add("burca_logic is checked by a self-checking Icarus testbench and a reset test (rows "
         "logic_bench and logic_reset), and placed and routed by the stock ORFS flow for "
@@ -517,7 +625,7 @@ def document(run, records_path, models_folder, output):
     add("![Logic layout](figures/burca_logic_layout.png)")
     add("")
 
-    add("## 12. Area")
+    add("## 13. Area")
     add("")
     add("Only the unit array and the logic are drawn. The other analog blocks are "
         "schematics, so the area of the whole DAC is not known yet.")
@@ -530,7 +638,7 @@ def document(run, records_path, models_folder, output):
     add("![Unit array layout](figures/burca_units_layout.png)")
     add("")
 
-    add("## 13. Open items")
+    add("## 14. Open items")
     add("")
     if pending.strip():
         add("The open list of the project (signoff/pending) at the time of this datasheet, "

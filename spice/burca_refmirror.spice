@@ -50,9 +50,13 @@ XP4 y vbpc p3 avdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16
 * Start-up diode
 * ------------------------------------------------------------------------------
 * Conducts while xref is a threshold above y at power-up, reverse biased after.
-* Its switch opens in power-down, so the reference current takes the replica.
-XSU   xref   xref   su     avss sky130_fd_pr__nfet_01v8     W=0.42 L=1    ad=0.122 as=0.122 pd=1.42  ps=1.42
-XSUS  su     pdb    y      avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+* In power-down its gate is pulled off, so the reference current takes the
+* replica. The gate is switched rather than the channel, so that no node sits
+* between an off and an on channel, where operating points converged poorly.
+XSUGN xref   pdb    sugate avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XSUGP xref   pd     sugate avdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XSUGO sugate pd     avss   avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XSU   xref   sugate y      avss sky130_fd_pr__nfet_01v8     W=0.42 L=1    ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------------------
 * Power-down
@@ -67,6 +71,7 @@ XRTN  xref   pd     replica avss sky130_fd_pr__nfet_01v8    W=0.42 L=0.5  ad=0.1
 XRTP  xref   pdb    replica avdd sky130_fd_pr__pfet_01v8    W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
 XRGN  hold   pd     replica avss sky130_fd_pr__nfet_01v8    W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
 XRGP  hold   pdb    replica avdd sky130_fd_pr__pfet_01v8    W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XRPD  replica pdb    avss   avss sky130_fd_pr__nfet_01v8    W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ holds the idle replica at avss
 XRD1  replica replica rmid  avss sky130_fd_pr__nfet_01v8_lvt W=10  L=1    ad=2.9   as=2.9   pd=20.58 ps=20.58  $ Mci at 1 uA, five times its width
 XRD2  rmid   rmid   avss   avss sky130_fd_pr__nfet_01v8_lvt W=20   L=1    ad=5.8   as=5.8   pd=40.58 ps=40.58  $ A1 input at 1 uA, 2.5 times its width
 
@@ -83,8 +88,10 @@ XRD2  rmid   rmid   avss   avss sky130_fd_pr__nfet_01v8_lvt W=20   L=1    ad=5.8
 XPRE  ramp   pdb    avdd   avdd sky130_fd_pr__pfet_01v8     W=0.42 L=1    ad=0.122 as=0.122 pd=1.42  ps=1.42
 XDIS  ramp   y      avss   avss sky130_fd_pr__nfet_01v8     W=0.5  L=16   ad=0.145 as=0.145 pd=1.58  ps=1.58   $ array unit, Iu
 XCR   ramp   avss sky130_fd_pr__cap_mim_m3_1 W=20 L=20                                                              $ 0.8 pF, about 1 V in 8 us
-XSH   xref   ramp   short  avss sky130_fd_pr__nfet_01v8     W=1    L=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XSHS  short  pdb    y      avss sky130_fd_pr__nfet_01v8     W=1    L=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XSGN  ramp   pdb    sgate  avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XSGP  ramp   pd     sgate  avdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XSGO  sgate  pd     avss   avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ no short while powered down
+XSH   xref   sgate  y      avss sky130_fd_pr__nfet_01v8     W=1    L=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * Balanced inverter, trips near 0.9 V, after the short is off
 XI1N  a1on   ramp   avss   avss sky130_fd_pr__nfet_01v8     W=0.42 L=1    ad=0.122 as=0.122 pd=1.42  ps=1.42

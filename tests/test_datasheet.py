@@ -54,3 +54,24 @@ def test_missing_run_fails(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 1
     assert not (tmp_path / "ds.md").exists()
+
+
+def test_frame_average_known_answer():
+    # 10 uA for the 62 us after the wake window, nothing else: 0.062 uA
+    assert datasheet.frame_average_ua(0.0, 10.0, 0.0, 38.0) == pytest.approx(0.062)
+    # 380 pC of wake alone over 10 ms: 0.038 uA
+    assert datasheet.frame_average_ua(380.0, 0.0, 0.0, 38.0) == pytest.approx(0.038)
+    # 5 nA asleep for 9.9 ms of 10: 4.95 nA
+    assert datasheet.frame_average_ua(0.0, 0.0, 5.0, 38.0) == pytest.approx(0.00495)
+
+
+def test_frame_average_awake_current_outweighs_sleep():
+    awake = datasheet.frame_average_ua(0.0, 10.0, 0.0, 38.0)
+    asleep = datasheet.frame_average_ua(0.0, 0.0, 10.0 * 1000, 38.0)
+    assert asleep > awake
+
+
+@pytest.mark.parametrize("wake_us, awake_us", [(120.0, 100.0), (0.0, 100.0), (38.0, 20000.0)])
+def test_frame_average_bad_windows_fail(wake_us, awake_us):
+    with pytest.raises(MeasureError):
+        datasheet.frame_average_ua(380.0, 10.0, 5.0, wake_us, awake_us=awake_us)

@@ -20,7 +20,8 @@ are steered to the output or to the dump node. Every bias in the DAC is a copy o
                       └─► cascoded PMOS 1:1 ─► Ib into y       │
            start-up diode xref → y                             └─ 127 unit cells ─► 11 segments
     code[6:0] ─► burca_logic (11 flops) ─► burca_steer ─┬─► xout  ─ burca_rgc ─► out
-                 clk, rst_n                             └─► xdump ─ burca_rgc ─► dump
+                 clk, rst_n                (level shift) └─► xdump ─ burca_rgc ─► dump
+    pd ─► burca_pdctl (level shift) ─► y to avss, replica hold and wake in burca_refmirror
 
 The blocks are listed in the following table. Each is one SPICE subcircuit in
 `spice/`, except the logic, which is SystemVerilog in `rtl/` synthesised to
@@ -30,9 +31,10 @@ sky130_fd_sc_hd.
 |---|---|---|
 | burca_vbias | spice/burca_vbias.spice | Diodes for vbp, vbpc and vbn fed by copies of Iu |
 | burca_amp | spice/burca_amp.spice | nfet_01v8_lvt common source, NMOS cascode, PMOS load at 4 Iu |
-| burca_refmirror | spice/burca_refmirror.spice | A1 (7.2 pF), Mci, Mcc, cascoded PMOS mirror, start-up diode, Ib keeper |
+| burca_refmirror | spice/burca_refmirror.spice | A1 (7.2 pF), Mci, Mcc, cascoded PMOS mirror, start-up diode, Ib keeper, power-down switch, gate-level replica and wake ramp |
 | burca_units | spice/burca_units.spice | 127 unit cells, 24 reference and 3 copy pairs, two keep-alive stacks (typed out by scripts/gen_units.py, drawn by scripts/draw_units.py) |
-| burca_steer | spice/burca_steer.spice | One steering pair and driver per segment |
+| burca_steer | spice/burca_steer.spice | One steering pair per segment, and its driver: a level shift from dvdd to avdd and two interlocked gates |
+| burca_pdctl | spice/burca_pdctl.spice | Level shift of pd from dvdd to avdd |
 | burca_rgc | spice/burca_rgc.spice | Regulated cascode: lvt cascode, burca_amp, compensation, low clamp of the amplifier output, slew boost |
 | burca_core | spice/burca_core.spice | All analog blocks, with estimated wire loads for the routes outside the drawn array |
 | burca_logic | rtl/burca_logic.sv | Thermometer decoder of code[6:4] and 11 flops with asynchronous reset to code 0 |
@@ -46,6 +48,25 @@ full-scale level in about 80 ns instead of 2 us.
 burca_core brings each loop's break points out as port pairs (ga and gc of the
 output, dump and reference loops, y and yref). burca_top joins every pair, and the
 stability testbench opens one pair at a time.
+
+The pins of burca_top, in the order of its port list, are given in the following
+table.
+
+| Pin | Direction | Function |
+|---|---|---|
+| iref | input | Reference current, 1 uA into the pin from a PMOS source on avdd |
+| out | output | Sinks code x 100 nA, 0.7 to 1.3 V |
+| dump | output | Sinks the units that are not steered to out; tie to avdd |
+| clk | input | Update clock, code taken on the rising edge |
+| rst_n | input | Asynchronous reset to code 0, active low |
+| pd | input | Power-down, active high, on dvdd levels |
+| code6 to code0 | input | Code, binary, code6 the most significant bit |
+| avdd, avss | supply | Analog supply and ground |
+| dvdd, dvss | supply | Logic supply and ground |
+
+The logic and every input are on dvdd levels, and avdd and dvdd may each lie
+anywhere from 1.62 to 1.98 V. Each steering driver shifts its select line from dvdd
+to avdd, so a select line on a lower dvdd leaves no PMOS of the avdd side partly on.
 
 ## 2. Unit array
 

@@ -22,3 +22,15 @@ iterations and then went through gmin stepping anyway. With 200 iterations all 1
 runs gave the same DNL and INL to the last digit (0.197 and 0.230 LSB worst) with no
 fallback, in 25 CPU-minutes for the 15 instead of about 50 (signoff sim of the
 linearity bench, extracted array).
+
+**Power-down.** With the power-down circuit in burca_refmirror, dynamic gmin stepping
+failed at nearly every code and the sweep fell back to transient operating points
+at 22 of the first 48 codes at ss_cold (scratch copy of the signoff deck). Adding
+any one of the new groups to the earlier netlist left the sweep clean, but the
+pull-down of y with any second group, or the wake's short between xref and y with
+its gate on the ramp, did not. 2000 iterations a point cleared it at about 3 s a
+code. The bench now holds each code 2 us in a transient and reads the mean of its
+last 0.3 us. Over codes 0 to 47 at ss_cold (sample 1) that met the sweep with 2000
+iterations within 0.23 nA at every code, with the same DNL to 4 digits, in 15 s
+instead of 175 s. The readings 0.5 us earlier differed by at most 0.14 nA, so the
+codes are settled.
