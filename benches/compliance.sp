@@ -13,6 +13,7 @@ vout   force  out    0
 
 xdut iref out dump sel_t6 sel_t5 sel_t4 sel_t3 sel_t2 sel_t1 sel_t0 sel_b3 sel_b2 sel_b1 sel_b0
 +     0 go go gd gd gr gr y y avdd 0 dvdd burca_core
+.include include/control_guess.spice
 
 * The boost's detector nodes and the clamps slow Newton down at ss_cold, where
 * the default iteration limits fell back to a transient operating point.

@@ -16,6 +16,7 @@ iprobe 0      iref   dc 0 ac 1
 
 xdut iref out dump sel_t6 sel_t5 sel_t4 sel_t3 sel_t2 sel_t1 sel_t0 sel_b3 sel_b2 sel_b1 sel_b0
 +     0 go go gd gd gr gr y y avdd 0 dvdd burca_core
+.include include/control_guess.spice
 
 * The default iteration limit fell back to a transient operating point at
 * ss_cold once the slew boost was in.

@@ -11,6 +11,7 @@ BURCA linearity: 128 settled static codes of the core
 * mismatch draws of the deck, as in the model's block decks.
 xdut iref out dump sel_t6 sel_t5 sel_t4 sel_t3 sel_t2 sel_t1 sel_t0 sel_b3 sel_b2 sel_b1 sel_b0
 +     0 go go gd gd gr gr y y avdd avss dvdd burca_core
+.include include/control_guess.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and reference

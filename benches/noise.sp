@@ -8,6 +8,7 @@ BURCA noise: output current noise at full scale
 * as in the linearity deck. The model bench runs this deck as it stands.
 xdut iref out dump sel_t6 sel_t5 sel_t4 sel_t3 sel_t2 sel_t1 sel_t0 sel_b3 sel_b2 sel_b1 sel_b0
 +     0 go go gd gd gr gr y y avdd 0 dvdd burca_core
+.include include/control_guess.spice
 
 .include include/core_conditions.spice
 .param code = 127
@@ -36,7 +37,11 @@ let frequency_hz = frequency[0]
 echo "noise_frequency_hz = $&frequency_hz"
 echo "in_1k_pa = $&in_1k_pa"
 
-* Spectrum for the datasheet, totals only. The new density plot is noise3.
+* Spectrum for the datasheet, totals only. The new density plot is noise3. The
+* circuit is reset first, since an operating point from the last solution can
+* fall back to a transient one at ss_cold, and the reset clears the altered source.
+reset
+alter iin acmag=1
 noise v(sense) iin dec 10 10 1meg
 setplot noise3
 let noise_pa = onoise_spectrum * 1e12

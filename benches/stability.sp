@@ -33,6 +33,7 @@ iiy    0      py     dc 0 ac 0
 
 xdut iref out dump sel_t6 sel_t5 sel_t4 sel_t3 sel_t2 sel_t1 sel_t0 sel_b3 sel_b2 sel_b1 sel_b0
 +     0 gao gco gad gcd gar gcr y yr avdd 0 dvdd burca_core
+.include include/control_guess.spice
 
 * The default iteration limit fell back to a transient operating point at
 * ss_cold once the slew boost was in.
@@ -58,7 +59,10 @@ echo "amp_ref_bias_na = $&amp_ref_na"
 * ------------------------------------------------------------------------------
 * Each case runs a voltage and a current injection at one break. destroy all
 * restarts the plot count, so the first run is always ac1. The reference loops
-* are also opened with 1 pF of route on iref.
+* are also opened with 1 pF of route on iref. Each .ac starts from a reset
+* circuit, because at ss_cold an operating point taken from the last solution
+* fell back to a transient one where a fresh start did not, and a reset also
+* returns every altered source to its deck value.
 set cases     = ( pm_out_c0 pm_out_c1 pm_out_c127 pm_dump_c0 pm_dump_c126 pm_dump_c127 pm_ref_inner pm_ref_outer pm_ref_inner_1p pm_ref_outer_1p )
 set codes     = ( 0         1         127         0          126          127          64           64           64              64              )
 set voltages  = ( viout     viout     viout       vidump     vidump       vidump       viref        viy          viref           viy             )
@@ -76,18 +80,17 @@ repeat $#cases
   alterparam code = $codes[$k]
   reset
   alter cin = $route
-  op
   alter $vprobe acmag=1
   ac dec 20 10 100meg
   let vfirst = v($node)
   let ifirst = i($vprobe)
-  alter $vprobe acmag=0
+  reset
+  alter cin = $route
   alter $iprobe acmag=1
   ac dec 20 10 100meg
   let d = 2 * (ac1.ifirst * v($node) - ac1.vfirst * i($vprobe)) + ac1.vfirst + i($vprobe)
   let t = d / (1 - d)
   wrdata {$case}.txt real(t) imag(t)
-  alter $iprobe acmag=0
   let next = $k + 1
   set k = "$&next"
 end

@@ -21,6 +21,7 @@ vout   force  out    0
 
 xdut iref out dump sel_t6 sel_t5 sel_t4 sel_t3 sel_t2 sel_t1 sel_t0 sel_b3 sel_b2 sel_b1 sel_b0
 +     0 go go gd gd gr gcr y y avdd 0 dvdd burca_core
+.include include/control_guess.spice
 
 * The state to escape: Mci and Mcc held off for 50 us, so Ib is zero and the
 * reference section alone sinks Iin through the start-up diode. A1's output is

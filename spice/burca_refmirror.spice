@@ -37,13 +37,13 @@ XMSB pin vbn icopy avss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=
 * ------------------------------------------------------------------------------
 * Cascoded PMOS 1:1 mirror, Ib into y
 * ------------------------------------------------------------------------------
-* W/L of 4 keeps VSG near 1.0 V at 140 nA (weak inversion), so pin leaves Mcc
-* 0.09 V of drain voltage at ss_cold (pin 0.55 V, icopy 0.46 V). W=16 L=4 has four
-* times the gate area of W=8 L=2 and takes the mirror's flicker noise from 6.3 to
-* 3.4 pA/rtHz of full scale at ss_cold. The cascodes add under 0.03 pA/rtHz.
-XP1 p1 pin avdd avdd sky130_fd_pr__pfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* W=8 L=2 keeps VSG near 1.0 V at 140 nA (pfet_01v8 L=2, weak inversion), so pin
+* leaves Mcc 0.09 V of drain voltage at ss_cold (pin 0.55 V, icopy 0.46 V). Four
+* times the gate area lowered noise by 1 pA/rtHz but moved the pole at pin under
+* 1 MHz, and supply ripple at 100 kHz rose from 12.6 to 20.0 nA at ss_cold.
+XP1 p1 pin avdd avdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XP2 pin vbpc p1 avdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XP3 p3 pin avdd avdd sky130_fd_pr__pfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XP3 p3 pin avdd avdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XP4 y vbpc p3 avdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * ------------------------------------------------------------------------------

@@ -9,6 +9,7 @@ BURCA model: PMOS mirror ratio, input current and supply step at full scale
 * Same instance order as the linearity deck, so the same draws at a seed
 xdut iref out dump sel_t6 sel_t5 sel_t4 sel_t3 sel_t2 sel_t1 sel_t0 sel_b3 sel_b2 sel_b1 sel_b0
 +     0 go go gd gd gr gr y y avdd 0 dvdd burca_core
+.include include/control_guess.spice
 
 .include include/core_conditions.spice
 .param code = 127
@@ -34,15 +35,18 @@ print mirror_ratio
 print iin
 print full_scale
 
-* avdd 20 mV either side of its corner value
+* avdd 20 mV either side of its corner value. Each analysis starts from a reset
+* circuit, as in the stability deck.
 let vnominal = @vsup[dc]
 let vlow = vnominal - 0.02
 let vhigh = 0.02 + vnominal
+reset
 dc vsup $&vlow $&vhigh 0.04
 let supply_slope = (i(vout)[1] - i(vout)[0]) / 0.04
 print supply_slope
 
 * Small-signal full-scale movement for 50 mV on avdd, against frequency
+reset
 alter vsup acmag = 1
 ac dec 10 10 10meg
 let ripple_na = mag(i(vout)) * 50e-3 * 1e9

@@ -171,5 +171,15 @@ Linearity and the model take `--samples 2`, the fewest that signoff accepts.
 | dac_to_reference | `signoff sim signoff/burca_units.toml units_ratio` |
 
 The best figure is 11.96 pA/rtHz at ff_hot, the worst corner of attempt 3, which
-was not committed. Of the attempts that hold every row that was run, the best is
-attempt 1 with 13.45 pA/rtHz at ss_cold.
+was not committed.
+
+## 6. Attempt 1 in the whole sign-off
+
+Attempt 1 was then taken into the design and the whole of `signoff run` was made
+on it (with the power-down circuit in). Noise read 13.45 pA/rtHz at ss_cold, but
+the ripple row rose from 12.6 to 20.0 nA at ss_cold against 25, and the 1 MHz
+ripple from 22.6 to 38.5 nA against the stretch limit of 25. The four times larger
+gate on pin puts the pole of the copy mirror near 0.6 MHz, so pin no longer follows
+avdd at the ripple frequencies and Ib carries the ripple into y. The mirror went
+back to W=8 L=2 (ripple 12.6 and 22.6 nA at ss_cold, signoff sim of the ripple
+bench), and noise is 14.49 pA/rtHz at ss_cold. The row noise_margin stays open.

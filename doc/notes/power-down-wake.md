@@ -32,3 +32,11 @@ level and its source at y, took most of the current. Pulling gc to avss in
 power-down and holding the capacitor behind a switch brought the replica to within
 8 mV of the operating level at every corner. The power-up wake then took 9.7 to
 13.8 us.
+
+**Short kept.** Without the short, and with A1 on the copy node and the replica as
+above, the wake overshot by 3.1 to 4.1 uA (powerdown bench, three corners). A short
+of W = 0.42 L = 2 left 1.32 uA at ss_cold against the 1.27 uA limit, so the short
+stays at W = 1 L = 0.5. The start-up diode and the short are switched at their
+gates. Switches in series with their channels left a node between an off and an
+on channel, and together with the pull-down of y they made the operating points
+of the linearity sweep converge poorly (`linearity-convergence.md`).
