@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/burca.toml
 UNITS   := signoff/burca_units.toml
-BENCHES := linearity transfer compliance ripple step noise idle stability startup input model \
+BENCHES := linearity transfer compliance ripple step noise idle stability startup input model pdcurrent powerdown \
            startup_slow startup_forced
 LOGIC   := build/logic/burca_logic.spice
 

@@ -306,9 +306,10 @@ of ``signoff/burca.toml`` (extracted array, the other blocks schematics).
    * - G1
      - Noise met its limit by 3 %: 14.49 pA/rtHz at ss_cold against 15.
      - degrades margin
-     - The PMOS copy mirror's devices XP1 and XP3 have four times the gate area
-       (W=16 L=4). Three attempts at 12 pA/rtHz are recorded in
-       ``doc/notes/noise-margin.md``, and the row noise_margin stays open.
+     - None kept. Three attempts at 12 pA/rtHz are recorded in
+       ``doc/notes/noise-margin.md``. A PMOS copy mirror of four times the gate
+       area gave 13.45 pA/rtHz but raised the ripple at 100 kHz from 12.6 to
+       20.0 nA, so it was taken out again. The row noise_margin stays open.
      - noise bench, rows noise and noise_margin
    * - G2
      - The idle figure counted the bench reference source's own 2 uA.
@@ -349,8 +350,8 @@ of ``signoff/burca.toml`` (extracted array, the other blocks schematics).
      - Gate area alone cannot bring noise to 12 pA/rtHz.
      - blocks the noise target
      - Budgeted by group (``doc/notes/noise-margin.md``). A smaller Ib took the
-       reference loops under 55 degrees, and longer units with a larger mirror
-       broke the start-up at ss_cold.
+       reference loops under 55 degrees, longer units with a larger mirror broke
+       the start-up at ss_cold, and a larger mirror alone cost ripple margin.
      - row noise_margin, open
    * - P4
      - A drawn block that holds burca_amp is unchecked if only leaves are listed.

@@ -111,6 +111,7 @@ def simulate(job):
                "--samples", str(samples)]
     # wait4 gives this run's own CPU time, its reaped simulations included, where
     # the process-wide children's time would also count the other workers.
+    os.makedirs(os.path.dirname(folder), exist_ok=True)
     start = time.time()
     with open(folder + ".log", "w") as log:
         process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, text=True)

@@ -195,7 +195,7 @@ def powerdown_plot(spec, output):
         axis.axvspan(start, stop, color="0.9", zorder=0)
     axis.set_xlabel("Time (us), grey while pd is high")
     axis.set_ylabel("Output current (uA)")
-    axis.set_title("Power-down sequence, codes 127, 1, 64, 127 and reset (extracted array)")
+    axis.set_title("Power-down: codes 127, 1, 64, 127, reset")
     axis.legend(fontsize=8)
     return save(figure, output, "datasheet_powerdown.png")
 
@@ -334,7 +334,7 @@ def document(run, records_path, models_folder, output):
         "bits drive binary segments. A regulated cascode holds each summing node at one "
         "voltage, so every unit sees the same drain voltage whichever way it is steered, and "
         "the output resistance stays high with 0.7 V of headroom. Every bias is a copy of "
-        "the unit current.")
+        "the unit current. pd powers the DAC down with its code held (section 8).")
     add("")
     add("    iref ─► xref ─┬─ reference section (24 series pairs) ──────┐")
     add("                  │                                            │ y (array gate line)")
@@ -343,7 +343,8 @@ def document(run, records_path, models_folder, output):
     add("                      └─► cascoded PMOS 1:1 ─► Ib into y       │")
     add("                                                              └─ 127 unit cells ─► 11 segments")
     add("    code[6:0] ─► burca_logic (11 flops) ─► burca_steer ─┬─► xout  ─ burca_rgc ─► out")
-    add("                 clk, rst_n                             └─► xdump ─ burca_rgc ─► dump")
+    add("                 clk, rst_n                (level shift) └─► xdump ─ burca_rgc ─► dump")
+    add("    pd ─► burca_pdctl (level shift) ─► y to avss, replica hold and wake in burca_refmirror")
     add("")
 
     add("## 2. Pins")

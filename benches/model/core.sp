@@ -20,7 +20,6 @@ vload  load   0      0.9
 rload  load   outl   10k
 vout   outl   out    0
 
-* ngspice's let refuses "vnominal + 0.02" but takes the sum the other way round.
 .control
 set num_threads=1
 set numdgt=12
@@ -35,20 +34,13 @@ print mirror_ratio
 print iin
 print full_scale
 
-* avdd 20 mV either side of its corner value. Each analysis starts from a reset
-* circuit, as in the stability deck.
-let vnominal = @vsup[dc]
-let vlow = vnominal - 0.02
-let vhigh = 0.02 + vnominal
-reset
-dc vsup $&vlow $&vhigh 0.04
-let supply_slope = (i(vout)[1] - i(vout)[0]) / 0.04
-print supply_slope
-
-* Small-signal full-scale movement for 50 mV on avdd, against frequency
-reset
+* Full scale against avdd, small signal from 10 Hz to 10 MHz. The 10 Hz point
+* stands for the DC slope. A sweep of avdd 20 mV either side, and an .ac from a
+* reset circuit, fell back to transient operating points at ss_cold.
 alter vsup acmag = 1
 ac dec 10 10 10meg
+let supply_slope = real(i(vout)[0])
+print supply_slope
 let ripple_na = mag(i(vout)) * 50e-3 * 1e9
 wrdata ripple_ac.txt ripple_na
 .endc

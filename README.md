@@ -124,59 +124,144 @@ the reference by n UT times the relative change of Iu, so the input looks like t
 1/gm of a diode at 1 uA. The project's row input_resistance holds it under
 60 kohm at 1 Hz. The 24 reference pairs as a plain diode give 86 to 98 kohm, so
 the row still shows that the loop acts. The input bench (extracted array, code
-127) gave 38.7, 34.2 and 45.0 kohm at 1 Hz at tt, ss_cold and ff_hot in the CI
-run of section 4, and 30.8, 27.8 and 37.7 kohm at 100 kHz. With a source of
+127) gave 38.7, 34.2 and 45.0 kohm at 1 Hz at tt, ss_cold and ff_hot in the
+run of section 5, and 31.1, 28.4 and 38.1 kohm at 100 kHz. With a source of
 100 Mohm or more the gain error from it stays under 0.05 %.
 
-## 4. Results
+## 4. Power-down
 
-Every figure below comes from the CI run (`.ci/run`, which calls `make check`) in
-a clean clone of commit 9c49383, at the corners tt (1.8 V, 27 C), ss_cold (ss,
-1.62 V, -20 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low).
-Every bench simulates the extracted unit array and the logic's kit cells as their
-extracted kit layout, and the other analog blocks as schematics with estimated
-wire loads. Linearity takes five fixed-seed mismatch samples at each corner, and
-the model's rows three samples at tt. The worst corner is given for each row.
-signoff returned SIGNOFF PASS for both configurations, with all four planted
-faults caught. `doc/datasheet.md`, generated from this run and the model records,
-gives every row at every corner.
+pd high powers the DAC down. burca_pdctl shifts pd from dvdd to avdd, and
+burca_refmirror then pulls y, the gate line of the array, to avss through a weak
+device, so y falls over about 1 us and every unit and bias copy stops with it.
+A1's capacitor is switched away from the gates of Mci and Mcc, which are pulled to
+avss. The reference current runs to avss through a replica of the loop's gate
+level, an A1 input at its trip point under an Mci at its operating current
+density, and the replica holds the capacitor at the level it has in operation.
+The flops keep their code, and the clock may stop. A code written, or a reset
+asserted, while powered down is output at the wake.
+
+On pd falling, xref is shorted to y while y charges from the reference current,
+which makes the reference section a diode at its operating point. A capacitor
+charged to avdd in power-down is discharged by a copy of Iu once y is up, and its
+voltage drives the short's gate, so the short opens over about 3 us. A1 regulates
+the copy node, which sits where xref will settle, until the ramp crosses about
+0.9 V, and then takes xref again. The code stays on out throughout, so out rises
+with y and settles without passing through the start-up state
+(`doc/notes/power-down-wake.md`). Every current of the DAC stops in power-down, so
+no node is left to hold its charge, and no droop over a frame needs a record.
+
+    pd      ________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________
+    clk     _|‾|_|‾|_|‾|_____ may stop ______|‾|_|‾|_|‾|_|‾|_|‾|_
+    code    == A ======= B (written) ================ B ==========
+    out     A ‾‾‾\                          _/‾‾‾‾‾‾‾ B ‾‾‾‾‾‾‾‾
+                  \________________________/
+                  |<- entry, 2 us ->|       |<- wake, 20 us ->|
+
+The power-down figures are listed in the following table. The currents come from
+the pdcurrent bench, which raises pd at code 127 with the clock stopped and reads
+the pins 50 to 70 us later. The timings come from the powerdown bench, which ramps
+the supplies with pd high, wakes at code 127, and then wakes at codes 1, 64 and
+127, each after 202 us powered down, with the code written while powered down.
+A wake is the time from pd falling until out stays within 50 nA of its final
+value. Both benches run through the logic into the standard load, with the
+bench's reference source on throughout, in the `make check` run of section 5
+(extracted array).
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| avdd and dump pins, powered down (nA) | 100 | 1.59 | 1.24 | 23.96 |
+| the same, dvdd at 1.62 V (nA) | 100 | 1.59 | 1.24 | 23.83 |
+| avdd, dump and dvdd pins, powered down (nA) | 100 at tt | 2.10 | 1.59 | 26.96 |
+| out and dump pins, powered down, worst (nA) | 1 | 0.03 | 0.06 | 0.60 |
+| entry from code 127 to under 50 nA (us) | 2 | 0.66 | 0.65 | 0.73 |
+| wake at code 1 (us) | 20 | 4.84 | 4.35 | 4.52 |
+| wake at code 64 (us) | 20 | 11.65 | 9.45 | 13.30 |
+| wake at code 127 (us) | 20 | 12.11 | 9.74 | 13.57 |
+| overshoot of out during a wake, worst (uA) | 1.27 | 0.72 | 0.47 | 0.81 |
+| wake after supplies ramped with pd high (us) | 20 | 12.21 | 9.40 | 13.63 |
+| overshoot of that wake (uA) | none | 0.93 | 1.58 | 2.30 |
+| out after a reset while powered down (nA) | 50 | 11.9 | 11.6 | 12.1 |
+
+The last wake to settle is out's, behind the reference loop: y reaches its level
+within about 6 us, the short opens over the next 3 us, and out then settles as xref
+comes down to the trip point. The stretch target of 5 us is missed at codes 64
+and 127. The power-up wake's overshoot has no row, and it is larger because the
+output loop's amplifier also starts from an empty capacitor. A code written, or a
+reset asserted, while powered down moves at most 8 fC through out as the switches
+turn over, with peaks of up to 3.2 uA for a few nanoseconds (powerdown bench,
+ff_hot). The wake figures hold with the reference source on while powered down.
+A source switched on with pd's fall leaves the replica unfed and was not simulated.
+
+A PPG front end that wakes the DAC for 100 us in every 10 ms at code 64, with its
+reference source off while powered down, draws 0.099 uA on average at tt from the
+DAC's pins. That is the wake's charge of 344 pC over the 38 us after pd falls,
+10.06 uA for the rest of the 100 us, and 2.10 nA for the other 9.9 ms (powerdown
+and pdcurrent benches at tt in that run). The reference source's own 2 uA while
+awake adds 0.020 uA. At ff_hot the same frame gives 0.125 uA.
+
+## 5. Results
+
+Every figure below comes from `make check` (the command that `.ci/run` calls) on
+commit 0215008, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C,
+passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). Every bench simulates
+the extracted unit array and the logic's kit cells as their extracted kit layout,
+and the other analog blocks as schematics with estimated wire loads. Linearity
+takes five fixed-seed mismatch samples at each corner, and the model's rows three
+samples at tt. The worst corner is given for each row. signoff returned SIGNOFF
+OPEN for `signoff/burca.toml`, with noise_margin the one failed row, which
+`signoff/pending` lists, and every planted fault caught. It returned SIGNOFF PASS
+for `signoff/burca_units.toml`. `doc/datasheet.md`, generated from this run and the
+model records, gives every row at every corner.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | dnl | 0.5 LSB | 0.157 LSB | ss_cold, sample 4 |
-| inl | 1 LSB | 0.239 LSB | ss_cold, sample 4 |
-| inl_stretch (stretch) | 0.5 LSB | 0.239 LSB | ss_cold, sample 4 |
+| inl | 1 LSB | 0.240 LSB | ss_cold, sample 4 |
+| inl_stretch (stretch) | 0.5 LSB | 0.240 LSB | ss_cold, sample 4 |
 | compliance | 10 nA | 0.018 nA | ff_hot |
-| ripple, 100 kHz | 25 nA | 11.2 nA | ss_cold |
-| ripple_1meg (stretch) | 25 nA | 20.3 nA | ss_cold |
-| settling, 63 to 64 | 2 us | 0.0035 us | ss_cold |
+| ripple, 100 kHz | 25 nA | 12.6 nA | ss_cold |
+| ripple_1meg (stretch) | 25 nA | 22.6 nA | ss_cold |
+| settling, 63 to 64 | 2 us | 0.0047 us | ss_cold |
 | noise at 1 kHz | 15 pA/rtHz | 14.49 pA/rtHz | ss_cold |
-| idle | 50 uA | 19.0 uA | tt |
+| idle | 50 uA | 17.0 uA | tt |
 | pm_out | 55 deg min | 83.9 deg | ff_hot |
 | pm_dump | 55 deg min | 85.8 deg | ff_hot |
 | pm_ref | 55 deg min | 78.0 deg | ff_hot |
 | startup | 3 % | 1.04 % | ff_hot |
 | function_typical | 3 % | 0.71 % | tt |
 | function | 3 % | 1.97 % | ff_hot |
-| model_agreement | 0.2 LSB | 0.00015 LSB | tt, sample 1 |
-| logic_bench, logic_reset | 0 | 0 and 0 | no corner (section 10) |
-| flow_route | 0 | 0 violations | no corner (section 9) |
-| flow_setup | 0 ns min | 4.833 ns | slow (section 9) |
-| flow_hold | 0 ns min | 0.135 ns | fast (section 9) |
-| transfer_codes | 0.5 LSB | 0.151 LSB | ss_cold |
+| model_agreement | 0.2 LSB | 0.0031 LSB | tt, sample 3 |
+| logic_bench, logic_reset | 0 | 0 and 0 | no corner (section 11) |
+| flow_route | 0 | 0 violations | no corner (section 10) |
+| flow_setup | 0 ns min | 4.833 ns | slow (section 10) |
+| flow_hold | 0 ns min | 0.135 ns | fast (section 10) |
+| transfer_codes | 0.5 LSB | 0.175 LSB | ss_cold |
 | startup_slow | 3 % | 1.04 % | ff_hot |
 | startup_forced | 3 % | 1.04 % | ff_hot |
 | wake_out | 2 us | 0.282 us | ff_hot |
-| wake_dump | 2 us | 0.233 us | ff_hot |
-| pm_ref_1p | 55 deg min | 67.2 deg | ff_hot |
-| step_out_0_127 | 2 us | 1.147 us | ff_hot |
+| wake_dump | 2 us | 0.228 us | ff_hot |
+| pm_ref_1p | 55 deg min | 66.9 deg | ff_hot |
+| step_out_0_127 | 2 us | 1.151 us | ff_hot |
 | step_out_127_0 | 2 us | 0.058 us | ff_hot |
-| step_out_0_64 | 2 us | 0.165 us | ff_hot |
+| step_out_0_64 | 2 us | 0.167 us | ff_hot |
 | step_dump_0_127 | 2 us | 0.046 us | ff_hot |
-| step_dump_127_0 | 2 us | 1.119 us | ff_hot |
+| step_dump_127_0 | 2 us | 1.121 us | ff_hot |
 | input_resistance | 60 kohm | 45.0 kohm | ff_hot |
-| model_agreement_share | 0.1 | 0.0015 | tt, sample 3 |
-| model_gain | 3 % | 1.14 % | tt, sample 1 |
+| model_agreement_share | 0.1 | 0.030 | tt, sample 3 |
+| model_gain | 3 % | 1.48 % | tt, sample 2 |
+| supply_current | 25 uA | 17.4 uA | ff_hot |
+| supply_current_low_dvdd | 25 uA | 17.2 uA | ff_hot, dvdd 1.62 V |
+| noise_margin (open) | 12 pA/rtHz | 14.49 pA/rtHz | ss_cold |
+| pd_current_avdd | 100 nA | 24.0 nA | ff_hot |
+| pd_current_avdd_low_dvdd | 100 nA | 23.8 nA | ff_hot, dvdd 1.62 V |
+| pd_current | 100 nA | 2.10 nA | tt |
+| pd_output | 1 nA | 0.60 nA | ff_hot |
+| pd_enter | 2 us | 0.73 us | ff_hot |
+| pd_wake | 20 us | 13.57 us | ff_hot |
+| pd_wake_stretch (stretch) | 5 us | 13.57 us, missed | ff_hot |
+| pd_wake_peak | 1.27 uA | 0.81 uA | ff_hot |
+| pd_powerup | 20 us | 13.63 us | ff_hot |
+| pd_reset | 50 nA | 12.1 nA | ff_hot |
 | dac_to_reference | 10.9 to 11.45 | 11.00 to 11.33 | ss_cold to ff_hot, burca_units.toml |
 
 The rows from transfer_codes down are the project's own. The wake rows step each
@@ -185,26 +270,29 @@ and the phase margins include each loop at the code that leaves only the
 keep-alive stack in its cascode. The step rows start from a node that rested 6 us
 at code 0 (or 127 for the dump) and settle to 50 nA through the logic into the
 standard load. The 0 to 127 step is the slowest at ff_hot, where the unit drains
-still dip into triode for about 80 ns and kick the gate line. In the transfer
-sequence the first code (0, 1 us after reset) reads 24.6 nA at ss_cold, because
-the empty output node is still settling from start-up. The keep-alive current at
-code 0 is 11.3 to 11.6 nA once settled (model bench sweeps, extracted). The
-planted faults are the compensation capacitor of burca_rgc at a tenth of its
-area (caught by pm_out), the PMOS mirror's output device at half width (caught
-by model_gain), the LSB cell drawn on db1 (caught by LVS in burca_units.toml) and
-`>=` for `>` in the thermometer decode (caught by logic_bench).
+still dip into triode for about 80 ns and kick the gate line. The supply-current
+rows read the DAC's own avdd, dvdd and dump pins at codes 0 and 127 with the clock
+running, and the worst is code 0, where the dump carries full scale. At code 127
+the pins draw 4.1 to 4.5 uA. The noise_margin row stays open after three recorded
+attempts (`doc/notes/noise-margin.md`). The keep-alive current at code 0 is about
+12 nA once settled (powerdown bench, reset wake). The planted faults are the
+compensation capacitor of burca_rgc at a tenth of its area (caught by pm_out at
+48.4 deg), the PMOS mirror's output device at half width (caught by
+function_typical at 4.29 %), the slew boost's bias copy on vbp instead of vbn,
+which keeps a branch running in power-down (caught by pd_current_avdd at 7.9 uA),
+the LSB cell drawn on db1 (caught by LVS in burca_units.toml) and `>=` for `>` in
+the thermometer decode (caught by logic_bench).
 
 ![End-point DNL and INL, transistors and model](doc/figures/datasheet_linearity.png)
 
 ![Output current of the transfer sequence](doc/figures/datasheet_transfer.png)
 
-In that run `make check` took 1286 s and the whole CI script 21.5 min on 8 cores.
-The specification's rows took 416 s. The faults check took 850 s, most of it in
-the model bench of the mirror fault, whose sweeps run long in gmin stepping. One
-model bench run (the linearity sweep and five block decks) took about 2 minutes
-at tt while other runs shared the machine.
+In that run `make check` took 865 s on 8 cores, with 92 minutes of CPU time (user
+and system). The specification's rows took 707 s and the faults check
+141 s. The linearity bench reads each code from a settled staircase and takes
+about 40 s a run (`doc/notes/linearity-convergence.md`).
 
-## 5. Error-budget model
+## 6. Error-budget model
 
 `burca/model.py` forms the DAC's error budget from four terms, each with its
 parameters from block simulations at the same corner and seed:
@@ -247,13 +335,15 @@ INL limit, and the worst draws reached 0.475 LSB DNL (ss_cold) and 0.473 LSB INL
 
 The planted circuit fault `tests/faults/refmirror_half_output.patch` enters the
 PMOS mirror's output device at half width. The mirror ratio falls to 0.65 and the
-model's gain error to -3.9 to -4.9 % at tt (signoff sim of the patched copy), so
-the row model_gain catches it.
+model's gain error to -3.9 to -4.9 % at tt (signoff sim of the patched copy, in
+the run of 9c49383). The fault is aimed at the row function_typical, whose
+transfer bench runs once at tt and reads 4.29 % with the fault, because the model
+bench ran 7.5 minutes a corner in gmin stepping with it.
 
 `make datasheet` writes `doc/datasheet.md` and its curves from the last
 `make check` run, the records and the flow run.
 
-## 6. Crossing corners and mismatch
+## 7. Crossing corners and mismatch
 
 The crossing corners (ff at 85 C and 1.62 V, the MIM corner against slow and fast
 transistors, the passives against tt, and each supply against the other) and five
@@ -262,7 +352,7 @@ ff_hot were run once outside CI by `scripts/crossings.py`. Every row was met in
 every run. `doc/crossings.rst` has the conditions, figures and CPU time of each
 run.
 
-## 7. Use
+## 8. Use
 
     make              # builds, then runs every bench at the typical corner (signoff sim)
     make check        # the CI command: build, pytest, then signoff run of both configurations
@@ -274,11 +364,11 @@ run.
 `make build` synthesises the logic and converts it to kit cells in
 `build/logic/burca_logic.spice`, writes the gm/ID tables to `build/gmid/`, draws
 the unit array into `build/gds/burca_units.gds`, and checks that the committed
-generated files (`spice/burca_units.spice`, `benches/include/codes_*`,
+generated files (`spice/burca_units.spice`, `benches/include/codes_*`, `benches/include/code_staircase.spice`,
 `benches/model/sigma.sp`) equal what their scripts write. `make records` and
 `make datasheet` are not part of CI.
 
-## 8. Tools
+## 9. Tools
 
 The flow needs ngspice, Yosys with read_slang, Icarus Verilog, Magic, Netgen,
 KLayout, OpenROAD and OpenROAD-flow-scripts (ORFS) under `$FLOW_HOME`, Python 3
@@ -288,7 +378,7 @@ project's sign-off tool. The last line that signoff prints decides: only SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
 
-## 9. Logic layout
+## 10. Logic layout
 
 burca_logic is placed and routed by the stock ORFS flow for sky130hd.
 `scripts/flow.sh` runs it with the design settings in `flow/config.mk` and the
@@ -371,7 +461,7 @@ GDS of the same run.
 
 ![Routed burca_logic](doc/figures/burca_logic_layout.png)
 
-## 10. Logic testbench
+## 11. Logic testbench
 
 burca_logic is simulated in Icarus Verilog (`-g2012`) by two testbenches in
 `tb/`. Each runs on the RTL and on the synthesised gate netlist
