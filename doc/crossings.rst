@@ -14,35 +14,48 @@ cross those pairings once, outside CI, with the short benches of each block:
 fast transistors at 85 C on a 1.62 V supply, the MIM corner against the
 transistors (ss_cold with low capacitance, ff_hot with high capacitance, tt with
 both passives high and both low), and the two supplies against each other (avdd
-at 1.98 V with dvdd at 1.62 V, and the reverse). The step and stability benches
-also ran with five fixed-seed mismatch samples at ss_cold and ff_hot.
+at 1.98 V with dvdd at 1.62 V, and the reverse, at tt, and at ff, 85 C and ss,
+-20 C). The supply-current, power-down-current and power-down benches ran at each
+crossing of the supplies and at ff, 85 C and 1.62 V, and the power-down bench
+also at every crossing of the passives. The step and stability benches also ran
+with five fixed-seed mismatch samples at ss_cold and ff_hot.
 
-Every run was made by ``python3 scripts/crossings.py --jobs 7``, which writes a
-scratch copy of ``signoff/burca.toml`` for each run under ``build/crossings/``
-with the extra corner (or, for the mismatch runs, rows with samples on every step
-and stability figure), and calls ``signoff sim`` with its own run folder and one
-thread. Every bench simulates the extracted unit array, and the other blocks as
-schematics. The CPU time is that of the whole signoff sim process with its
-simulations, as reported by the operating system. Seven runs shared 8 cores.
+Every run was made on commit 0215008 (the design of the README's results) by
+``python3 scripts/crossings.py --jobs 4``, which writes a scratch copy of
+``signoff/burca.toml`` for each run under ``build/crossings/`` with the extra
+corner (or, for the mismatch runs, rows with samples on every step and stability
+figure), and calls ``signoff sim`` with its own run folder and one thread. Every
+bench simulates the extracted unit array, and the other blocks as schematics.
+The CPU time is that of the whole signoff sim process with its simulations, as
+reported by the operating system. Four runs shared 8 cores with other work, 128
+CPU-minutes in all. Rows with ``at`` (dvdd at 1.62 V) rerun their bench with that
+supply at the crossing corner.
 
 2. Results
 ----------
 
-Every row was met in every run, so no block needed mending and no crossing was
-added to the sign-off as a corner or a row. No mismatch sample missed a row, so
-no row of the step or stability benches gained samples. The closest figures
-were the following.
+Every row of the specification and every project row was met in every crossing
+run, except noise_margin, which is open in the sign-off too, and the stretch row
+pd_wake_stretch. The closest figures were the following.
 
-* The 0 to 127 step on the output settled in 1.21 us with high capacitance at
-  ff_hot, 1.19 us at ff, 85 C and 1.62 V, and 1.18 us at worst over the five
-  ff_hot samples (limit 2 us). The dump's 127 to 0 step took up to 1.21 us, in the
-  same samples.
-* The reference loops kept 65.0 degrees with 1 pF on iref over the five ff_hot
-  samples, and 67.4 degrees at ss_cold with low capacitance (limit 55).
-* Noise was 14.27 pA/rtHz at ff, 85 C and 1.62 V, and 14.36 pA/rtHz at tt with the
-  passives at either end (limit 15).
-* At ss_cold the mismatch samples spread the 0 to 127 step from 0.12 to 0.51 us
-  and the output wake from 0.25 to 0.46 us.
+* The wake from power-down took 15.8 us with high capacitance at ff_hot (limit
+  20 us), and 14.0 us at tt with avdd at 1.98 V and dvdd at 1.62 V. Its overshoot
+  stayed under 0.81 uA (limit 1.27 uA).
+* The power-down current on avdd and dump was 18.9 nA at ff, 85 C and 1.62 V,
+  and under 2 nA at every tt and ss crossing (limit 100 nA).
+* The supply current was 17.1 uA at most (limit 25 uA), with dvdd at 1.62 V or
+  1.98 V against either avdd.
+
+Two mismatch runs gave no figure for some samples, and both are open items:
+
+* The stability bench at ss_cold fell back to transient operating points in three
+  of the five samples, so their phase margins were refused. The two other samples
+  met every margin. The sign-off runs ss_cold without mismatch, where it converged
+  (``doc/notes/power-down-operating-points.md``).
+* The step bench at ff_hot, sample 1, moved the dump by 13.08 uA on its 0 to 127
+  step, 3 % over full scale. The measurement refuses a step more than 0.381 uA off
+  12.7 uA, so that sample's step figures were not read. The gain spread at ff_hot
+  is recorded in the model records (18 of 2000 draws over 3 %).
 
 The table below was written by ``scripts/crossings.py`` from that run
 (``build/crossings/results.csv``). Each line is one run of one bench, with the
@@ -61,126 +74,231 @@ and degrees for margins. The input bench has no row and records its figures.
      - CPU s
    * - ff, avdd 1.62 V, dvdd 1.62 V, 85 C, res low, cap low
      - linearity
-     - dnl 0.1351 LSB (0.1248 to 0.1351); inl 0.1743 LSB (0.09942 to 0.1742); inl_stretch 0.1743 LSB (0.09942 to 0.1742)
+     - dnl 0.1255 LSB (0.1083 to 0.1255); inl 0.1657 LSB (0.09816 to 0.1657); inl_stretch 0.1657 LSB (0.09816 to 0.1657)
      - met
-     - 125.7
+     - 93.6
    * - ff, avdd 1.62 V, dvdd 1.62 V, 85 C, res low, cap low
      - compliance
      - compliance 0.01412 nA
      - met
-     - 60.2
+     - 114.3
    * - ff, avdd 1.62 V, dvdd 1.62 V, 85 C, res low, cap low
      - noise
-     - noise 14.27 pA/rtHz
-     - met
-     - 4.4
+     - noise 14.27 pA/rtHz; noise_margin 14.27 pA/rtHz
+     - missed
+     - 5.2
    * - ff, avdd 1.62 V, dvdd 1.62 V, 85 C, res low, cap low
      - stability
-     - pm_out 83.81 deg; pm_dump 85.07 deg; pm_ref 77.85 deg; pm_ref_1p 67.66 deg
+     - pm_out 83.81 deg; pm_dump 85.07 deg; pm_ref 77.86 deg; pm_ref_1p 67.33 deg
      - met
-     - 17.4
+     - 23.8
    * - ff, avdd 1.62 V, dvdd 1.62 V, 85 C, res low, cap low
      - step
-     - settling 0.001509 us; wake_out 0.2902 us; wake_dump 0.2422 us; step_out_0_127 1.192 us; step_out_127_0 0.05805 us; step_out_0_64 0.1129 us; step_dump_0_127 0.04657 us; step_dump_127_0 1.182 us
+     - settling 0.001458 us; wake_out 0.288 us; wake_dump 0.2369 us; step_out_0_127 1.196 us; step_out_127_0 0.05837 us; step_out_0_64 0.1133 us; step_dump_0_127 0.04676 us; step_dump_127_0 1.187 us
      - met
-     - 104.9
+     - 159.1
    * - ff, avdd 1.62 V, dvdd 1.62 V, 85 C, res low, cap low
      - transfer
-     - function_typical 1.73 %; function 1.73 %; transfer_codes 0.004333 LSB
+     - function_typical 1.729 %; function 1.729 %; transfer_codes 0.00425 LSB
      - met
-     - 88.7
+     - 119.4
    * - ff, avdd 1.62 V, dvdd 1.62 V, 85 C, res low, cap low
      - startup
-     - startup 0.9157 %
+     - startup 0.9153 %
      - met
-     - 56.4
+     - 79.1
    * - ff, avdd 1.62 V, dvdd 1.62 V, 85 C, res low, cap low
      - input
-     - z_dc=45177, z_10k=44194, z_100k=38620, rin_dc_kohm=45.176, rin_10k_kohm=44.194, rin_100k_kohm=38.62
+     - input_resistance 45.18 kohm
      - met
-     - 4.2
+     - 6.6
+   * - ff, avdd 1.62 V, dvdd 1.62 V, 85 C, res low, cap low
+     - idle
+     - idle 17.14 uA; supply_current 17.14 uA; supply_current_low_dvdd 17.14 uA
+     - met
+     - 215.9
+   * - ff, avdd 1.62 V, dvdd 1.62 V, 85 C, res low, cap low
+     - pdcurrent
+     - pd_current_avdd 18.88 nA; pd_current_avdd_low_dvdd 18.88 nA; pd_current 20.87 nA; pd_output 0.1764 nA
+     - met
+     - 62.2
+   * - ff, avdd 1.62 V, dvdd 1.62 V, 85 C, res low, cap low
+     - powerdown
+     - pd_enter 0.8964 us; pd_wake 11.19 us; pd_wake_stretch 11.19 us; pd_wake_peak 0.6772 uA; pd_powerup 11.44 us; pd_reset 11.87 nA
+     - missed
+     - 111.5
    * - ss, avdd 1.62 V, dvdd 1.62 V, -20 C, res high, cap low
      - stability
-     - pm_out 82.79 deg; pm_dump 84.2 deg; pm_ref 79.95 deg; pm_ref_1p 67.42 deg
+     - pm_out 82.79 deg; pm_dump 84.2 deg; pm_ref 77.88 deg; pm_ref_1p 64.96 deg
      - met
-     - 22.5
+     - 117.6
    * - ss, avdd 1.62 V, dvdd 1.62 V, -20 C, res high, cap low
      - step
-     - settling 0.001705 us; wake_out 0.2347 us; wake_dump 0.1843 us; step_out_0_127 0.112 us; step_out_127_0 0.0462 us; step_out_0_64 0.182 us; step_dump_0_127 0.03613 us; step_dump_127_0 0.2046 us
+     - settling 0.004685 us; wake_out 0.2334 us; wake_dump 0.1831 us; step_out_0_127 0.1123 us; step_out_127_0 0.0468 us; step_out_0_64 0.185 us; step_dump_0_127 0.03641 us; step_dump_127_0 0.2104 us
      - met
-     - 109.9
+     - 144
+   * - ss, avdd 1.62 V, dvdd 1.62 V, -20 C, res high, cap low
+     - powerdown
+     - pd_enter 0.633 us; pd_wake 8.679 us; pd_wake_stretch 8.679 us; pd_wake_peak 0.5669 uA; pd_powerup 8.369 us; pd_reset 11.57 nA
+     - missed
+     - 120.3
    * - ff, avdd 1.98 V, dvdd 1.98 V, 85 C, res low, cap high
      - step
-     - settling 0.001211 us; wake_out 0.3034 us; wake_dump 0.2514 us; step_out_0_127 1.212 us; step_out_127_0 0.06232 us; step_out_0_64 0.1201 us; step_dump_0_127 0.05023 us; step_dump_127_0 1.192 us
+     - settling 0.001748 us; wake_out 0.3035 us; wake_dump 0.2458 us; step_out_0_127 1.214 us; step_out_127_0 0.06244 us; step_out_0_64 0.1202 us; step_dump_0_127 0.05024 us; step_dump_127_0 1.194 us
      - met
-     - 118.4
+     - 153.3
+   * - ff, avdd 1.98 V, dvdd 1.98 V, 85 C, res low, cap high
+     - powerdown
+     - pd_enter 0.75 us; pd_wake 15.78 us; pd_wake_stretch 15.78 us; pd_wake_peak 0.6627 uA; pd_powerup 15.79 us; pd_reset 11.98 nA
+     - missed
+     - 117
    * - tt, avdd 1.98 V, dvdd 1.62 V, 27 C
      - transfer
-     - function_typical 0.839 %; function 0.839 %; transfer_codes 0.002193 LSB
+     - function_typical 0.8394 %; function 0.8394 %; transfer_codes 0.002169 LSB
      - met
-     - 89.2
+     - 115.1
    * - tt, avdd 1.98 V, dvdd 1.62 V, 27 C
      - step
-     - settling 0.001668 us; wake_out 0.2538 us; wake_dump 0.2021 us; step_out_0_127 0.8139 us; step_out_127_0 0.05304 us; step_out_0_64 0.1552 us; step_dump_0_127 0.0416 us; step_dump_127_0 0.6943 us
+     - settling 0.004248 us; wake_out 0.2534 us; wake_dump 0.1987 us; step_out_0_127 0.8151 us; step_out_127_0 0.05352 us; step_out_0_64 0.157 us; step_dump_0_127 0.04177 us; step_dump_127_0 0.6903 us
      - met
-     - 111
+     - 160.1
+   * - tt, avdd 1.98 V, dvdd 1.62 V, 27 C
+     - idle
+     - idle 17 uA; supply_current 17 uA; supply_current_low_dvdd 17 uA
+     - met
+     - 207.8
+   * - tt, avdd 1.98 V, dvdd 1.62 V, 27 C
+     - pdcurrent
+     - pd_current_avdd 1.902 nA; pd_current_avdd_low_dvdd 1.902 nA; pd_current 2.257 nA; pd_output 0.02757 nA
+     - met
+     - 62.7
+   * - tt, avdd 1.98 V, dvdd 1.62 V, 27 C
+     - powerdown
+     - pd_enter 0.5852 us; pd_wake 13.95 us; pd_wake_stretch 13.95 us; pd_wake_peak 0.7529 uA; pd_powerup 14.03 us; pd_reset 12.21 nA
+     - missed
+     - 132.1
    * - tt, avdd 1.62 V, dvdd 1.98 V, 27 C
      - transfer
-     - function_typical 0.5848 %; function 0.5848 %; transfer_codes 0.002684 LSB
+     - function_typical 0.585 %; function 0.585 %; transfer_codes 0.003062 LSB
      - met
-     - 114.1
+     - 149.5
    * - tt, avdd 1.62 V, dvdd 1.98 V, 27 C
      - step
-     - settling 0.002281 us; wake_out 0.2638 us; wake_dump 0.2129 us; step_out_0_127 0.8579 us; step_out_127_0 0.05271 us; step_out_0_64 0.112 us; step_dump_0_127 0.04216 us; step_dump_127_0 0.7792 us
+     - settling 0.002873 us; wake_out 0.2605 us; wake_dump 0.2089 us; step_out_0_127 0.8681 us; step_out_127_0 0.05318 us; step_out_0_64 0.1122 us; step_dump_0_127 0.04223 us; step_dump_127_0 0.7855 us
      - met
-     - 124.6
+     - 193.8
+   * - tt, avdd 1.62 V, dvdd 1.98 V, 27 C
+     - idle
+     - idle 16.96 uA; supply_current 16.96 uA; supply_current_low_dvdd 16.89 uA
+     - met
+     - 186.5
+   * - tt, avdd 1.62 V, dvdd 1.98 V, 27 C
+     - pdcurrent
+     - pd_current_avdd 1.417 nA; pd_current_avdd_low_dvdd 1.417 nA; pd_current 2.279 nA; pd_output 0.02956 nA
+     - met
+     - 72.1
+   * - tt, avdd 1.62 V, dvdd 1.98 V, 27 C
+     - powerdown
+     - pd_enter 0.7421 us; pd_wake 10.46 us; pd_wake_stretch 10.46 us; pd_wake_peak 0.624 uA; pd_powerup 10.46 us; pd_reset 11.61 nA
+     - missed
+     - 135.5
+   * - ff, avdd 1.98 V, dvdd 1.62 V, 85 C, res low, cap low
+     - transfer
+     - function_typical 1.971 %; function 1.971 %; transfer_codes 0.004027 LSB
+     - met
+     - 117.7
+   * - ff, avdd 1.98 V, dvdd 1.62 V, 85 C, res low, cap low
+     - step
+     - settling 0.002338 us; wake_out 0.2823 us; wake_dump 0.228 us; step_out_0_127 1.151 us; step_out_127_0 0.05786 us; step_out_0_64 0.1637 us; step_dump_0_127 0.04619 us; step_dump_127_0 1.122 us
+     - met
+     - 152
+   * - ff, avdd 1.98 V, dvdd 1.62 V, 85 C, res low, cap low
+     - powerdown
+     - pd_enter 0.7336 us; pd_wake 13.57 us; pd_wake_stretch 13.57 us; pd_wake_peak 0.8086 uA; pd_powerup 13.62 us; pd_reset 12.29 nA
+     - missed
+     - 116.3
+   * - ss, avdd 1.62 V, dvdd 1.98 V, -20 C, res high, cap high
+     - transfer
+     - function_typical 0.5684 %; function 0.5684 %; transfer_codes 0.1733 LSB
+     - met
+     - 103.6
+   * - ss, avdd 1.62 V, dvdd 1.98 V, -20 C, res high, cap high
+     - step
+     - settling 0.003722 us; wake_out 0.251 us; wake_dump 0.1986 us; step_out_0_127 0.1242 us; step_out_127_0 0.0492 us; step_out_0_64 0.1158 us; step_dump_0_127 0.03868 us; step_dump_127_0 0.1203 us
+     - met
+     - 159.4
+   * - ss, avdd 1.62 V, dvdd 1.98 V, -20 C, res high, cap high
+     - idle
+     - idle 16.69 uA; supply_current 16.69 uA; supply_current_low_dvdd 16.64 uA
+     - met
+     - 194.8
+   * - ss, avdd 1.62 V, dvdd 1.98 V, -20 C, res high, cap high
+     - pdcurrent
+     - pd_current_avdd 1.227 nA; pd_current_avdd_low_dvdd 1.236 nA; pd_current 2.137 nA; pd_output 0.06073 nA
+     - met
+     - 64.9
+   * - ss, avdd 1.62 V, dvdd 1.98 V, -20 C, res high, cap high
+     - powerdown
+     - pd_enter 0.6431 us; pd_wake 9.731 us; pd_wake_stretch 9.731 us; pd_wake_peak 0.478 uA; pd_powerup 9.404 us; pd_reset 11.62 nA
+     - missed
+     - 122.7
    * - tt, avdd 1.8 V, dvdd 1.8 V, 27 C, res high, cap high
      - stability
-     - pm_out 86.49 deg; pm_dump 88.39 deg; pm_ref 78.56 deg; pm_ref_1p 69.86 deg
+     - pm_out 86.49 deg; pm_dump 88.39 deg; pm_ref 78.55 deg; pm_ref_1p 69.89 deg
      - met
-     - 20
+     - 26.4
    * - tt, avdd 1.8 V, dvdd 1.8 V, 27 C, res high, cap high
      - step
-     - settling 0.001307 us; wake_out 0.2684 us; wake_dump 0.2155 us; step_out_0_127 0.8608 us; step_out_127_0 0.05478 us; step_out_0_64 0.1142 us; step_dump_0_127 0.04369 us; step_dump_127_0 0.7729 us
+     - settling 0.003399 us; wake_out 0.266 us; wake_dump 0.2112 us; step_out_0_127 0.8623 us; step_out_127_0 0.05542 us; step_out_0_64 0.1143 us; step_dump_0_127 0.0439 us; step_dump_127_0 0.7698 us
      - met
-     - 134.1
+     - 159.1
    * - tt, avdd 1.8 V, dvdd 1.8 V, 27 C, res high, cap high
      - noise
-     - noise 14.36 pA/rtHz
-     - met
-     - 4.8
+     - noise 14.36 pA/rtHz; noise_margin 14.36 pA/rtHz
+     - missed
+     - 7.7
+   * - tt, avdd 1.8 V, dvdd 1.8 V, 27 C, res high, cap high
+     - powerdown
+     - pd_enter 0.6633 us; pd_wake 12.78 us; pd_wake_stretch 12.78 us; pd_wake_peak 0.6669 uA; pd_powerup 12.95 us; pd_reset 11.81 nA
+     - missed
+     - 127.6
    * - tt, avdd 1.8 V, dvdd 1.8 V, 27 C, res low, cap low
      - stability
-     - pm_out 84.04 deg; pm_dump 85.93 deg; pm_ref 80.02 deg; pm_ref_1p 67.54 deg
+     - pm_out 84.04 deg; pm_dump 85.93 deg; pm_ref 79.85 deg; pm_ref_1p 67.18 deg
      - met
-     - 22.4
+     - 26.2
    * - tt, avdd 1.8 V, dvdd 1.8 V, 27 C, res low, cap low
      - step
-     - settling 0.001307 us; wake_out 0.2492 us; wake_dump 0.1991 us; step_out_0_127 0.8102 us; step_out_127_0 0.0513 us; step_out_0_64 0.1897 us; step_dump_0_127 0.04006 us; step_dump_127_0 0.7008 us
+     - settling 0.003393 us; wake_out 0.2469 us; wake_dump 0.195 us; step_out_0_127 0.8122 us; step_out_127_0 0.0515 us; step_out_0_64 0.191 us; step_dump_0_127 0.04011 us; step_dump_127_0 0.6994 us
      - met
-     - 109.9
+     - 144.7
    * - tt, avdd 1.8 V, dvdd 1.8 V, 27 C, res low, cap low
      - noise
-     - noise 14.36 pA/rtHz
-     - met
-     - 4.4
+     - noise 14.36 pA/rtHz; noise_margin 14.36 pA/rtHz
+     - missed
+     - 8.5
+   * - tt, avdd 1.8 V, dvdd 1.8 V, 27 C, res low, cap low
+     - powerdown
+     - pd_enter 0.6515 us; pd_wake 11.42 us; pd_wake_stretch 11.42 us; pd_wake_peak 0.7813 uA; pd_powerup 11.5 us; pd_reset 11.98 nA
+     - missed
+     - 125.6
    * - ss_cold, 5 mismatch samples
      - step
-     - settle_us_mc 0.004509 (0.001567 to 0.004509); wake_out_us_mc 0.4572 (0.2471 to 0.4572); wake_dump_us_mc 0.2175 (0.1886 to 0.2175); out_0_127_us_mc 0.5126 (0.118 to 0.5126); out_127_0_us_mc 0.04984 (0.04862 to 0.04984); out_0_64_us_mc 0.1207 (0.1095 to 0.1207); dump_0_127_us_mc 0.03953 (0.03864 to 0.03953); dump_127_0_us_mc 0.1332 (0.1127 to 0.1332)
+     - settle_us_mc 0.006329 us (0.002158 to 0.006329); wake_out_us_mc 0.4882 us (0.2369 to 0.4882); wake_dump_us_mc 0.2095 us (0.1886 to 0.2095); out_0_127_us_mc 0.5361 us (0.1171 to 0.5361); out_127_0_us_mc 0.05093 us (0.04947 to 0.05093); out_0_64_us_mc 0.1245 us (0.1097 to 0.1245); dump_0_127_us_mc 0.04004 us (0.039 to 0.04004); dump_127_0_us_mc 0.189 us (0.1226 to 0.189)
      - met
-     - 738.8
+     - 1009.6
    * - ss_cold, 5 mismatch samples
      - stability
-     - pm_out_deg_mc 80.44 (80.44 to 87.37); pm_dump_deg_mc 85.76 (85.76 to 89.08); pm_ref_deg_mc 79 (79 to 81.12); pm_ref_1p_deg_mc 70.58 (70.58 to 74.6)
-     - met
-     - 115.6
+     - pm_out_deg_mc 3 of; pm_dump_deg_mc 3 of; pm_ref_deg_mc 3 of; pm_ref_1p_deg_mc 3 of
+     - no result
+     - 727.5
    * - ff_hot, 5 mismatch samples
      - step
-     - settle_us_mc 0.00507 (0.001143 to 0.00507); wake_out_us_mc 0.2949 (0.2761 to 0.2949); wake_dump_us_mc 0.249 (0.2211 to 0.249); out_0_127_us_mc 1.175 (1.066 to 1.175); out_127_0_us_mc 0.05814 (0.05706 to 0.05814); out_0_64_us_mc 0.1783 (0.155 to 0.1783); dump_0_127_us_mc 0.04676 (0.04573 to 0.04676); dump_127_0_us_mc 1.213 (1.022 to 1.213)
-     - met
-     - 796.6
+     - settle_us_mc 1 of; wake_out_us_mc 1 of; wake_dump_us_mc 1 of; out_0_127_us_mc 1 of; out_127_0_us_mc 1 of; out_0_64_us_mc 1 of; dump_0_127_us_mc 1 of; dump_127_0_us_mc 1 of
+     - no result
+     - 1122.1
    * - ff_hot, 5 mismatch samples
      - stability
-     - pm_out_deg_mc 83.09 (83.09 to 85.76); pm_dump_deg_mc 84.67 (84.67 to 88.7); pm_ref_deg_mc 77.18 (77.18 to 79.15); pm_ref_1p_deg_mc 65.05 (65.05 to 67.52)
+     - pm_out_deg_mc 83.43 deg (83.44 to 85.42); pm_dump_deg_mc 82.72 deg (82.72 to 88.63); pm_ref_deg_mc 77.82 deg (77.82 to 78.71); pm_ref_1p_deg_mc 65.72 deg (65.72 to 68.9)
      - met
-     - 114.2
+     - 136.8

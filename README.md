@@ -288,9 +288,11 @@ the thermometer decode (caught by logic_bench).
 ![Output current of the transfer sequence](doc/figures/datasheet_transfer.png)
 
 In that run `make check` took 865 s on 8 cores, with 92 minutes of CPU time (user
-and system). The specification's rows took 707 s and the faults check
-141 s. The linearity bench reads each code from a settled staircase and takes
-about 40 s a run (`doc/notes/linearity-convergence.md`).
+and system). The specification's rows took 707 s and the faults check 141 s. A
+clean-clone `.ci/run` of commit 1da266c with an empty HOME exited 0 with the same
+verdicts in 18.8 minutes and 103.7 minutes of CPU time, while four crossing runs
+shared the machine. The linearity bench reads each code from a settled staircase
+and takes about 40 s a run (`doc/notes/linearity-convergence.md`).
 
 ## 6. Error-budget model
 
@@ -346,11 +348,18 @@ bench ran 7.5 minutes a corner in gmin stepping with it.
 ## 7. Crossing corners and mismatch
 
 The crossing corners (ff at 85 C and 1.62 V, the MIM corner against slow and fast
-transistors, the passives against tt, and each supply against the other) and five
-fixed-seed mismatch samples of the step and stability benches at ss_cold and
-ff_hot were run once outside CI by `scripts/crossings.py`. Every row was met in
-every run. `doc/crossings.rst` has the conditions, figures and CPU time of each
-run.
+transistors, the passives against tt, and each supply against the other at tt,
+ff_hot and ss_cold) and five fixed-seed mismatch samples of the step and
+stability benches at ss_cold and ff_hot were run once outside CI by
+`scripts/crossings.py`, on commit 0215008. The supply-current and power-down
+benches ran at the crossings of the supplies and at ff, 85 C and 1.62 V, and the
+power-down bench at every crossing of the passives. Every row was met in every
+crossing run, except noise_margin and the stretch row pd_wake_stretch. The
+stability bench fell back to transient operating points in three of the five
+mismatch samples at ss_cold, and one ff_hot sample's full-scale step on the dump
+was 3 % large for the step measurement, so those samples gave no figure. Both are
+listed in `signoff/pending`. `doc/crossings.rst` has the conditions, figures and
+CPU time of each run.
 
 ## 8. Use
 
