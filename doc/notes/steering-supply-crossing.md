@@ -14,6 +14,9 @@ on dvdd. The two gates are NANDs that each take the other gate, so a gate falls 
 once the other is high. Every PMOS is hvt or at least 0.35 um long. The block now
 draws at most 2.4 nA from avdd and 0.27 nA from dvdd at ff and 85 C in every mix of
 supplies and codes (.op, scratch deck). A first cut with L = 0.5 um NMOS in the
-gate NANDs left the two gates 0.7 to 0.9 ns apart at ss. The step bench settled
-within 0.6 ns of its earlier figures at tt and ff_hot (signoff sim, extracted
-array).
+gate NANDs left the two gates 0.7 to 0.9 ns apart at ss. That cut also had an
+input that forced every segment to the dump, which the wake from power-down did
+not need, so it was taken out. In the sign-off run of commit 0215008 the 63 to 64
+step settled in 4.7 ns at ss_cold against 3.5 ns before, and no step row moved by
+more than 4 ns (step bench, extracted array). The leakage figures above are from
+the cut with that input.
