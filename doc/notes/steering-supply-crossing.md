@@ -18,5 +18,5 @@ gate NANDs left the two gates 0.7 to 0.9 ns apart at ss. That cut also had an
 input that forced every segment to the dump, which the wake from power-down did
 not need, so it was taken out. In the sign-off run of commit 0215008 the 63 to 64
 step settled in 4.7 ns at ss_cold against 3.5 ns before, and no step row moved by
-more than 4 ns (step bench, extracted array). The leakage figures above are from
+more than 6 ns (step bench, extracted array). The leakage figures above are from
 the cut with that input.
