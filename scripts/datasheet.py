@@ -420,7 +420,8 @@ def document(run, records_path, models_folder, output):
         "times the current into iref, less one. The transistor figures come from the model "
         "bench's linearity sweep of each mismatch sample (extracted), the model figures from "
         "its block decks at the same seed, both from the model bench runs of `make records` "
-        "at three seeds a corner.")
+        "at three seeds a corner. A sample whose deck fell back to a transient operating "
+        "point gives no figures and is left out.")
     add("")
     body = []
     for corner in CORNERS:
@@ -579,7 +580,7 @@ def document(run, records_path, models_folder, output):
     add("Output current noise at 1 kHz and code 127 is an estimate from ngspice's .noise, "
         "which has no periodic noise analysis. The split by group comes from the per-device "
         "contributions of the model bench's noise deck in the runs of `make records`, mean "
-        "of the three mismatch samples (extracted). The groups add in power. The bench's reference source is included, "
+        "of each corner's mismatch samples, as many as section 5 lists (extracted). The groups add in power. The bench's reference source is included, "
         "as it is in the noise row.")
     add("")
     groups = list(model.NOISE_GROUPS)

@@ -328,11 +328,15 @@ name (`_transistors` for the sweep, none for the model).
 
 `make records` runs the model bench at three fixed seeds a corner and then draws
 2000 mismatch samples a corner from its parameters (`burca/records.py`). The
-results are in `doc/records/model.md`. In that run the model met the sweep within
-0.0006 LSB at every corner and seed. No draw missed the specification's DNL or
-INL limit, and the worst draws reached 0.475 LSB DNL (ss_cold) and 0.473 LSB INL
-(ff_hot). The gain error has a sigma of about 0.46 % about +0.76 % at tt,
--0.33 % at ss_cold and +1.81 % at ff_hot, and 8 of the 2000 ff_hot draws exceed
+results are in `doc/records/model.md`. In the run for this design, sample 2 at
+ss_cold fell back to a transient operating point in the noise deck, so the
+target stopped there. The records were then written by `python3 -m burca.records`
+from the eight samples that ran (three at tt and ff_hot, samples 1 and 3 at
+ss_cold), and the datasheet reads the same eight. The model met the sweep within
+0.0062 LSB at every corner and seed. No draw missed the specification's DNL or INL
+limit, and the worst draws reached 0.476 LSB DNL (ss_cold) and 0.473 LSB INL
+(ff_hot). The gain error has a sigma of about 0.46 % about +0.90 % at tt,
+-0.49 % at ss_cold and +1.92 % at ff_hot, and 18 of the 2000 ff_hot draws exceed
 3 %. The one-point gain trim that later work would add takes this out.
 
 The planted circuit fault `tests/faults/refmirror_half_output.patch` enters the

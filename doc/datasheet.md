@@ -97,7 +97,7 @@ The model's rows are in section 5, and the rows of the logic bench and the flow,
 
 ## 5. Transfer function
 
-The zero-code current is the keep-alive stack of the output summing node, which keeps its cascode and amplifier awake. The gain error is full scale over 12.7 times the current into iref, less one. The transistor figures come from the model bench's linearity sweep of each mismatch sample (extracted), the model figures from its block decks at the same seed, both from the model bench runs of `make records` at three seeds a corner.
+The zero-code current is the keep-alive stack of the output summing node, which keeps its cascode and amplifier awake. The gain error is full scale over 12.7 times the current into iref, less one. The transistor figures come from the model bench's linearity sweep of each mismatch sample (extracted), the model figures from its block decks at the same seed, both from the model bench runs of `make records` at three seeds a corner. A sample whose deck fell back to a transient operating point gives no figures and is left out.
 
 | Corner | Samples | Zero code, extracted (nA) | Gain error, extracted (%) | Gain error, model (%) | Model INL error (LSB) |
 |---|---|---|---|---|---|
@@ -193,7 +193,7 @@ The phase margins of section 4 come from the stability bench, which breaks each 
 
 ## 10. Noise
 
-Output current noise at 1 kHz and code 127 is an estimate from ngspice's .noise, which has no periodic noise analysis. The split by group comes from the per-device contributions of the model bench's noise deck in the runs of `make records`, mean of the three mismatch samples (extracted). The groups add in power. The bench's reference source is included, as it is in the noise row.
+Output current noise at 1 kHz and code 127 is an estimate from ngspice's .noise, which has no periodic noise analysis. The split by group comes from the per-device contributions of the model bench's noise deck in the runs of `make records`, mean of each corner's mismatch samples, as many as section 5 lists (extracted). The groups add in power. The bench's reference source is included, as it is in the noise row.
 
 | Group (pA/rtHz) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -246,3 +246,5 @@ Only the unit array and the logic are drawn. The other analog blocks are schemat
 The open list of the project (signoff/pending) at the time of this datasheet, verbatim:
 
     burca:spec:noise_margin  14.49 pA/rtHz (ss_cold) against 12; three attempts are recorded in doc/notes/noise-margin.md, the best 11.96 broke the start-up at ss_cold, and a larger PMOS mirror (13.45) raised the ripple at 100 kHz from 12.6 to 20.0 nA
+    crossings_stability_ss_cold_mismatch  the stability bench fell back to transient operating points in 3 of 5 mismatch samples at ss_cold outside CI (doc/crossings.rst); not mended
+    crossings_step_ff_hot_mismatch  ff_hot mismatch sample 1 moved 13.08 uA on the dump's full-scale step, outside the step measurement's 12.7 +/- 0.381 uA, so its step figures were not read (doc/crossings.rst)
