@@ -289,9 +289,11 @@ the thermometer decode (caught by logic_bench).
 
 In that run `make check` took 865 s on 8 cores, with 92 minutes of CPU time (user
 and system). The specification's rows took 707 s and the faults check 141 s. A
-clean-clone `.ci/run` of commit 1da266c with an empty HOME exited 0 with the same
-verdicts in 18.8 minutes and 103.7 minutes of CPU time, while four crossing runs
-shared the machine. The linearity bench reads each code from a settled staircase
+clean-clone `.ci/run` of commit fda9054 with an empty HOME exited 0 with the same
+verdicts and figures in 13.4 minutes and 86.6 minutes of CPU time (user and
+system) on an otherwise idle machine, `make check` taking 801 s of it. An earlier
+clean-clone run of 1da266c took 18.8 minutes and 103.7 minutes of CPU while four
+crossing runs shared the machine. The linearity bench reads each code from a settled staircase
 and takes about 40 s a run (`doc/notes/linearity-convergence.md`).
 
 ## 6. Error-budget model
