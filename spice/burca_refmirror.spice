@@ -17,9 +17,9 @@ XCA hold avss sky130_fd_pr__cap_mim_m3_1 W=60 L=60
 
 * Opens in power-down, so the capacitor keeps the gate level that the replica
 * below sets while gc is pulled off
-XHN   hold   pdb    ga     avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
-XHP   hold   pd     ga     avdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
-XGOFF gc     pd     avss   avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XHN   hold   pdb    ga     avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ gate-node switch, minimum width, L=0.5 for leakage
+XHP   hold   pd     ga     avdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ passes the upper part of the 0.76 to 1.04 V gate level
+XGOFF gc     pd     avss   avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ keeps Mci and Mcc off in power-down
 
 * ------------------------------------------------------------------------------
 * Follower Mci and copy cascode Mcc
@@ -53,9 +53,9 @@ XP4 y vbpc p3 avdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16
 * In power-down its gate is pulled off, so the reference current takes the
 * replica. The gate is switched rather than the channel, so that no node sits
 * between an off and an on channel, where operating points converged poorly.
-XSUGN xref   pdb    sugate avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
-XSUGP xref   pd     sugate avdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
-XSUGO sugate pd     avss   avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XSUGN xref   pdb    sugate avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ gate-node switch, minimum width
+XSUGP xref   pd     sugate avdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ as XSUGN, for xref up to 0.8 V at ss_cold
+XSUGO sugate pd     avss   avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ start-up diode off in power-down
 XSU   xref   sugate y      avss sky130_fd_pr__nfet_01v8     W=0.42 L=1    ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------------------
@@ -67,10 +67,10 @@ XPDY  y      pd     avss   avss sky130_fd_pr__nfet_01v8     W=0.42 L=4    ad=0.1
 * The reference current runs through a replica of the loop's gate level, the
 * A1 input at its trip point under an Mci at Ib, both at the density they have
 * in regulation. The held capacitor then wakes within 10 mV of its level.
-XRTN  xref   pd     replica avss sky130_fd_pr__nfet_01v8    W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
-XRTP  xref   pdb    replica avdd sky130_fd_pr__pfet_01v8    W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
-XRGN  hold   pd     replica avss sky130_fd_pr__nfet_01v8    W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
-XRGP  hold   pdb    replica avdd sky130_fd_pr__pfet_01v8    W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XRTN  xref   pd     replica avss sky130_fd_pr__nfet_01v8    W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ switch into the replica, carries the 1 uA
+XRTP  xref   pdb    replica avdd sky130_fd_pr__pfet_01v8    W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ as XRTN, for the replica level near 1 V
+XRGN  hold   pd     replica avss sky130_fd_pr__nfet_01v8    W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ drives the held capacitor from the replica
+XRGP  hold   pdb    replica avdd sky130_fd_pr__pfet_01v8    W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ as XRGN
 XRPD  replica pdb    avss   avss sky130_fd_pr__nfet_01v8    W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ holds the idle replica at avss
 XRD1  replica replica rmid  avss sky130_fd_pr__nfet_01v8_lvt W=10  L=1    ad=2.9   as=2.9   pd=20.58 ps=20.58  $ Mci at 1 uA, five times its width
 XRD2  rmid   rmid   avss   avss sky130_fd_pr__nfet_01v8_lvt W=20   L=1    ad=5.8   as=5.8   pd=40.58 ps=40.58  $ A1 input at 1 uA, 2.5 times its width
@@ -85,24 +85,24 @@ XRD2  rmid   rmid   avss   avss sky130_fd_pr__nfet_01v8_lvt W=20   L=1    ad=5.8
 * down once y is up, so the short opens slowly and xref falls to its level
 * without kicking y. A1 regulates the copy node until then, since icopy sits
 * where xref will settle.
-XPRE  ramp   pdb    avdd   avdd sky130_fd_pr__pfet_01v8     W=0.42 L=1    ad=0.122 as=0.122 pd=1.42  ps=1.42
+XPRE  ramp   pdb    avdd   avdd sky130_fd_pr__pfet_01v8     W=0.42 L=1    ad=0.122 as=0.122 pd=1.42  ps=1.42   $ precharges 0.8 pF to avdd while powered down
 XDIS  ramp   y      avss   avss sky130_fd_pr__nfet_01v8     W=0.5  L=16   ad=0.145 as=0.145 pd=1.58  ps=1.58   $ array unit, Iu
 XCR   ramp   avss sky130_fd_pr__cap_mim_m3_1 W=20 L=20                                                              $ 0.8 pF, about 1 V in 8 us
-XSGN  ramp   pdb    sgate  avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
-XSGP  ramp   pd     sgate  avdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XSGN  ramp   pdb    sgate  avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ passes the ramp to the short, gate load only
+XSGP  ramp   pd     sgate  avdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ as XSGN, for the ramp near avdd
 XSGO  sgate  pd     avss   avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ no short while powered down
-XSH   xref   sgate  y      avss sky130_fd_pr__nfet_01v8     W=1    L=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XSH   xref   sgate  y      avss sky130_fd_pr__nfet_01v8     W=1    L=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 1.2 uA at tens of mV; W=0.42 L=2 left 1.32 uA of overshoot at ss_cold
 
 * Balanced inverter, trips near 0.9 V, after the short is off
-XI1N  a1on   ramp   avss   avss sky130_fd_pr__nfet_01v8     W=0.42 L=1    ad=0.122 as=0.122 pd=1.42  ps=1.42
-XI1P  a1on   ramp   avdd   avdd sky130_fd_pr__pfet_01v8     W=0.42 L=1    ad=0.122 as=0.122 pd=1.42  ps=1.42
-XI2N  a1off  a1on   avss   avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
-XI2P  a1off  a1on   avdd   avdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XI1N  a1on   ramp   avss   avss sky130_fd_pr__nfet_01v8     W=0.42 L=1    ad=0.122 as=0.122 pd=1.42  ps=1.42   $ L=1 a side keeps the trip point near 0.9 V
+XI1P  a1on   ramp   avdd   avdd sky130_fd_pr__pfet_01v8     W=0.42 L=1    ad=0.122 as=0.122 pd=1.42  ps=1.42   $ matches XI1N
+XI2N  a1off  a1on   avss   avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ minimum inverter
+XI2P  a1off  a1on   avdd   avdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ minimum inverter
 
 * A1 input
-XTXN  xref   a1on   a1in   avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
-XTXP  xref   a1off  a1in   avdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
-XTCN  icopy  a1off  a1in   avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
-XTCP  icopy  a1on   a1in   avdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XTXN  xref   a1on   a1in   avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ drives A1's gate only, minimum width
+XTXP  xref   a1off  a1in   avdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ as XTXN
+XTCN  icopy  a1off  a1in   avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ as XTXN, closed during the wake
+XTCP  icopy  a1on   a1in   avdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ as XTCN
 
 .ends burca_refmirror
