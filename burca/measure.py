@@ -297,11 +297,14 @@ def overshoot(time, current, t0, until):
 
 
 def wakes(time, current, windows, tol, step_tol):
-    """Settling time and overshoot of each (t0, until, step) window."""
+    """Settling time and overshoot of each (t0, until, step) window. A window may
+    carry a fourth value, its own step tolerance, for a step much smaller than
+    the others."""
     results = []
-    for t0, until, step in windows:
+    for t0, until, step, *own in windows:
         cut_time, cut_current = cut_record(time, current, until)
-        seconds = settle(cut_time, cut_current, t0, tol, step=step, step_tol=step_tol)
+        seconds = settle(cut_time, cut_current, t0, tol, step=step,
+                         step_tol=own[0] if own else step_tol)
         results.append((seconds, overshoot(time, current, t0, until)))
     return results
 
@@ -441,7 +444,7 @@ def run_wakes(args):
     time, (current,) = read_wrdata(args.file, 1)
     results = wakes(time, current, args.window, args.tol, args.step_tol)
     figures = []
-    for (t0, _, _), (seconds, peak) in zip(args.window, results):
+    for (t0, *_), (seconds, peak) in zip(args.window, results):
         label = f"{t0 * 1e6:.0f}us"
         figures += [(f"{args.name}_{label}_us", seconds * 1e6),
                     (f"{args.name}_{label}_peak_ua", peak * 1e6)]
@@ -505,12 +508,16 @@ def code_list(text):
 
 def window(text):
     try:
-        t0, until, step = (float(token) for token in text.split(","))
+        values = tuple(float(token) for token in text.split(","))
     except ValueError:
-        raise argparse.ArgumentTypeError(f"not T0,UNTIL,STEP: {text}")
-    if not all(np.isfinite(value) for value in (t0, until, step)) or not t0 < until:
+        raise argparse.ArgumentTypeError(f"not T0,UNTIL,STEP[,STEP_TOL]: {text}")
+    if len(values) not in (3, 4):
+        raise argparse.ArgumentTypeError(f"not T0,UNTIL,STEP[,STEP_TOL]: {text}")
+    if not all(np.isfinite(value) for value in values) or not values[0] < values[1]:
         raise argparse.ArgumentTypeError(f"T0 must come before UNTIL: {text}")
-    return t0, until, step
+    if len(values) == 4 and not values[3] > 0:
+        raise argparse.ArgumentTypeError(f"the window's step tolerance must be above zero: {text}")
+    return values
 
 
 def figure_name(text):
@@ -577,7 +584,8 @@ def build_parser():
     command = commands.add_parser("wakes", help="worst settling time and overshoot of several steps")
     command.add_argument("file", metavar="FILE")
     command.add_argument("--window", type=window, action="append", required=True,
-                         metavar="T0,UNTIL,STEP", help="a step of STEP amperes at T0, settled by UNTIL")
+                         metavar="T0,UNTIL,STEP[,STEP_TOL]",
+                         help="a step of STEP amperes at T0, settled by UNTIL, optionally with its own step tolerance")
     command.add_argument("--tol", type=positive, metavar="AMPERES", required=True)
     command.add_argument("--step-tol", type=positive, metavar="AMPERES", required=True)
     command.add_argument("--name", type=figure_name, required=True)

@@ -520,7 +520,25 @@ def test_wakes_command_needs_the_step(tmp_path, capsys):
                  "--tol", 50e-9, "--step-tol", 0.381e-6, "--name", "wake")
 
 
-@pytest.mark.parametrize("window", ["1e-6,10e-6", "10e-6,1e-6,6.4e-6", "a,b,c"])
+def test_wakes_window_step_tolerance_of_its_own(tmp_path, capsys):
+    # A one-unit wake that never came moves 0 A, inside 0.1 uA +/- 0.381 uA but
+    # outside the window's own 40 nA.
+    time, current = wake_record([0.0])
+    path = write_wrdata(tmp_path / "wake.txt", time, current)
+    status, out, _ = run(capsys, "wakes", path, "--window", f"{T0},10e-6,0.1e-6",
+                         "--tol", 50e-9, "--step-tol", 0.381e-6, "--name", "wake")
+    assert status == 0
+    assert_fails(capsys, "moved by", "wakes", path, "--window", f"{T0},10e-6,0.1e-6,40e-9",
+                 "--tol", 50e-9, "--step-tol", 0.381e-6, "--name", "wake")
+    time, current = wake_record([0.1e-6])
+    path = write_wrdata(tmp_path / "wake1.txt", time, current)
+    status, out, _ = run(capsys, "wakes", path, "--window", f"{T0},10e-6,0.1e-6,40e-9",
+                         "--tol", 50e-9, "--step-tol", 0.381e-6, "--name", "wake")
+    assert status == 0
+
+
+@pytest.mark.parametrize("window", ["1e-6,10e-6", "10e-6,1e-6,6.4e-6", "a,b,c", "1e-6,10e-6,1e-7,0",
+                                    "1e-6,10e-6,1e-7,1e-8,1"])
 def test_wakes_command_bad_window_fails(tmp_path, capsys, window):
     time, current = wake_record([6.4e-6])
     path = write_wrdata(tmp_path / "wake.txt", time, current)
