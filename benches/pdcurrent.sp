@@ -8,7 +8,8 @@ BURCA power-down current: supply and pin currents with the clock stopped
 .include include/codes_pdcurrent.spice
 
 * pd rises at 30 us from code 127, and the clock has stopped at 24 us. The dump
-* pin returns to avdd, so its current counts with avdd.
+* pin returns to avdd, so its current counts with avdd. The figures are
+* magnitudes, since signoff takes them as printed.
 * Sparse 1.3 is used rather than KLU. ngspice refactors KLU with its first pivot
 * order, and on the extracted logic cells Newton then stalls from the supply ramp on.
 .control
@@ -22,9 +23,9 @@ meas tran pd_dump avg i(vdump) from=80u to=100u
 meas tran pd_out_max max i(vout) from=80u to=100u
 meas tran pd_out_min min i(vout) from=80u to=100u
 meas tran awake_avdd avg i(vpina) from=26u to=30u
-let pd_avdd_na = (pd_avdd + pd_dump) * 1e9
-let pd_dvdd_na = pd_dvdd * 1e9
-let pd_supply_na = (pd_avdd + pd_dump + pd_dvdd) * 1e9
+let pd_avdd_na = abs(pd_avdd + pd_dump) * 1e9
+let pd_dvdd_na = abs(pd_dvdd) * 1e9
+let pd_supply_na = abs(pd_avdd + pd_dump + pd_dvdd) * 1e9
 let pd_output_na = max(abs(pd_dump), max(abs(pd_out_max), abs(pd_out_min))) * 1e9
 let awake_avdd_ua = awake_avdd * 1e6
 echo "pd_avdd_na = $&pd_avdd_na"
