@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/burca.toml
 UNITS   := signoff/burca_units.toml
-BENCHES := linearity transfer compliance ripple step noise idle stability startup input model pdcurrent powerdown \
+BENCHES := linearity transfer compliance ripple step noise idle stability startup input model pdcurrent powerdown upset framewake \
            startup_slow startup_forced
 LOGIC   := build/logic/burca_logic.spice
 
@@ -71,7 +71,7 @@ clean:
 RECORDS := build/records
 DRAWS   := 2000
 
-.PHONY: records datasheet
+.PHONY: records datasheet frame
 records: build
 	rm -rf $(RECORDS)
 	for corner in tt ss_cold ff_hot; do \
@@ -79,6 +79,17 @@ records: build
 	    cp -r $(RECORDS)/$$corner/spec/model/$${corner}_sample_* $(RECORDS)/ || exit 1; \
 	done
 	$(PYTHON) -m burca.records $(RECORDS) --draws $(DRAWS) --seed 1 --out doc/records/model.md
+
+# A 40 ms sleep with the reference source off at each corner; writes the held
+# levels that the framewake bench starts from.
+FRAME := build/frame
+
+frame: build
+	rm -rf $(FRAME)
+	for corner in tt ss_cold ff_hot; do \
+	    signoff sim records/frame.toml frame --corner $$corner --out $(FRAME)/$$corner > $(FRAME)-$$corner.log || exit 1; \
+	done
+	$(PYTHON) scripts/frame_record.py $(FRAME)-tt.log $(FRAME)-ss_cold.log $(FRAME)-ff_hot.log
 
 # Reads the last `make check` run, the records and the flow run.
 datasheet:

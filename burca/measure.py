@@ -17,6 +17,7 @@ FULL_SCALE_CODE = 127
 RAMP_CODES      = 128
 LSB             = 100e-9     # A
 FINAL_FRACTION  = 0.2        # of the record after t0
+UPSET_BEFORE    = 1e-6       # s averaged before an upset
 
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 NAME   = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
@@ -309,6 +310,31 @@ def wakes(time, current, windows, tol, step_tol):
     return results
 
 
+def recover(time, current, start, end, until, tol, level_tol):
+    """Return time from end and overshoot after an upset from start to end.
+
+    The final value is the mean of the last fifth of end to until, and it must
+    equal the mean over the microsecond before start within level_tol, so an
+    output that never came back fails. The overshoot is the highest current
+    from end to until less the final value.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    check_increasing(time, "time")
+    if not (time[0] <= start - UPSET_BEFORE and start <= end < until <= time[-1]):
+        fail(f"the upset window {start:g}, {end:g}, {until:g} s does not fit the record, "
+             f"which runs from {time[0]:g} to {time[-1]:g} s with {UPSET_BEFORE:g} s before the upset")
+    before = window_mean(time, current, start - UPSET_BEFORE, start)
+    final = window_mean(time, current, end + (1 - FINAL_FRACTION) * (until - end), until)
+    if abs(final - before) > level_tol:
+        fail(f"the current settled at {final:g} A after the upset at {start:g} s, "
+             f"not at its {before:g} A before it within {level_tol:g} A")
+    cut_time, cut_current = cut_record(time, current, until)
+    seconds = settling_time(cut_time, cut_current, end, final, tol)
+    inside = (time >= end) & (time <= until)
+    return seconds, current[inside].max() - final
+
+
 def wake(time, current, t0, target, tol):
     """Seconds from t0 until the current enters target +/- tol for good."""
     return settling_time(time, current, t0, target, tol)
@@ -453,6 +479,20 @@ def run_wakes(args):
     return figures
 
 
+def run_recover(args):
+    time, (current,) = read_wrdata(args.file, 1)
+    figures, worst = [], []
+    for start, end, until in args.upset:
+        seconds, peak = recover(time, current, start, end, until, args.tol, args.level_tol)
+        label = f"{start * 1e6:.0f}us"
+        figures += [(f"{args.name}_{label}_us", seconds * 1e6),
+                    (f"{args.name}_{label}_peak_ua", peak * 1e6)]
+        worst.append((seconds, peak))
+    figures += [(f"{args.name}_us", max(seconds for seconds, _ in worst) * 1e6),
+                (f"{args.name}_peak_ua", max(peak for _, peak in worst) * 1e6)]
+    return figures
+
+
 def run_glitch(args):
     time, (current,) = read_wrdata(args.file, 1)
     charge = glitch_charge(time, current, args.t0, args.until, args.final_from)
@@ -517,6 +557,18 @@ def window(text):
         raise argparse.ArgumentTypeError(f"T0 must come before UNTIL: {text}")
     if len(values) == 4 and not values[3] > 0:
         raise argparse.ArgumentTypeError(f"the window's step tolerance must be above zero: {text}")
+    return values
+
+
+def upset(text):
+    try:
+        values = tuple(float(token) for token in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not START,END,UNTIL: {text}")
+    if len(values) != 3 or not all(np.isfinite(value) for value in values):
+        raise argparse.ArgumentTypeError(f"not START,END,UNTIL: {text}")
+    if not values[0] <= values[1] < values[2]:
+        raise argparse.ArgumentTypeError(f"START, END and UNTIL must rise in that order: {text}")
     return values
 
 
@@ -590,6 +642,18 @@ def build_parser():
     command.add_argument("--step-tol", type=positive, metavar="AMPERES", required=True)
     command.add_argument("--name", type=figure_name, required=True)
     command.set_defaults(run=run_wakes)
+
+    command = commands.add_parser("recover", help="worst return time and overshoot after upsets")
+    command.add_argument("file", metavar="FILE")
+    command.add_argument("--upset", type=upset, action="append", required=True,
+                         metavar="START,END,UNTIL",
+                         help="an upset from START to END, with the current back at its level by UNTIL")
+    command.add_argument("--tol", type=positive, metavar="AMPERES", required=True,
+                         help="band about the final value that the return time ends in")
+    command.add_argument("--level-tol", type=positive, metavar="AMPERES", required=True,
+                         help="allowed change of the settled current across the upset")
+    command.add_argument("--name", type=figure_name, required=True)
+    command.set_defaults(run=run_recover)
 
     command = commands.add_parser("glitch", help="charge against an ideal step at t0, in fC")
     command.add_argument("file", metavar="FILE")

@@ -368,7 +368,98 @@ of ``signoff/burca.toml`` (extracted array, the other blocks schematics).
        the power-down currents as a short bench of their own.
      - CI times in the README
 
-6. Notes on the cases
+6. Review of power-down
+-----------------------
+
+Power-down was reviewed as built, with a clean-clone CI run of the design, the
+wake records plotted at three corners, and decks held outside the project
+(H1 to H12). Its findings and the repairs are listed in the following table.
+Figures named by a bench come from ``signoff sim`` of that bench in
+``signoff/burca.toml`` (extracted array, the other blocks schematics), before and
+after the repair. H4 is taken up with the drawing of the remaining blocks, and
+H6 to H9 concern the filtered gate line, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - No row covered a sleep with the reference source off, on which the
+       duty-cycled average rests.
+     - a headline figure without a row
+     - The powerdown bench stops the source from 1 us after pd rises until pd
+       falls in the sleep before the code-64 wake (wake 12.1 to 16.8 us, at most
+       0.38 uA over final).
+     - rows pd_wake and pd_wake_peak
+   * - H2
+     - Power-up with pd high overshot by 2.30 uA at ff_hot (0.93 tt, 1.58
+       ss_cold), because both output loops' capacitors started empty.
+     - over the wake's own limit
+     - Until the first wake the replica presets A1's capacitor and both
+       compensation capacitors. The overshoot is now 0.61 to 0.74 uA.
+     - row pd_powerup_peak
+   * - H3
+     - Noise stays 14.49 pA/rtHz against the project's 12 after three attempts by
+       gate area.
+     - thinnest margin
+     - None yet. The filtered gate line of architecture 8.4 is planned after the
+       macro.
+     - row noise_margin, pending
+   * - H4
+     - The stability bench fell back to transient operating points in 3 of 5
+       mismatch samples at ss_cold.
+     - phase margin under mismatch unknown
+     - Carried to the drawing of the remaining blocks.
+     - crossings record, pending
+   * - H5
+     - The power-down current was read at code 127 only.
+     - a code path not measured
+     - pdcurrent writes code 0 while powered down and reads both codes. Code 0
+       gives the larger out and dump figure (0.88 nA at ff_hot).
+     - rows pd_current_avdd, pd_current and pd_output
+   * - H6 to H9
+     - The filtered gate line of the first draft of plan 8 left out its own
+       noise, had no working element, lost the reference loop's margin and left
+       its bypass open at a power-up with pd low.
+     - would fail noise, pm_ref and start-up
+     - Not built yet. The plan now sizes the filter from its own noise, biases
+       the element from a replica, raises Ib and closes the bypass at every
+       start.
+     - not yet covered
+   * - H10
+     - With the source off, the replica discharged A1's held capacitor, and
+       after 10 ms the wake took 22.3 to 23.6 us.
+     - over pd_wake
+     - The replica presets the capacitor only until the first wake, and A1's
+       output is cut from it in power-down (``doc/notes/wake-upsets.md``). After
+       40 ms the held level falls by 57 mV at ff_hot and the wake takes 12.8 to
+       17.6 us (frame record).
+     - record ``doc/records/frame.md``, rows pd_wake_frame and
+       pd_wake_frame_peak
+   * - H11
+     - A pd pulse shorter than the entry re-ran start-up: out reached 37 uA at tt
+       (24 uA over final), and the 0.3 us pulse left 2.9 uA of overshoot at
+       ss_cold (upset bench before the repair).
+     - over the wake's limits
+     - A latch holds the power-down state until pd is low and the wake ramp is
+       full, so every pulse runs a whole entry and the ordinary wake.
+       Worst return 14.4 us and 0.77 uA over final.
+     - rows pd_glitch and pd_glitch_peak
+   * - H12
+     - A 2 us stop of the source while awake put out up to 33.5 uA over final
+       once it came back (ss_cold), and the return took up to 22.1 us.
+     - over the wake's limits
+     - A copy of A1's input sets the same latch once xref is about 60 mV over
+       its trip point, before A1 can empty its capacitor. Worst return 13.0 us
+       and 0.76 uA over final.
+     - rows reference_stop and reference_stop_peak
+
+7. Notes on the cases
 ---------------------
 
 S1 could not be reproduced on the schematic. Without the added device, both the

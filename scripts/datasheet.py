@@ -45,7 +45,10 @@ FINAL_WINDOW = 1.0e-6     # s, before the end of each step window
 # Power-down windows and wakes, from scripts/gen_codes.py's powerdown sequence
 PD_WINDOWS = ((0, 30), (60, 262), (300, 502), (540, 742), (780, 802))
 PD_WAKES = (("power-up with pd high, code 127", "powerup_30us"), ("code 1", "wake_262us"),
-            ("code 64", "wake_502us"), ("code 127", "wake_742us"))
+            ("code 64, source off asleep", "wake_502us"), ("code 127", "wake_742us"))
+UPSETS = (("pd pulse of 50 ns", "glitch_40us"), ("pd pulse of 300 ns", "glitch_65us"),
+          ("pd pulse of 1 us", "glitch_90us"), ("pd pulse of 3 us", "glitch_115us"),
+          ("reference source stopped 2 us", "refstop_140us"))
 WAKE_WINDOW_US = 38.0     # from pd falling to the next power-down
 
 
@@ -526,11 +529,14 @@ def document(run, records_path, models_folder, output):
     add("                  |<- entry, 2 us ->|       |<- wake, 20 us ->|")
     add("")
     add("The power-down figures are listed below. The currents come from the pdcurrent "
-        "bench (pd raised at code 127, clock stopped, read 50 to 70 us later), the "
-        "timings from the powerdown bench, which wakes at each code after 202 us powered "
-        "down. A wake is the time from pd falling until out stays within 50 nA of its "
-        "final value. Both benches run through the logic into the standard load, "
-        "extracted array.")
+        "bench (pd raised at code 127 with the clock stopped, code 0 written while powered "
+        "down, each figure the worse of the two codes), the timings from the powerdown "
+        "bench, which wakes at each code after 202 us powered down, with the reference "
+        "source off through the sleep before the code-64 wake. The framewake bench wakes "
+        "at code 127 from the held levels that the frame record (doc/records/frame.md) "
+        "left after 40 ms asleep with the source off. A wake is the time from pd falling "
+        "until out stays within 50 nA of its final value. Every bench runs through the "
+        "logic into the standard load, extracted array.")
     add("")
     body = []
     currents = {corner: printed(spec / "pdcurrent" / corner / "run.log") for corner in CORNERS}
@@ -547,8 +553,31 @@ def document(run, records_path, models_folder, output):
     for label, key in PD_WAKES:
         body.append([f"Wake, {label} (us)"] + [number(timing[c].get(f"{key}_us")) for c in CORNERS])
         body.append([f"Overshoot, {label} (uA)"] + [number(timing[c].get(f"{key}_peak_ua")) for c in CORNERS])
+    frame = {corner: printed(spec / "framewake" / corner / "post.log") for corner in CORNERS}
+    body.append(["Wake, code 127 from the end-of-frame levels (us)"]
+                + [number(frame[c].get("frame_us")) for c in CORNERS])
+    body.append(["Overshoot, code 127 from the end-of-frame levels (uA)"]
+                + [number(frame[c].get("frame_peak_ua")) for c in CORNERS])
     body.append(["out after a reset while powered down (nA)"]
                 + [number(sequence[c].get("reset_wake_na")) for c in CORNERS])
+    add(table(["Figure", "tt", "ss_cold", "ff_hot"], body))
+    add("")
+    add("The upset bench holds code 127 and raises pd for 50 ns, 300 ns, 1 us and 3 us, "
+        "25 us apart, and then stops the reference source for 2 us. Any pd pulse powers "
+        "the DAC down: the entry completes, and the ordinary wake follows once pd is low. "
+        "A return is the time from pd falling, or from the source coming back, until out "
+        "stays within 50 nA of its value, and the overshoot is counted from the same "
+        "instant. The entry spike is the peak above the held value within 0.3 us of pd "
+        "rising, which no row bounds.")
+    add("")
+    upset_post = {corner: printed(spec / "upset" / corner / "post.log") for corner in CORNERS}
+    upset_run = {corner: printed(spec / "upset" / corner / "run.log") for corner in CORNERS}
+    body = []
+    for label, key in UPSETS:
+        body.append([f"Return after a {label} (us)"] + [number(upset_post[c].get(f"{key}_us")) for c in CORNERS])
+        body.append([f"Overshoot after a {label} (uA)"]
+                    + [number(upset_post[c].get(f"{key}_peak_ua")) for c in CORNERS])
+    body.append(["Entry spike as pd rises (uA)"] + [number(upset_run[c].get("entry_spike_ua")) for c in CORNERS])
     add(table(["Figure", "tt", "ss_cold", "ff_hot"], body))
     add("")
     tt = sequence["tt"]

@@ -30,7 +30,10 @@ SEQUENCES = {
     "ripple":   [(127, 34)],
     "startup":  [(64, 20)],
     "powerdown": [(127, 50), (1, 230), (64, 240), (127, 281)],
-    "pdcurrent": [(127, 80)],
+    "pdcurrent": [(127, 82), (0, 48)],
+    "upset":    [(127, 149)],
+    "frame":    [(127, 40059)],
+    "framewake": [(127, 1059)],
 }
 
 # Power-down windows, clock windows and extra resets of a sequence, in us. A
@@ -39,9 +42,24 @@ SEQUENCES = {
 # and one reset, while powered down. The clock runs only to write a code, so
 # the power-down currents (pdcurrent) are those of a stopped clock.
 POWER_DOWN = {"powerdown": [(0, 30), (60, 262), (300, 502), (540, 742), (780, 802)],
-              "pdcurrent": [(30, 101)]}
+              "pdcurrent": [(30, 151)],
+              "upset":     [(40, 40.05), (65, 65.3), (90, 91), (115, 118)],
+              "frame":     [(40, 40040)],
+              "framewake": [(0, 1040)]}
 CLOCK = {"powerdown": [(10, 73), (300, 303), (540, 543)],
-         "pdcurrent": [(10, 24)]}
+         "pdcurrent": [(10, 24), (103, 106)],
+         "upset":     [(10, 24)],
+         "frame":     [(10, 24)],
+         "framewake": [(10, 24)]}
+
+# Windows in which the bench's reference source is stopped. The source's input
+# current is cancelled over 10 ns edges, so its PMOS mirror turns off as it would
+# in the SoC, with the tail of its own gate capacitance.
+REFERENCE_OFF = {"upset": [(140, 142)],
+                 "powerdown": [(301, 502)],
+                 "frame": [(41, 40040)],
+                 "framewake": [(0, 1040)]}
+REFERENCE_EDGE = 0.01
 RESETS = {"powerdown": [(781, 782)]}
 CLOCK_START = 10.5
 
@@ -62,7 +80,7 @@ def bit_source(bit, sequence):
         if new != level:
             points += [(start, level), (start + EDGE, new)]
             level = new
-    values = " ".join(f"{time:g}u {value}" for time, value in points)
+    values = " ".join(f"{time:.10g}u {value}" for time, value in points)
     return f"vc{bit} uc{bit} 0 pwl({values})"
 
 
@@ -79,7 +97,7 @@ def window_pwl(windows, low, high):
         else:
             points += [(start, low), (start + EDGE, high)]
         points += [(stop, high), (stop + EDGE, low)]
-    return " ".join(f"{time:g}u {value}" for time, value in points)
+    return " ".join(f"{time:.10g}u {value}" for time, value in points)
 
 
 def clock_lines(name, sequence):
@@ -92,8 +110,23 @@ def clock_lines(name, sequence):
             points += [(edge, "0"), (edge + EDGE, "{dvdd}"),
                        (edge + 0.5 - EDGE, "{dvdd}"), (edge + 0.5, "0")]
             edge += 1.0
-    values = " ".join(f"{time:g}u {value}" for time, value in points)
+    values = " ".join(f"{time:.10g}u {value}" for time, value in points)
     return [f"vclk  clks  0 pwl({values})"]
+
+
+def reference_lines(name):
+    """A source that cancels the bench's 1 uA while the reference is off."""
+    if name not in REFERENCE_OFF:
+        return []
+    points = [(0.0, 0)]
+    for start, stop in REFERENCE_OFF[name]:
+        if start == 0:
+            points = [(0.0, "1u")]
+        else:
+            points += [(start, 0), (start + REFERENCE_EDGE, "1u")]
+        points += [(stop, "1u"), (stop + REFERENCE_EDGE, 0)]
+    values = " ".join(f"{time:.10g}u {value}" for time, value in points)
+    return ["* reference source stopped", f"iroff 0 idiode pwl({values})", ""]
 
 
 def deck_text(name, sequence):
@@ -107,11 +140,13 @@ def deck_text(name, sequence):
     for code, start, hold in windows(sequence):
         lines.append(f"*   code {code:3d} from {start:6.1f}, latched at {start + 0.5:6.1f}, held {hold} us")
     for start, stop in POWER_DOWN.get(name, []):
-        lines.append(f"*   power-down from {start:6.1f} to {stop:6.1f}")
+        lines.append(f"*   power-down from {start:7.2f} to {stop:7.2f}")
     for start, stop in CLOCK.get(name, []):
         lines.append(f"*   clock from {start:6.1f} to {stop:6.1f}")
     for start, stop in RESETS.get(name, []):
         lines.append(f"*   reset from {start:6.1f} to {stop:6.1f}")
+    for start, stop in REFERENCE_OFF.get(name, []):
+        lines.append(f"*   reference source off from {start:7.2f} to {stop:7.2f}")
     resets = [(0, RESET_RELEASE)] + RESETS.get(name, [])
     lines += [
         "",
@@ -130,6 +165,7 @@ def deck_text(name, sequence):
         "",
         "* code bits at dvdd levels through 1 kOhm",
     ]
+    lines[-1:-1] = reference_lines(name)
     for bit in range(6, -1, -1):
         lines += [bit_source(bit, sequence),
                   f"ec{bit} cs{bit} 0 uc{bit} 0 {{dvdd}}",
@@ -148,7 +184,7 @@ def staircase_text(codes=128, hold=STAIRCASE_HOLD):
     for code in range(1, codes):
         start = code * hold
         points += [(start, code - 1), (start + EDGE, code)]
-    values = " ".join(f"{time:g}u {value}" for time, value in points)
+    values = " ".join(f"{time:.10g}u {value}" for time, value in points)
     return "\n".join([
         "* " + "=" * 78,
         "* code_staircase.spice  codes 0 to 127 of the linearity bench (generated)",

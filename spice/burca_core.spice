@@ -28,12 +28,12 @@ xunits y yref iref icopy dt1 dt2 dt3 dt4 dt5 dt6 dt7 db3 db2 db1 db0 xout xdump 
 * Bias and reference
 * ------------------------------------------------------------------------------
 xbias  y vbp vbpc vbn avdd avss burca_vbias
-xref   iref y icopy ga_ref gc_ref vbp vbpc vbn pda pdb avdd avss burca_refmirror
+xref   iref y icopy ga_ref gc_ref vbp vbpc vbn pda pdb pre preb ramp xhigh vpre avdd avss burca_refmirror
 
 * ------------------------------------------------------------------------------
 * Power-down input
 * ------------------------------------------------------------------------------
-xpd    pd pda pdb avdd dvdd avss burca_pdctl
+xpd    pd pda pdb pre preb ramp xhigh y avdd dvdd avss burca_pdctl
 
 * ------------------------------------------------------------------------------
 * Steering
@@ -45,8 +45,8 @@ xsteer dt1 dt2 dt3 dt4 dt5 dt6 dt7 db3 db2 db1 db0 xout xdump
 * ------------------------------------------------------------------------------
 * Output and dump regulated cascodes
 * ------------------------------------------------------------------------------
-xrgco  xout out ga_out gc_out vbp vbpc vbn avdd avss burca_rgc
-xrgcd  xdump dump ga_dump gc_dump vbp vbpc vbn avdd avss burca_rgc
+xrgco  xout out ga_out gc_out vbp vbpc vbn vpre pre preb avdd avss burca_rgc
+xrgcd  xdump dump ga_dump gc_dump vbp vbpc vbn vpre pre preb avdd avss burca_rgc
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads outside the drawn array

@@ -1,8 +1,10 @@
 * ==============================================================================
-* burca_pdctl.spice  power-down input, dvdd to avdd level shift
+* burca_pdctl.spice  power-down input and wake sequencer
 * ==============================================================================
+* pda and pdb are the internal power-down state that burca_refmirror obeys, pre
+* and preb the preset of the held gate levels. All outputs are on avdd levels.
 
-.subckt burca_pdctl pd pda pdb avdd dvdd avss
+.subckt burca_pdctl pd pda pdb pre preb ramp xhigh y avdd dvdd avss
 
 * ------------------------------------------------------------------------------
 * Complement on dvdd
@@ -14,19 +16,82 @@ XIP   pdn    pd     dvdd   dvdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as
 * Cross-coupled shift to avdd
 * ------------------------------------------------------------------------------
 * The pull-downs outdrive the L=2 loads with dvdd at 1.62 V and avdd at 1.98 V
-* at ss and -20 C. Nothing here carries current once the state is set. The whole
-* DAC drew 24 nA from avdd in power-down at ff_hot (pdcurrent bench).
+* at ss and -20 C. Nothing here carries current once the state is set.
 XSN1  pdbl   pd     avss   avss sky130_fd_pr__nfet_01v8 W=1    L=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ W=1 outdrives the L=2 load
 XSN2  pdl    pdn    avss   avss sky130_fd_pr__nfet_01v8 W=1    L=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ matches XSN1
 XSP1  pdbl   pdl    avdd   avdd sky130_fd_pr__pfet_01v8 W=0.42 L=2   ad=0.122 as=0.122 pd=1.42 ps=1.42   $ L=2 keeps the load weak
 XSP2  pdl    pdbl   avdd   avdd sky130_fd_pr__pfet_01v8 W=0.42 L=2   ad=0.122 as=0.122 pd=1.42 ps=1.42   $ matches XSP1
 
 * ------------------------------------------------------------------------------
-* Buffers on avdd
+* Ramp levels
 * ------------------------------------------------------------------------------
-XB1N  pdb    pdl    avss   avss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum, drives switch gates only
-XB1P  pdb    pdl    avdd   avdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.42 ps=2.42   $ twice XB1N, balances the edges
-XB2N  pda    pdb    avss   avss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum, drives switch gates only
-XB2P  pda    pdb    avdd   avdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.42 ps=2.42   $ twice XB2N, balances the edges
+* full: the wake ramp is precharged to within a PMOS threshold of avdd, so the
+* short and the copy-node input are set up for a whole wake. settled: the ramp
+* has run down after a wake and the short is off.
+XFP   fullb  ramp   avdd   avdd sky130_fd_pr__pfet_01v8 W=1    L=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ strong, so the trip point sits high
+XFN1  fullb  ramp   fn     avss sky130_fd_pr__nfet_01v8 W=0.42 L=8   ad=0.122 as=0.122 pd=1.42 ps=1.42   $ weak series pair, trips at 0.9 V (tt) to 1.1 V (ff)
+XFN2  fn     ramp   avss   avss sky130_fd_pr__nfet_01v8 W=0.42 L=8   ad=0.122 as=0.122 pd=1.42 ps=1.42   $ as XFN1
+XF2P  full   fullb  avdd   avdd sky130_fd_pr__pfet_01v8 W=0.42 L=4   ad=0.122 as=0.122 pd=1.42 ps=1.42   $ slow rise on XCF, while the ramp goes on to avdd
+XF2N  full   fullb  avss   avss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum
+XCF   full   avss   sky130_fd_pr__cap_mim_m3_1 W=4 L=4                                                      $ delay of full
+XLP   settled ramp  avdd   avdd sky130_fd_pr__pfet_01v8 W=0.42 L=4   ad=0.122 as=0.122 pd=1.42 ps=1.42   $ weak, trips at 0.6 V
+XLN   settled ramp  avss   avss sky130_fd_pr__nfet_01v8 W=1    L=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ strong, trips near an NMOS threshold
+
+* ------------------------------------------------------------------------------
+* Entry state
+* ------------------------------------------------------------------------------
+* Set by pd, or by xref out of regulation once a wake has settled. Cleared with
+* pd low once the ramp is full, so a pd pulse or an upset of any length runs a
+* whole entry and then the ordinary wake. entry is a charge on XCH rather than a
+* latch: a latch left a metastable operating point at which Newton settled with
+* the DAC half powered down. The weak reset with pd low and the ramp run down
+* defines the awake state.
+* setn = not (pdl or (xhigh and settled))
+XAP1  aoi    pdl    avdd   avdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.42 ps=2.42   $ series pair, twice the width
+XAP2  setn   xhigh  aoi    avdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.42 ps=2.42   $ as XAP1
+XAP3  setn   settled aoi   avdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.42 ps=2.42   $ as XAP1
+XAN1  setn   pdl    avss   avss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum
+XAN2  setn   xhigh  aon    avss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ series pair, minimum
+XAN3  aon    settled avss  avss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ as XAN2
+XPLP  pdlb   pdl    avdd   avdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum inverter
+XPLN  pdlb   pdl    avss   avss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum inverter
+
+XHS   entry  setn    avdd   avdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.42 ps=2.42   $ set, outdrives the weak reset
+XHF1  entry  pdlb    hf     avss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ reset with pd low
+XHF2  hf     full   avss   avss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ and the ramp full
+XHW1  entry  pdlb    hw     avss sky130_fd_pr__nfet_01v8 W=0.42 L=4   ad=0.122 as=0.122 pd=1.42 ps=1.42   $ weak reset with pd low
+XHW2  hw     settled avss  avss sky130_fd_pr__nfet_01v8 W=0.42 L=4   ad=0.122 as=0.122 pd=1.42 ps=1.42   $ and the ramp run down
+XCH   entry   avss   sky130_fd_pr__cap_mim_m3_1 W=4 L=4                                                      $ keeps entry while the ramp climbs
+XBP   pdb    entry  avdd   avdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.42 ps=2.42   $ twice XBN, balances the edges
+XBN   pdb    entry  avss   avss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum
+XB2P  pda    pdb    avdd   avdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.42 ps=2.42   $ drives the switch gates
+XB2N  pda    pdb    avss   avss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum
+
+* ------------------------------------------------------------------------------
+* Held levels primed
+* ------------------------------------------------------------------------------
+* Comes up clear with the supply and is set by the first wake that settles with
+* y up. Until then every entry presets the held gate levels from the replica.
+* Once set, an entry leaves them on their capacitors, since the reference source
+* may stop during a sleep and the replica would then discharge them.
+XMAP  primb  prim   avdd   avdd sky130_fd_pr__pfet_01v8 W=0.42 L=8   ad=0.122 as=0.122 pd=1.42 ps=1.42   $ weak, the set stack outdrives it with y at its level
+XMAN  primb  prim   avss   avss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum
+XMBP  prim   primb  avdd   avdd sky130_fd_pr__pfet_01v8 W=0.42 L=4   ad=0.122 as=0.122 pd=1.42 ps=1.42   $ weak, so prim stays low while the supply ramps
+XMBN  prim   primb  avss   avss sky130_fd_pr__nfet_01v8 W=1    L=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ strong, holds prim clear at power-up
+XMS1  primb  pdb    ms1    avss sky130_fd_pr__nfet_01v8 W=1    L=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ set stack: awake,
+XMS2  ms1    settled ms2   avss sky130_fd_pr__nfet_01v8 W=1    L=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58   $ wake settled
+XMS3  ms2    y      avss   avss sky130_fd_pr__nfet_01v8 W=2    L=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58   $ and y up, wide for y near threshold at ss
+XCM1  prim   avss   sky130_fd_pr__cap_mim_m3_1 W=4 L=4                                                      $ holds prim at avss while the supply ramps
+XCM2  avdd   primb  sky130_fd_pr__cap_mim_m3_1 W=4 L=4                                                      $ lifts primb with the supply
+
+* pre = pda and not prim
+XPRP1 prn    pda    avdd   avdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum
+XPRP2 prn    primb  avdd   avdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum
+XPRN1 prn    pda    prs    avss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ series pair, minimum
+XPRN2 prs    primb  avss   avss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ as XPRN1
+XPAP  pre    prn    avdd   avdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum inverter
+XPAN  pre    prn    avss   avss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum inverter
+XPBP  preb   pre    avdd   avdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum inverter
+XPBN  preb   pre    avss   avss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum inverter
 
 .ends burca_pdctl

@@ -3,17 +3,23 @@
 * ==============================================================================
 * ga (A1 side) and gc (Mci and Mcc gates) are one net in the core. They are
 * separate ports only so that the stability testbench can open the loop there.
-* pd and pdb are on avdd levels.
+* pd, pdb, pre and preb come from burca_pdctl on avdd levels, and ramp and xhigh
+* go back to it. replica carries the held gate level to the regulated cascodes.
 
-.subckt burca_refmirror xref y icopy ga gc vbp vbpc vbn pd pdb avdd avss
+.subckt burca_refmirror xref y icopy ga gc vbp vbpc vbn pd pdb pre preb ramp xhigh replica avdd avss
 
 * ------------------------------------------------------------------------------
 * Regulation amplifier A1 and its dominant pole
 * ------------------------------------------------------------------------------
-xa1 a1in hold vbp vbpc vbn avdd avss burca_amp
+xa1 a1in aout vbp vbpc vbn avdd avss burca_amp
 * 7.2 pF puts the loop near 0.2 MHz, below the Mci pole at xref, which a 1 pF
 * route on iref pulls down. 4.2 pF left 48 degrees at ff_hot with that route.
 XCA hold avss sky130_fd_pr__cap_mim_m3_1 W=60 L=60
+
+* A1 is cut from the held capacitor while powered down. Its lvt input leaked
+* 0.6 nA there at ff_hot and emptied the capacitor within a 40 ms frame.
+XAON  aout   pdb    hold   avss sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ about 20 kohm, its zero sits well above the crossover
+XAOP  aout   pd     hold   avdd sky130_fd_pr__pfet_01v8     W=2    L=1    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ as XAON, for the upper part of the gate level
 
 * Opens in power-down, so the capacitor keeps the gate level that the replica
 * below sets while gc is pulled off
@@ -69,8 +75,8 @@ XPDY  y      pd     avss   avss sky130_fd_pr__nfet_01v8     W=0.42 L=4    ad=0.1
 * in regulation. The held capacitor then wakes within 10 mV of its level.
 XRTN  xref   pd     replica avss sky130_fd_pr__nfet_01v8    W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ switch into the replica, carries the 1 uA
 XRTP  xref   pdb    replica avdd sky130_fd_pr__pfet_01v8    W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ as XRTN, for the replica level near 1 V
-XRGN  hold   pd     replica avss sky130_fd_pr__nfet_01v8    W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ drives the held capacitor from the replica
-XRGP  hold   pdb    replica avdd sky130_fd_pr__pfet_01v8    W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ as XRGN
+XRGN  hold   pre    replica avss sky130_fd_pr__nfet_01v8    W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ presets the held capacitor, until the first wake only
+XRGP  hold   preb   replica avdd sky130_fd_pr__pfet_01v8    W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ as XRGN
 XRPD  replica pdb    avss   avss sky130_fd_pr__nfet_01v8    W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ holds the idle replica at avss
 XRD1  replica replica rmid  avss sky130_fd_pr__nfet_01v8_lvt W=10  L=1    ad=2.9   as=2.9   pd=20.58 ps=20.58  $ Mci at 1 uA, five times its width
 XRD2  rmid   rmid   avss   avss sky130_fd_pr__nfet_01v8_lvt W=20   L=1    ad=5.8   as=5.8   pd=40.58 ps=40.58  $ A1 input at 1 uA, 2.5 times its width
@@ -85,7 +91,7 @@ XRD2  rmid   rmid   avss   avss sky130_fd_pr__nfet_01v8_lvt W=20   L=1    ad=5.8
 * down once y is up, so the short opens slowly and xref falls to its level
 * without kicking y. A1 regulates the copy node until then, since icopy sits
 * where xref will settle.
-XPRE  ramp   pdb    avdd   avdd sky130_fd_pr__pfet_01v8     W=0.42 L=1    ad=0.122 as=0.122 pd=1.42  ps=1.42   $ precharges 0.8 pF to avdd while powered down
+XPRE  ramp   pdb    avdd   avdd sky130_fd_pr__pfet_01v8     W=1    L=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ precharges 0.8 pF to avdd in about 50 ns
 XDIS  ramp   y      avss   avss sky130_fd_pr__nfet_01v8     W=0.5  L=16   ad=0.145 as=0.145 pd=1.58  ps=1.58   $ array unit, Iu
 XCR   ramp   avss sky130_fd_pr__cap_mim_m3_1 W=20 L=20                                                              $ 0.8 pF, about 1 V in 8 us
 XSGN  ramp   pdb    sgate  avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ passes the ramp to the short, gate load only
@@ -104,5 +110,19 @@ XTXN  xref   a1on   a1in   avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.1
 XTXP  xref   a1off  a1in   avdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ as XTXN
 XTCN  icopy  a1off  a1in   avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ as XTXN, closed during the wake
 XTCP  icopy  a1on   a1in   avdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ as XTCN
+
+* ------------------------------------------------------------------------------
+* Regulation detector
+* ------------------------------------------------------------------------------
+* A copy of A1's input at 1/38 of its density against a load of Iu/2. xhigh
+* rises once xref is about 60 mV over the trip point, which a returning
+* reference source causes. burca_pdctl then runs an entry and a wake,
+* before A1 can empty its capacitor into the start-up state.
+XDET  det    xref   dets   avss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2    ad=0.122 as=0.122 pd=1.42  ps=1.42   $ A1 input at 10 nA at the trip point
+XDEN  dets   pdb    avss   avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ opens in power-down, where xref sits at the replica level
+XDL   det    vbp    avdd   avdd sky130_fd_pr__pfet_01v8     W=1    L=4    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 1/8 of the vbp diode, 50 nA
+XDPU  det    pdb    avdd   avdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ holds det high while powered down
+XXN   xhigh  det    avss   avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ minimum inverter
+XXP   xhigh  det    avdd   avdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ minimum inverter
 
 .ends burca_refmirror

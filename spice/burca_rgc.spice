@@ -2,7 +2,7 @@
 * burca_rgc.spice  regulated cascode for a summing node
 * ==============================================================================
 
-.subckt burca_rgc x d ga gc vbp vbpc vbn avdd avss
+.subckt burca_rgc x d ga gc vbp vbpc vbn vpre pre preb avdd avss
 
 * gm/ID 18 and VDSAT 0.09 V at 12.7 uA (nfet_01v8_lvt L=0.5 table). The lvt
 * device is used because an nfet_01v8 gate would reach 1.28 V at full scale at
@@ -54,5 +54,15 @@ XBN   vbb    vbn    avss  avss  sky130_fd_pr__nfet_01v8     W=0.42 L=8    ad=0.1
 XBD   vbb    vbb    avdd  avdd  sky130_fd_pr__pfet_01v8     W=4    L=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ boost bias diode
 XMBP  bnode  vbb    avdd  avdd  sky130_fd_pr__pfet_01v8     W=128  L=2    ad=37.12 as=37.12 pd=256.6 ps=256.6  $ 32 diodes, 12.8 uA
 XMBS  ga     detb   bnode avdd  sky130_fd_pr__pfet_01v8     W=1    L=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ switch on the drain side
+
+* ------------------------------------------------------------------------------
+* Preset
+* ------------------------------------------------------------------------------
+* Until the first wake the compensation capacitor starts empty, and a power-up
+* with pd held high then overshot by 2.3 uA. While pre is high the replica of
+* the reference loop's gate level, which sits near this gate level at about
+* 1 uA of output, charges the capacitor instead.
+XPSN  ga     pre    vpre  avss  sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ minimum, off in operation
+XPSP  ga     preb   vpre  avdd  sky130_fd_pr__pfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ as XPSN, for the upper part of the level
 
 .ends burca_rgc

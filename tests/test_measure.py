@@ -557,6 +557,112 @@ def test_wakes_command_garbled_file_fails(tmp_path, capsys):
 
 
 # ------------------------------------------------------------------------------
+# Recovery after upsets
+# ------------------------------------------------------------------------------
+def upset_record(level=12.7e-6, dip=6e-6, peak=0.0, upsets=((10e-6, 11e-6),), tau=TAU,
+                 dt=5e-9, span=30e-6):
+    """A current at level that falls to dip over each upset and comes back with
+    tau after it, with a bump of peak amperes 2 us after each upset ends."""
+    time = np.arange(0, span + dt / 2, dt)
+    current = np.full_like(time, level)
+    for start, end in upsets:
+        during = (time >= start) & (time < end)
+        current[during] = dip
+        after = time >= end
+        current[after] = level - (level - dip) * np.exp(-(time[after] - end) / tau)
+        bump = (time >= end + 2e-6) & (time < end + 2.1e-6)
+        current[bump] += peak
+    return time, current
+
+
+def test_recover_known_return():
+    time, current = upset_record()
+    seconds, _ = measure.recover(time, current, 10e-6, 11e-6, 30e-6, 50e-9, 50e-9)
+    # From 6.7 uA below the level to 50 nA takes TAU ln(134).
+    assert seconds == pytest.approx(TAU * np.log(6.7e-6 / 50e-9), rel=0.01)
+
+
+def test_recover_late_bump_sets_return_and_peak():
+    time, current = upset_record(peak=0.8e-6)
+    seconds, overshoot = measure.recover(time, current, 10e-6, 11e-6, 30e-6, 50e-9, 50e-9)
+    assert seconds == pytest.approx(2.1e-6, rel=0.01)
+    assert overshoot == pytest.approx(0.8e-6, rel=0.01)
+
+
+def test_recover_counts_from_the_upset_end():
+    time, current = upset_record(upsets=((10e-6, 13e-6),))
+    seconds, _ = measure.recover(time, current, 10e-6, 13e-6, 30e-6, 50e-9, 50e-9)
+    assert seconds == pytest.approx(TAU * np.log(6.7e-6 / 50e-9), rel=0.01)
+
+
+def test_recover_without_upset_is_zero():
+    time, current = upset_record(dip=12.7e-6)
+    seconds, overshoot = measure.recover(time, current, 10e-6, 11e-6, 30e-6, 50e-9, 50e-9)
+    assert seconds == 0.0
+    assert overshoot == pytest.approx(0.0, abs=1e-12)
+
+
+def test_recover_output_that_stays_low_fails():
+    time, current = upset_record(level=12.7e-6)
+    current[time >= 11e-6] = 6e-6
+    with pytest.raises(measure.MeasureError, match="settled at"):
+        measure.recover(time, current, 10e-6, 11e-6, 30e-6, 50e-9, 50e-9)
+
+
+def test_recover_window_outside_record_fails():
+    time, current = upset_record()
+    with pytest.raises(measure.MeasureError, match="does not fit"):
+        measure.recover(time, current, 0.5e-6, 11e-6, 30e-6, 50e-9, 50e-9)
+    with pytest.raises(measure.MeasureError, match="does not fit"):
+        measure.recover(time, current, 10e-6, 11e-6, 40e-6, 50e-9, 50e-9)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["slow-first", "slow-last"])
+def test_recover_command_reports_worst_upset(tmp_path, capsys, order):
+    # Each upset returns within 1 us, and its bump is the last exit from the
+    # band. The late upset's bump comes 3 us after its end and is the larger,
+    # so it sets both figures whichever comes first.
+    time = np.arange(0, 45e-6 + 2.5e-9, 5e-9)
+    current = np.full_like(time, 12.7e-6)
+    windows = []
+    for slot, which in enumerate(order):
+        start, end = 5e-6 + slot * 20e-6, 6e-6 + slot * 20e-6
+        late, bump = (1.5e-6, 0.3e-6) if which == 0 else (3e-6, 1.0e-6)
+        current[(time >= start) & (time < end)] = 6e-6
+        after = (time >= end) & (time < start + 20e-6)
+        current[after] = 12.7e-6 - 6.7e-6 * np.exp(-(time[after] - end) / TAU)
+        current[(time >= end + late) & (time < end + late + 0.1e-6)] += bump
+        windows.append(f"{start},{end},{start + 19e-6}")
+    path = write_wrdata(tmp_path / "upset.txt", time, current)
+    status, out, err = run(capsys, "recover", path, "--upset", windows[0], "--upset", windows[1],
+                           "--tol", 50e-9, "--level-tol", 50e-9, "--name", "glitch")
+    assert status == 0, err
+    values = figures(out)
+    assert values["glitch_us"] == pytest.approx(3.1, rel=0.01)
+    assert values["glitch_peak_ua"] == pytest.approx(1.0, rel=0.01)
+    early_label = f"{(5e-6 + order.index(0) * 20e-6) * 1e6:.0f}us"
+    assert values[f"glitch_{early_label}_us"] == pytest.approx(1.6, rel=0.01)
+    assert values[f"glitch_{early_label}_peak_ua"] == pytest.approx(0.3, rel=0.02)
+
+
+@pytest.mark.parametrize("window", ["10e-6,11e-6", "11e-6,10e-6,30e-6", "10e-6,30e-6,20e-6", "a,b,c"])
+def test_recover_command_bad_window_fails(tmp_path, capsys, window):
+    time, current = upset_record()
+    path = write_wrdata(tmp_path / "upset.txt", time, current)
+    assert_fails(capsys, "START", "recover", path, "--upset", window,
+                 "--tol", 50e-9, "--level-tol", 50e-9, "--name", "glitch")
+
+
+def test_recover_command_garbled_file_fails(tmp_path, capsys):
+    path = tmp_path / "upset.txt"
+    path.write_text("1e-6 2e-6\n2e-6 x\n")
+    assert_fails(capsys, "", "recover", path, "--upset", "1e-6,2e-6,3e-6",
+                 "--tol", 50e-9, "--level-tol", 50e-9, "--name", "glitch")
+    assert_fails(capsys, "", "recover", tmp_path / "missing.txt", "--upset", "1e-6,2e-6,3e-6",
+                 "--tol", 50e-9, "--level-tol", 50e-9, "--name", "glitch")
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 def command(*argv):

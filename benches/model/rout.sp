@@ -20,7 +20,7 @@ xbias  y vbp vbpc vbn avdd 0 burca_vbias
 * ------------------------------------------------------------------------------
 * Output regulated cascode
 * ------------------------------------------------------------------------------
-xrgc   x out ga ga vbp vbpc vbn avdd 0 burca_rgc
+xrgc   x out ga ga vbp vbpc vbn 0 0 avdd avdd 0 burca_rgc
 vsup   avdd   0      {vdd}
 vforce force  0      0.9
 vout   force  out    0
