@@ -35,6 +35,15 @@ xdut iref out dump sel_t6 sel_t5 sel_t4 sel_t3 sel_t2 sel_t1 sel_t0 sel_b3 sel_b
 +     0 gao gco gad gcd gar gcr y yr avdd 0 dvdd burca_core
 .include include/control_guess.spice
 
+* The loop probes leave the cascode gates to the guess as well, at their
+* full-scale or one-unit level by code and taken along the supply. Without it
+* the operating points at code 127 fell back to transient ones at ss_cold once
+* burca_pdctl held the entry state.
+.nodeset v(gao)={code >= 2 ? 1.034 - 0.67 * (vdd - 1.8) : 0.827 - 0.90 * (vdd - 1.8)}
++        v(gco)={code >= 2 ? 1.034 - 0.67 * (vdd - 1.8) : 0.827 - 0.90 * (vdd - 1.8)}
++        v(gad)={code <= 125 ? 1.034 - 0.67 * (vdd - 1.8) : 0.827 - 0.90 * (vdd - 1.8)}
++        v(gcd)={code <= 125 ? 1.034 - 0.67 * (vdd - 1.8) : 0.827 - 0.90 * (vdd - 1.8)}
+
 * The default iteration limit fell back to a transient operating point at
 * ss_cold once the slew boost was in.
 .control

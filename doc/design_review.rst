@@ -437,8 +437,10 @@ H6 to H9 concern the filtered gate line, which is not built yet.
      - over pd_wake
      - The replica presets the capacitor only until the first wake, and A1's
        output is cut from it in power-down (``doc/notes/wake-upsets.md``). After
-       40 ms the held level falls by 57 mV at ff_hot and the wake takes 12.8 to
-       17.6 us (frame record).
+       40 ms the held level falls by 53 mV at ff_hot and the wake takes 12.7 to
+       17.4 us (frame record). The design before the repair, run through the same
+       record, ended the 40 ms at 0.006 V (tt), 0.154 V (ss_cold) and 0.003 V
+       (ff_hot) and woke in 22.3 to 27.2 us with up to 2.86 uA over final.
      - record ``doc/records/frame.md``, rows pd_wake_frame and
        pd_wake_frame_peak
    * - H11

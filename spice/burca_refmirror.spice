@@ -18,14 +18,16 @@ XCA hold avss sky130_fd_pr__cap_mim_m3_1 W=60 L=60
 
 * A1 is cut from the held capacitor while powered down. Its lvt input leaked
 * 0.6 nA there at ff_hot and emptied the capacitor within a 40 ms frame.
-XAON  aout   pdb    hold   avss sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ about 20 kohm, its zero sits well above the crossover
-XAOP  aout   pd     hold   avdd sky130_fd_pr__pfet_01v8     W=2    L=1    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ as XAON, for the upper part of the gate level
+XAON  aout   pdb    hold   avss sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ with XAOP 3 to 5.4 kohm over the corners, a zero above 4 MHz
+XAOP  aout   pd     hold   avdd sky130_fd_pr__pfet_01v8_lvt W=4    L=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58   $ lvt: at ss_cold the gate level of 1.04 V leaves a plain PMOS and the NMOS nearly off
 
-* Opens in power-down, so the capacitor keeps the gate level that the replica
-* below sets while gc is pulled off
+* Opens in power-down, so the capacitor keeps its gate level while gc is pulled
+* off. gc is pulled to y rather than to avss, so it falls with y over the 1 us
+* entry. Pulled to avss in 3 ns, it took xout 8 mV down and put 2.2 uA over the
+* held value on out for 20 ns (ff_hot).
 XHN   hold   pdb    ga     avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ gate-node switch, minimum width, L=0.5 for leakage
 XHP   hold   pd     ga     avdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ passes the upper part of the 0.76 to 1.04 V gate level
-XGOFF gc     pd     avss   avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ keeps Mci and Mcc off in power-down
+XGOFF gc     pd     y      avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ takes Mci and Mcc down with y, off in power-down
 
 * ------------------------------------------------------------------------------
 * Follower Mci and copy cascode Mcc

@@ -21,7 +21,7 @@ are steered to the output or to the dump node. Every bias in the DAC is a copy o
            start-up diode xref → y                             └─ 127 unit cells ─► 11 segments
     code[6:0] ─► burca_logic (11 flops) ─► burca_steer ─┬─► xout  ─ burca_rgc ─► out
                  clk, rst_n                (level shift) └─► xdump ─ burca_rgc ─► dump
-    pd ─► burca_pdctl (level shift) ─► y to avss, replica hold and wake in burca_refmirror
+    pd ─► burca_pdctl (level shift, entry state, preset) ─► y to avss, held levels and wake in burca_refmirror
 
 The blocks are listed in the following table. Each is one SPICE subcircuit in
 `spice/`, except the logic, which is SystemVerilog in `rtl/` synthesised to
@@ -31,11 +31,11 @@ sky130_fd_sc_hd.
 |---|---|---|
 | burca_vbias | spice/burca_vbias.spice | Diodes for vbp, vbpc and vbn fed by copies of Iu |
 | burca_amp | spice/burca_amp.spice | nfet_01v8_lvt common source, NMOS cascode, PMOS load at 4 Iu |
-| burca_refmirror | spice/burca_refmirror.spice | A1 (7.2 pF), Mci, Mcc, cascoded PMOS mirror, start-up diode, Ib keeper, power-down switch, gate-level replica and wake ramp |
+| burca_refmirror | spice/burca_refmirror.spice | A1 (7.2 pF, cut from it asleep), Mci, Mcc, cascoded PMOS mirror, start-up diode, Ib keeper, power-down switch, gate-level replica, wake ramp and regulation detector |
 | burca_units | spice/burca_units.spice | 127 unit cells, 24 reference and 3 copy pairs, two keep-alive stacks (typed out by scripts/gen_units.py, drawn by scripts/draw_units.py) |
 | burca_steer | spice/burca_steer.spice | One steering pair per segment, and its driver: a level shift from dvdd to avdd and two interlocked gates |
-| burca_pdctl | spice/burca_pdctl.spice | Level shift of pd from dvdd to avdd |
-| burca_rgc | spice/burca_rgc.spice | Regulated cascode: lvt cascode, burca_amp, compensation, low clamp of the amplifier output, slew boost |
+| burca_pdctl | spice/burca_pdctl.spice | Level shift of pd from dvdd to avdd, the entry state that a wake waits for, and the preset of the held levels until the first wake |
+| burca_rgc | spice/burca_rgc.spice | Regulated cascode: lvt cascode, burca_amp, compensation, low clamp of the amplifier output, slew boost, preset switch |
 | burca_core | spice/burca_core.spice | All analog blocks, with estimated wire loads for the routes outside the drawn array |
 | burca_logic | rtl/burca_logic.sv | Thermometer decoder of code[6:4] and 11 flops with asynchronous reset to code 0 |
 | burca_top | spice/burca_top.spice | Core and logic, the IP |
@@ -130,15 +130,15 @@ run of section 5, and 31.1, 28.4 and 38.1 kohm at 100 kHz. With a source of
 
 ## 4. Power-down
 
-pd high powers the DAC down. burca_pdctl shifts pd from dvdd to avdd, and
-burca_refmirror then pulls y, the gate line of the array, to avss through a weak
-device, so y falls over about 1 us and every unit and bias copy stops with it.
-A1's capacitor is switched away from the gates of Mci and Mcc, which are pulled to
-avss. The reference current runs to avss through a replica of the loop's gate
-level, an A1 input at its trip point under an Mci at its operating current
-density, and the replica holds the capacitor at the level it has in operation.
-The flops keep their code, and the clock may stop. A code written, or a reset
-asserted, while powered down is output at the wake.
+pd high powers the DAC down. burca_pdctl shifts pd from dvdd to avdd and sets
+the entry state, and burca_refmirror then pulls y, the gate line of the array,
+to avss through a weak device, so y falls over about 1 us and every unit and
+bias copy stops with it. A1's capacitor is cut from A1 and from the gates of Mci
+and Mcc, which are pulled to avss, so it keeps the gate level that it had in
+operation. The reference current runs to avss through a replica of the loop's
+gate level, an A1 input at its trip point under an Mci at its operating current
+density. The flops keep their code, and the clock may stop. A code written, or a
+reset asserted, while powered down is output at the wake.
 
 On pd falling, xref is shorted to y while y charges from the reference current,
 which makes the reference section a diode at its operating point. A capacitor
@@ -147,8 +147,22 @@ voltage drives the short's gate, so the short opens over about 3 us. A1 regulate
 the copy node, which sits where xref will settle, until the ramp crosses about
 0.9 V, and then takes xref again. The code stays on out throughout, so out rises
 with y and settles without passing through the start-up state
-(`doc/notes/power-down-wake.md`). Every current of the DAC stops in power-down, so
-no node is left to hold its charge, and no droop over a frame needs a record.
+(`doc/notes/power-down-wake.md`).
+
+The entry state clears only with pd low once the wake ramp is full, so a pd
+pulse of any length powers the DAC down completely and is followed by the
+ordinary wake. A copy of A1's input sets the same state once xref is about 60 mV
+over A1's trip point while the DAC is awake, which a reference source that
+stops and comes back causes. The wake then brings y back before A1 can empty its
+capacitor (`doc/notes/wake-upsets.md`).
+
+The replica charges A1's capacitor, and the compensation capacitors of both
+regulated cascodes, only until the first wake that settles. The DAC then
+remembers that in a latch of burca_pdctl that comes up clear with the supply.
+Later sleeps leave the capacitors to hold their levels, because the replica is
+unfed when the SoC stops the reference source and would discharge them. Over a
+40 ms frame with the source off, A1's capacitor falls by 53 mV at ff_hot and by
+under 7 mV at tt and ss_cold (`doc/records/frame.md`, `make frame`).
 
     pd      ________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________
     clk     _|‾|_|‾|_|‾|_____ may stop ______|‾|_|‾|_|‾|_|‾|_|‾|_
@@ -372,6 +386,7 @@ CPU time of each run.
     make              # builds, then runs every bench at the typical corner (signoff sim)
     make check        # the CI command: build, pytest, then signoff run of both configurations
     make records      # model bench at three seeds a corner, 2000 draws a corner (doc/records/)
+    make frame        # 40 ms sleep with the source off at each corner (doc/records/frame.md)
     make datasheet    # doc/datasheet.md and its curves from the last make check and the records
     make flow         # the logic's ORFS flow alone (build/flow/)
     scripts/logic_bench.sh    # the logic testbenches alone
@@ -380,8 +395,10 @@ CPU time of each run.
 `build/logic/burca_logic.spice`, writes the gm/ID tables to `build/gmid/`, draws
 the unit array into `build/gds/burca_units.gds`, and checks that the committed
 generated files (`spice/burca_units.spice`, `benches/include/codes_*`, `benches/include/code_staircase.spice`,
-`benches/model/sigma.sp`) equal what their scripts write. `make records` and
-`make datasheet` are not part of CI.
+`benches/model/sigma.sp`) equal what their scripts write. `make records`,
+`make frame` and `make datasheet` are not part of CI. `make frame` also rewrites
+`benches/include/frame_end.spice`, the held levels that the framewake bench
+starts from.
 
 ## 9. Tools
 

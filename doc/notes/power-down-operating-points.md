@@ -22,3 +22,26 @@ circuit fell back and one from the last solution did not, so it runs its .ac
 straight after the operating point. It takes the supply slope from that .ac at
 10 Hz instead of a sweep of avdd, which gave 0.0989 nA/mV against 0.0990 nA/mV
 from the sweep at ss_cold sample 1.
+
+**With the wake sequencer.** Once burca_pdctl held an entry state, the core
+benches fell back to transient operating points at ss_cold again, in the
+noise, input, compliance and stability benches and one linearity sample (CI
+run of the first cut). Four causes were found by removing one part at a time
+from operating-point decks of the stability bench at ss_cold. The
+switch between A1 and its capacitor was nearly off at ss_cold (3.3 Mohm with a
+plain PMOS at a gate level of 1.04 V), so A1's output had no capacitor in the
+operating point; it is now an lvt PMOS with the NMOS (3 to 5.4 kohm). The
+latch that remembers the first wake was bistable at ss_cold, where its set
+stack, with y near threshold, did not outdrive its keeper; the keeper is now
+L = 16 and the y device W = 4. Newton also needed a closer first guess of the
+loop nodes: control_guess.spice gives y, xref, the copy node and A1's gate
+level along the supply from their levels at the three corners, and the
+stability bench adds the cascode gates by code. Last, the regulation detector
+closed a loop through the whole DAC in every operating point, and the stability
+bench still fell back at code 127 with it. It now reaches the entry state
+through a capacitor, which passes any rise of xhigh while the ramp is run down,
+so it takes no part in an operating point. A first version that let the
+capacitor's far side discharge in a few nanoseconds missed the slow rise of
+xref at ff_hot, and the reference stop then overshot by 17 uA (upset bench).
+Options alone (iteration limits, gmin and source steps, rshunt, the Sparse
+solver) changed nothing.

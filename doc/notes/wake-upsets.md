@@ -10,9 +10,21 @@ is named.
 replica switch joined the held capacitor to xref, which rose to 0.75 V, and the
 wake ramp reached only 0.65 V. After the pulse A1 was back on xref, far above its
 trip point, and pulled its capacitor to 0 V within 0.5 us, which is the
-start-up state. The internal power-down state is now a latch in burca_pdctl. pd
-sets it, and it clears only with pd low once the wake ramp is full, so every
-pulse runs a whole entry and the ordinary wake.
+start-up state. burca_pdctl now holds an entry state that pd sets and that
+clears only with pd low once the wake ramp is full, so every pulse that reaches
+it runs a whole entry and the ordinary wake.
+
+**Entry state.** The first entry state was a latch of NAND gates. The core
+benches' operating points then settled at its metastable point, with the DAC
+half powered down (noise bench: 0.004 pA/rtHz at tt). It is now a charge on
+32 fF, set through a PMOS, cleared by a strong reset once the ramp is full and
+by a weak reset while the ramp is run down, which defines the awake state. With
+a fast set and nothing else, pulses of 6 to 24 ns set it only partly, and at
+ss_cold a 24 ns pulse left out 0.2 uA low for good (scratch runs of the upset
+bench with shorter pulses). A slow set dropped pulses of up to 40 ns but
+reached xhigh too late at ss_cold, where A1 emptied its capacitor first. The
+set is fast again, and XHK keeps any set that has reached pdb's trip point, so
+a pulse is either dropped or runs a whole entry.
 
 **Full ramp.** The first full detector, a strong PMOS against a weak NMOS,
 tripped at 1.1 V at ff_hot because pfet_01v8 needs about 1 V of VSG, so the
