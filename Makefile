@@ -71,7 +71,7 @@ clean:
 RECORDS := build/records
 DRAWS   := 2000
 
-.PHONY: records datasheet frame
+.PHONY: records datasheet frame pulses
 records: build
 	rm -rf $(RECORDS)
 	for corner in tt ss_cold ff_hot; do \
@@ -90,6 +90,16 @@ frame: build
 	    signoff sim records/frame.toml frame --corner $$corner --out $(FRAME)/$$corner > $(FRAME)-$$corner.log || exit 1; \
 	done
 	$(PYTHON) scripts/frame_record.py $(FRAME)-tt.log $(FRAME)-ss_cold.log $(FRAME)-ff_hot.log
+
+# pd pulses of 3 to 24 ns at each corner: dropped, or a whole entry and wake.
+PULSES := build/pulses
+
+pulses: build
+	rm -rf $(PULSES)
+	for corner in tt ss_cold ff_hot; do \
+	    signoff sim records/frame.toml pulses --corner $$corner --out $(PULSES)/$$corner > $(PULSES)-$$corner.log || exit 1; \
+	done
+	$(PYTHON) scripts/pulse_record.py $(PULSES)-tt.log $(PULSES)-ss_cold.log $(PULSES)-ff_hot.log
 
 # Reads the last `make check` run, the records and the flow run.
 datasheet:

@@ -15,7 +15,7 @@ BURCA idle: supply current at codes 0 and 127 with the clock running
 set num_threads=1
 option sparse method=gear
 save i(vpina) i(vpind) i(vdump)
-tran 10n 61u
+tran 10n 61u 0 0.1u
 meas tran avdd_0 avg i(vpina) from=31u to=41u
 meas tran dvdd_0 avg i(vpind) from=31u to=41u
 meas tran dump_0 avg i(vdump) from=31u to=41u

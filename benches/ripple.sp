@@ -13,7 +13,7 @@ BURCA ripple: full scale with 50 mV on both supplies
 set num_threads=1
 option sparse method=gear
 save i(vout)
-tran 5n 55u
+tran 5n 55u 0 20n
 meas tran ripple_max max i(vout) from=35u to=55u
 meas tran ripple_min min i(vout) from=35u to=55u
 meas tran ripple_mean avg i(vout) from=35u to=55u

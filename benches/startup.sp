@@ -13,7 +13,7 @@ BURCA startup: output and dump currents after the supply ramp, code 64
 set num_threads=1
 option sparse method=gear
 save i(vout) i(vdump)
-tran 10n 41u
+tran 10n 41u 0 0.1u
 meas tran start_out avg i(vout) from=40.4u to=40.9u
 meas tran start_dump avg i(vdump) from=40.4u to=40.9u
 let out_error = abs(start_out - 6.4u)

@@ -38,7 +38,7 @@ shold  gcr    0      hold 0 swhold
 set num_threads=1
 option klu method=gear itl1=2000
 save i(vout) i(vdump)
-tran 10n 100u
+tran 10n 100u 0 0.1u
 meas tran start_out avg i(vout) from=90u to=100u
 meas tran start_dump avg i(vdump) from=90u to=100u
 let out_error = abs(start_out - 6.4u)

@@ -13,7 +13,7 @@ BURCA transfer: code sequence through the logic, top level
 set num_threads=1
 option sparse method=gear
 save i(vout)
-tran 10n 70u
+tran 10n 70u 0 0.1u
 let iout = i(vout)
 wrdata transfer.txt iout
 .endc

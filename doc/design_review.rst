@@ -393,7 +393,7 @@ H6 to H9 concern the filtered gate line, which is not built yet.
        duty-cycled average rests.
      - a headline figure without a row
      - The powerdown bench stops the source from 1 us after pd rises until pd
-       falls in the sleep before the code-64 wake (wake 12.1 to 16.8 us, at most
+       falls in the sleep before the code-64 wake (wake 12.0 to 16.6 us, at most
        0.38 uA over final).
      - rows pd_wake and pd_wake_peak
    * - H2
@@ -401,7 +401,7 @@ H6 to H9 concern the filtered gate line, which is not built yet.
        ss_cold), because both output loops' capacitors started empty.
      - over the wake's own limit
      - Until the first wake the replica presets A1's capacitor and both
-       compensation capacitors. The overshoot is now 0.61 to 0.74 uA.
+       compensation capacitors. The overshoot is now 0.62 to 0.93 uA.
      - row pd_powerup_peak
    * - H3
      - Noise stays 14.49 pA/rtHz against the project's 12 after three attempts by
@@ -419,8 +419,10 @@ H6 to H9 concern the filtered gate line, which is not built yet.
    * - H5
      - The power-down current was read at code 127 only.
      - a code path not measured
-     - pdcurrent writes code 0 while powered down and reads both codes. Code 0
-       gives the larger out and dump figure (0.88 nA at ff_hot).
+     - pdcurrent writes code 0 while powered down and reads both codes. Code
+       127 draws more from avdd (24.4 against 14.7 nA at ff_hot), and the out
+       and dump figure of the worse code is 0.88 nA at ff_hot, where code 127
+       alone gave 0.60 nA before.
      - rows pd_current_avdd, pd_current and pd_output
    * - H6 to H9
      - The filtered gate line of the first draft of plan 8 left out its own
@@ -450,15 +452,15 @@ H6 to H9 concern the filtered gate line, which is not built yet.
      - over the wake's limits
      - A latch holds the power-down state until pd is low and the wake ramp is
        full, so every pulse runs a whole entry and the ordinary wake.
-       Worst return 14.4 us and 0.77 uA over final.
+       Worst return 14.3 us and 0.77 uA over final.
      - rows pd_glitch and pd_glitch_peak
    * - H12
      - A 2 us stop of the source while awake put out up to 33.5 uA over final
        once it came back (ss_cold), and the return took up to 22.1 us.
      - over the wake's limits
      - A copy of A1's input sets the same latch once xref is about 60 mV over
-       its trip point, before A1 can empty its capacitor. Worst return 13.0 us
-       and 0.76 uA over final.
+       its trip point, before A1 can empty its capacitor. Worst return 12.8 us
+       and 0.91 uA over final.
      - rows reference_stop and reference_stop_peak
 
 7. Notes on the cases

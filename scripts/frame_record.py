@@ -18,11 +18,11 @@ LEVELS = ("hold", "ga_out", "ga_dump")
 FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+)")
 
 
-def figures(path, corner):
+def figures(path, corner, bench="frame"):
     for line in Path(path).read_text().splitlines():
-        if line.startswith(f"frame {corner}:"):
+        if line.startswith(f"{bench} {corner}:"):
             return {name: float(value) for name, value in FIGURE.findall(line)}
-    sys.exit(f"frame_record: {path} holds no figures of the frame bench at {corner}")
+    sys.exit(f"{bench} record: {path} holds no figures of the {bench} bench at {corner}")
 
 
 def main(paths):

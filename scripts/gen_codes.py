@@ -34,6 +34,7 @@ SEQUENCES = {
     "upset":    [(127, 149)],
     "frame":    [(127, 40059)],
     "framewake": [(127, 1059)],
+    "pulses":   [(127, 119)],
 }
 
 # Power-down windows, clock windows and extra resets of a sequence, in us. A
@@ -45,12 +46,14 @@ POWER_DOWN = {"powerdown": [(0, 30), (60, 262), (300, 502), (540, 742), (780, 80
               "pdcurrent": [(30, 151)],
               "upset":     [(40, 40.05), (65, 65.3), (90, 91), (115, 118)],
               "frame":     [(40, 40040)],
-              "framewake": [(0, 1040)]}
+              "framewake": [(0, 1040)],
+              "pulses":    [(40, 40.003), (65, 65.006), (90, 90.012), (115, 115.024)]}
 CLOCK = {"powerdown": [(10, 73), (300, 303), (540, 543)],
          "pdcurrent": [(10, 24), (103, 106)],
          "upset":     [(10, 24)],
          "frame":     [(10, 24)],
-         "framewake": [(10, 24)]}
+         "framewake": [(10, 24)],
+         "pulses":    [(10, 24)]}
 
 # Windows in which the bench's reference source is stopped. The source's input
 # current is cancelled over 10 ns edges, so its PMOS mirror turns off as it would

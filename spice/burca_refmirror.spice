@@ -22,9 +22,9 @@ XAON  aout   pdb    hold   avss sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.5
 XAOP  aout   pd     hold   avdd sky130_fd_pr__pfet_01v8_lvt W=4    L=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58   $ lvt: at ss_cold the gate level of 1.04 V leaves a plain PMOS and the NMOS nearly off
 
 * Opens in power-down, so the capacitor keeps its gate level while gc is pulled
-* off. gc is pulled to y rather than to avss, so it falls with y over the 1 us
-* entry. Pulled to avss in 3 ns, it took xout 8 mV down and put 2.2 uA over the
-* held value on out for 20 ns (ff_hot).
+* off. gc follows y down over the 1 us entry rather than going to avss at once,
+* and both end at avss. Pulled straight to avss it gave the same 2.2 uA entry
+* spike on out (upset bench, ff_hot), whose cause is not known.
 XHN   hold   pdb    ga     avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ gate-node switch, minimum width, L=0.5 for leakage
 XHP   hold   pd     ga     avdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ passes the upper part of the 0.76 to 1.04 V gate level
 XGOFF gc     pd     y      avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ takes Mci and Mcc down with y, off in power-down

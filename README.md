@@ -172,46 +172,75 @@ under 7 mV at tt and ss_cold (`doc/records/frame.md`, `make frame`).
                   |<- entry, 2 us ->|       |<- wake, 20 us ->|
 
 The power-down figures are listed in the following table. The currents come from
-the pdcurrent bench, which raises pd at code 127 with the clock stopped and reads
-the pins 50 to 70 us later. The timings come from the powerdown bench, which ramps
-the supplies with pd high, wakes at code 127, and then wakes at codes 1, 64 and
-127, each after 202 us powered down, with the code written while powered down.
-A wake is the time from pd falling until out stays within 50 nA of its final
-value. Both benches run through the logic into the standard load, with the
-bench's reference source on throughout, in the `make check` run of section 5
-(extracted array).
+the pdcurrent bench, which raises pd at code 127 with the clock stopped, writes
+code 0 while powered down, and reads the pins 50 to 70 us after each code; each
+figure is the worse of the two codes. The timings come from the powerdown bench,
+which ramps the supplies with pd high, wakes at code 127, and then wakes at codes
+1, 64 and 127, each after 202 us powered down, with the code written while powered
+down. In the sleep before the code-64 wake the bench's reference source is off,
+from 1 us after pd rises until pd falls. The framewake bench starts asleep at the
+held levels that the frame record left after 40 ms with the source off, sleeps
+1 ms more and wakes at code 127. A wake is the time from pd falling until out
+stays within 50 nA of its final value. Every bench runs through the logic into
+the standard load, in the clean-clone CI run of section 5 (extracted array).
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| avdd and dump pins, powered down (nA) | 100 | 1.59 | 1.24 | 23.96 |
-| the same, dvdd at 1.62 V (nA) | 100 | 1.59 | 1.24 | 23.83 |
-| avdd, dump and dvdd pins, powered down (nA) | 100 at tt | 2.10 | 1.59 | 26.96 |
-| out and dump pins, powered down, worst (nA) | 1 | 0.03 | 0.06 | 0.60 |
-| entry from code 127 to under 50 nA (us) | 2 | 0.66 | 0.65 | 0.73 |
-| wake at code 1 (us) | 20 | 4.84 | 4.35 | 4.52 |
-| wake at code 64 (us) | 20 | 11.65 | 9.45 | 13.30 |
-| wake at code 127 (us) | 20 | 12.11 | 9.74 | 13.57 |
-| overshoot of out during a wake, worst (uA) | 1.27 | 0.72 | 0.47 | 0.81 |
-| wake after supplies ramped with pd high (us) | 20 | 12.21 | 9.40 | 13.63 |
-| overshoot of that wake (uA) | none | 0.93 | 1.58 | 2.30 |
-| out after a reset while powered down (nA) | 50 | 11.9 | 11.6 | 12.1 |
+| avdd and dump pins, powered down (nA) | 100 | 1.84 | 1.61 | 24.43 |
+| the same, dvdd at 1.62 V (nA) | 100 | 1.84 | 1.61 | 24.43 |
+| avdd, dump and dvdd pins, powered down (nA) | 100 at tt | 2.34 | 1.96 | 27.43 |
+| out and dump pins, powered down, worst (nA) | 1 | 0.02 | 0.06 | 0.88 |
+| entry from code 127 to under 50 nA (us) | 2 | 0.63 | 0.62 | 0.72 |
+| wake at code 1 (us) | 20 | 4.87 | 4.40 | 4.50 |
+| wake at code 64, source off asleep (us) | 20 | 14.55 | 12.04 | 16.61 |
+| wake at code 127 (us) | 20 | 12.60 | 10.02 | 14.29 |
+| overshoot of out during those wakes, worst (uA) | 1.27 | 0.69 | 0.47 | 0.74 |
+| wake at code 127 from the end-of-frame levels (us) | 20 | 16.61 | 13.95 | 18.08 |
+| overshoot of that wake (uA) | 1.27 | 0.95 | 0.67 | 0.74 |
+| wake after supplies ramped with pd high (us) | 20 | 12.52 | 9.62 | 14.33 |
+| overshoot of that wake (uA) | 1.27 | 0.62 | 0.93 | 0.74 |
+| out after a reset while powered down (nA) | 50 | 11.9 | 11.7 | 12.3 |
 
 The last wake to settle is out's, behind the reference loop: y reaches its level
 within about 6 us, the short opens over the next 3 us, and out then settles as xref
 comes down to the trip point. The stretch target of 5 us is missed at codes 64
-and 127. The power-up wake's overshoot has no row, and it is larger because the
-output loop's amplifier also starts from an empty capacitor. A code written, or a
-reset asserted, while powered down moves at most 8 fC through out as the switches
-turn over, with peaks of up to 3.2 uA for a few nanoseconds (powerdown bench,
-ff_hot). The wake figures hold with the reference source on while powered down.
-A source switched on with pd's fall leaves the replica unfed and was not simulated.
+and 127. The code-64 wake, with the source off asleep and starting again as pd
+falls, takes 2.0 to 2.3 us longer than the code-127 wake with the source on.
+
+The upset bench holds code 127, raises pd for 50 ns, 300 ns, 1 us and 3 us,
+25 us apart, and then stops the bench's reference source for 2 us. A return is
+the time from pd falling, or from the source coming back, until out stays within
+50 nA of its value, and the overshoot is counted from the same instant. Its
+figures in the same run are listed in the following table.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| return after pd pulses of 50 ns to 3 us, worst (us) | 20 | 12.68 | 10.06 | 14.30 |
+| overshoot after those pulses, worst (uA) | 1.27 | 0.71 | 0.73 | 0.77 |
+| return after a 2 us stop of the source (us) | 20 | 11.22 | 8.89 | 12.78 |
+| overshoot after that stop (uA) | 1.27 | 0.70 | 0.91 | 0.76 |
+| spike on out within 0.3 us of pd rising (uA) | none | 2.19 | 1.74 | 2.24 |
+
+Every entry puts a spike of about 2 uA over the held value on out for about
+20 ns, some 10 to 30 ns after pd rises. No row bounds it. Its cause was looked for
+and not found: pulling the Mci and Mcc gates down more slowly, keeping xref off
+the replica, and a slower fall of y each left it in place or made it larger
+(`doc/notes/wake-upsets.md`). pd pulses shorter than the entry are recorded by
+`make pulses` (`doc/records/pulses.md`): a pulse of 3 ns at tt and ss_cold, and
+of 6 ns at ss_cold, is dropped, and every longer one, and at ff_hot one of 3 ns,
+runs an entry and the ordinary wake, with out back within 50 nA in 7.1 to
+10.8 us. For pulses that end before the entry spike, that spike of up to 2.2 uA
+falls after pd and counts in the record's overshoot.
 
 A PPG front end that wakes the DAC for 100 us in every 10 ms at code 64, with its
-reference source off while powered down, draws 0.099 uA on average at tt from the
-DAC's pins. That is the wake's charge of 344 pC over the 38 us after pd falls,
-10.06 uA for the rest of the 100 us, and 2.10 nA for the other 9.9 ms (powerdown
-and pdcurrent benches at tt in that run). The reference source's own 2 uA while
-awake adds 0.020 uA. At ff_hot the same frame gives 0.125 uA.
+reference source off while powered down, draws 0.097 uA on average at tt from the
+DAC's pins. That is the wake's charge of 322 pC over the 38 us after pd falls,
+10.08 uA for the rest of the 100 us, and 2.34 nA for the other 9.9 ms (powerdown
+and pdcurrent benches at tt in that run, the code-64 wake being the one with the
+source off asleep). The reference source's own 2 uA while awake adds 0.020 uA. At
+ff_hot the same frame gives 0.124 uA, and at ss_cold 0.095 uA. The wake after a
+whole frame of 40 ms asleep is the framewake bench's, 2 to 3.5 us longer than
+after 200 us, and its charge was not measured.
 
 ## 5. Results
 
@@ -387,6 +416,7 @@ CPU time of each run.
     make check        # the CI command: build, pytest, then signoff run of both configurations
     make records      # model bench at three seeds a corner, 2000 draws a corner (doc/records/)
     make frame        # 40 ms sleep with the source off at each corner (doc/records/frame.md)
+    make pulses       # pd pulses of 3 to 24 ns at each corner (doc/records/pulses.md)
     make datasheet    # doc/datasheet.md and its curves from the last make check and the records
     make flow         # the logic's ORFS flow alone (build/flow/)
     scripts/logic_bench.sh    # the logic testbenches alone
@@ -396,7 +426,7 @@ CPU time of each run.
 the unit array into `build/gds/burca_units.gds`, and checks that the committed
 generated files (`spice/burca_units.spice`, `benches/include/codes_*`, `benches/include/code_staircase.spice`,
 `benches/model/sigma.sp`) equal what their scripts write. `make records`,
-`make frame` and `make datasheet` are not part of CI. `make frame` also rewrites
+`make frame`, `make pulses` and `make datasheet` are not part of CI. `make frame` also rewrites
 `benches/include/frame_end.spice`, the held levels that the framewake bench
 starts from.
 

@@ -37,13 +37,16 @@ rises slowly on 32 fF behind a weak PMOS.
 60 mV. When the source came back, the reference section sank too little, xref
 rose at about 2 V/us, and A1 again emptied its capacitor. A copy of A1's input
 at 1/38 of its density against a load of Iu/2 now raises xhigh once xref is
-about 60 mV over the trip point. xhigh sets the latch, which holds the
-capacitor, and the wake that follows brings y back through the short. xhigh
-counts only once the ramp has run down after a wake, since the short keeps xref
-at y until then. With a detector at about 0.15 V over the trip point, A1 had
-already pulled its capacitor from 0.78 to 0.44 V when the latch set (ff_hot).
-The step bench shows no trip at any corner: xref stays within 10 mV (tt) of the
-trip point on every code step.
+about 60 mV over the trip point (by the ratio, not measured). xhigh sets the
+entry state, which cuts A1 from its capacitor, and the wake that follows brings
+y back through the short. xhigh counts only once the ramp has run down after a
+wake, since the short keeps xref at y until then, and it reaches the entry state
+through a capacitor, so that it takes no part in an operating point
+(`power-down-operating-points.md`). With a detector at about 0.15 V over the trip point,
+A1 had already pulled its capacitor from 0.78 to 0.44 V when the latch set
+(ff_hot). The step bench showed no trip at any corner with the first detector
+of this size: xref stayed within 10 mV of the trip point at tt on every code
+step.
 
 **Detector in power-down.** xref sits at the replica level while powered down,
 so the first detector fought its power-down pull-up, and the DAC drew 3.2 to
@@ -68,3 +71,13 @@ y device W = 2.
 compensation capacitors of both regulated cascodes started empty. Until the first
 wake the replica now charges them too, to the reference loop's gate level, which
 is close to their own at about 1 uA of output.
+
+**Entry spike.** Every entry puts about 2 uA over the held value on out for about
+20 ns, 10 to 30 ns after pd rises (2.19, 1.74 and 2.24 uA at tt, ss_cold and
+ff_hot, upset bench), against 1.3 to 1.6 uA before this change. Over the spike
+xout falls by 8 mV while the cascode gate holds, so the cascode passes the
+charge. Three trials at ff_hot did not remove it: Mci and Mcc pulled down to y
+instead of avss (2.24 uA), xref kept off the replica or the replica held at the
+copy node (2.24 uA), and a weaker pull-down of y (2.7 and 5.8 uA). No row bounds
+it, and the pd_glitch rows count from pd falling, which for pulses of 50 ns and
+longer comes after the spike.
