@@ -80,26 +80,24 @@ records: build
 	done
 	$(PYTHON) -m burca.records $(RECORDS) --draws $(DRAWS) --seed 1 --out doc/records/model.md
 
-# A 40 ms sleep with the reference source off at each corner; writes the held
-# levels that the framewake bench starts from.
-FRAME := build/frame
+# Record benches of records/frame.toml, each at the three corners, one log a corner
+define record_runs
+	rm -rf build/$(1)
+	for corner in tt ss_cold ff_hot; do \
+	    signoff sim records/frame.toml $(1) --corner $$corner --out build/$(1)/$$corner > build/$(1)-$$corner.log || exit 1; \
+	done
+endef
 
+# A 40 ms sleep with the reference source off; writes the held levels that the
+# framewake bench starts from.
 frame: build
-	rm -rf $(FRAME)
-	for corner in tt ss_cold ff_hot; do \
-	    signoff sim records/frame.toml frame --corner $$corner --out $(FRAME)/$$corner > $(FRAME)-$$corner.log || exit 1; \
-	done
-	$(PYTHON) scripts/frame_record.py $(FRAME)-tt.log $(FRAME)-ss_cold.log $(FRAME)-ff_hot.log
+	$(call record_runs,frame)
+	$(PYTHON) scripts/frame_record.py build/frame-tt.log build/frame-ss_cold.log build/frame-ff_hot.log
 
-# pd pulses of 3 to 24 ns at each corner: dropped, or a whole entry and wake.
-PULSES := build/pulses
-
+# pd pulses of 3 to 24 ns: dropped, or a whole entry and wake.
 pulses: build
-	rm -rf $(PULSES)
-	for corner in tt ss_cold ff_hot; do \
-	    signoff sim records/frame.toml pulses --corner $$corner --out $(PULSES)/$$corner > $(PULSES)-$$corner.log || exit 1; \
-	done
-	$(PYTHON) scripts/pulse_record.py $(PULSES)-tt.log $(PULSES)-ss_cold.log $(PULSES)-ff_hot.log
+	$(call record_runs,pulses)
+	$(PYTHON) scripts/pulse_record.py build/pulses-tt.log build/pulses-ss_cold.log build/pulses-ff_hot.log
 
 # Reads the last `make check` run, the records and the flow run.
 datasheet:

@@ -121,6 +121,20 @@ def printed(path):
     return values
 
 
+def shortest_pulses(path):
+    """Shortest pulse of the pulse record that ran an entry, by corner."""
+    shortest = {}
+    for line in Path(path).read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) == 6 and cells[0] in CORNERS and cells[2] == "yes":
+            width = float(cells[1].split()[0])
+            shortest[cells[0]] = min(shortest.get(cells[0], width), width)
+    missing = [corner for corner in CORNERS if corner not in shortest]
+    if missing:
+        fail(f"{path} shows no pulse that ran an entry at {', '.join(missing)}")
+    return {corner: f"{width:g} ns" for corner, width in shortest.items()}
+
+
 def frame_average_ua(wake_pc, awake_ua, powered_down_na, wake_us, awake_us=100.0, frame_us=10000.0):
     """Mean supply current of a frame that wakes, stays awake for awake_us in all
     and then sleeps. wake_pc is the charge of the first wake_us after pd falls,
@@ -512,14 +526,16 @@ def document(run, records_path, models_folder, output):
                "Worst, dvdd at 1.62 V (uA)"], body))
     add("")
     add("pd high pulls y, the gate line of the array, to avss, which stops every unit and "
-        "bias copy. The reference current then runs to avss through a replica of the "
-        "reference loop's gate level, which holds A1's capacitor at its operating level. "
-        "out and dump sink no more than leakage, and the flops keep their code, so a code or "
-        "a reset written while powered down is output at the wake. The clock may stop. On "
-        "pd falling, xref is shorted to y while y charges from the reference current, the "
-        "short opens on a ramp once the unit current is back, and A1 then closes the "
-        "reference loop. The code stays on out through the wake, so out rises with y. The "
-        "wake figures assume that the reference source stays on while powered down.")
+        "bias copy. A1 is cut from its capacitor, which keeps the reference loop's gate "
+        "level, and the reference current runs to avss through a replica of that level. "
+        "Until the first wake the replica also presets A1's capacitor and the output loops' "
+        "compensation capacitors. out and dump sink no more than leakage, and the flops keep "
+        "their code, so a code or a reset written while powered down is output at the wake. "
+        "The clock may stop, and the reference source may stop too. On pd falling, xref is "
+        "shorted to y while y charges from the reference current, the short opens on a ramp "
+        "once the unit current is back, and A1 then closes the reference loop. The code "
+        "stays on out through the wake, so out rises with y. Once begun, an entry completes "
+        "before the wake starts, whatever the length of the pd pulse.")
     add("")
     add("    pd      ________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\\_______________________")
     add("    clk     _|‾|_|‾|_|‾|_____ may stop ______|‾|_|‾|_|‾|_|‾|_|‾|_")
@@ -563,7 +579,7 @@ def document(run, records_path, models_folder, output):
     add(table(["Figure", "tt", "ss_cold", "ff_hot"], body))
     add("")
     add("The upset bench holds code 127 and raises pd for 50 ns, 300 ns, 1 us and 3 us, "
-        "25 us apart, and then stops the reference source for 2 us. Any pd pulse powers "
+        "25 us apart, and then stops the reference source for 2 us. Each of these pulses powers "
         "the DAC down: the entry completes, and the ordinary wake follows once pd is low. "
         "A return is the time from pd falling, or from the source coming back, until out "
         "stays within 50 nA of its value, and the overshoot is counted from the same "
@@ -579,6 +595,14 @@ def document(run, records_path, models_folder, output):
                     + [number(upset_post[c].get(f"{key}_peak_ua")) for c in CORNERS])
     body.append(["Entry spike as pd rises (uA)"] + [number(upset_run[c].get("entry_spike_ua")) for c in CORNERS])
     add(table(["Figure", "tt", "ss_cold", "ff_hot"], body))
+    add("")
+    shortest = shortest_pulses(ROOT / "doc" / "records" / "pulses.md")
+    add("Pulses shorter than 50 ns come from the pulse record (doc/records/pulses.md, "
+        "make pulses, extracted array). The shortest pulse of 3, 6, 12 and 24 ns that "
+        "powered the DAC down, and so ran an entry and the ordinary wake, was "
+        + ", ".join(f"{shortest[c]} at {c}" for c in CORNERS)
+        + ". A shorter pulse is dropped and leaves out where it was. A stop of the "
+        "reference source runs the same entry and wake once the source is back.")
     add("")
     tt = sequence["tt"]
     average = frame_average_ua(tt["wake_64_pc"], tt["awake_64_ua"], currents["tt"]["pd_supply_na"],

@@ -75,3 +75,35 @@ def test_frame_average_awake_current_outweighs_sleep():
 def test_frame_average_bad_windows_fail(wake_us, awake_us):
     with pytest.raises(MeasureError):
         datasheet.frame_average_ua(380.0, 10.0, 5.0, wake_us, awake_us=awake_us)
+
+
+# ------------------------------------------------------------------------------
+# Pulse record
+# ------------------------------------------------------------------------------
+PULSES = """| Corner | Pulse | Entry and wake | Lowest out (uA) | Return (us) | Peak over final (uA) |
+|---|---|---|---|---|---|
+| tt | 24 ns | yes | 2.984 | 9.27 | 0.696 |
+| tt | 3 ns | no | 12.787 | 0.00 | 0.005 |
+| tt | 6 ns | yes | 2.986 | 9.29 | 2.179 |
+| ss_cold | 12 ns | yes | 1.308 | 7.09 | 1.729 |
+| ss_cold | 6 ns | no | 12.623 | 0.00 | 0.001 |
+| ff_hot | 3 ns | yes | 4.654 | 10.76 | 2.244 |
+"""
+
+
+def test_shortest_pulse_that_ran_in_any_order(tmp_path):
+    path = tmp_path / "pulses.md"
+    path.write_text(PULSES)
+    assert datasheet.shortest_pulses(path) == {"tt": "6 ns", "ss_cold": "12 ns", "ff_hot": "3 ns"}
+
+
+def test_pulse_record_without_a_corner_fails(tmp_path):
+    path = tmp_path / "pulses.md"
+    path.write_text(PULSES.replace("| ff_hot | 3 ns | yes", "| ff_hot | 3 ns | no"))
+    with pytest.raises(MeasureError, match="ff_hot"):
+        datasheet.shortest_pulses(path)
+
+
+def test_missing_pulse_record_fails(tmp_path):
+    with pytest.raises(OSError):
+        datasheet.shortest_pulses(tmp_path / "missing.md")

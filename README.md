@@ -239,22 +239,23 @@ DAC's pins. That is the wake's charge of 322 pC over the 38 us after pd falls,
 and pdcurrent benches at tt in that run, the code-64 wake being the one with the
 source off asleep). The reference source's own 2 uA while awake adds 0.020 uA. At
 ff_hot the same frame gives 0.124 uA, and at ss_cold 0.095 uA. The wake after a
-whole frame of 40 ms asleep is the framewake bench's, 2 to 3.5 us longer than
-after 200 us, and its charge was not measured.
+whole frame of 40 ms asleep is the framewake bench's, 3.8 to 4.0 us longer than
+the code-127 wake after 200 us with the source on, and its charge was not
+measured.
 
 ## 5. Results
 
-Every figure below comes from `make check` (the command that `.ci/run` calls) on
-commit 0215008, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C,
-passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). Every bench simulates
-the extracted unit array and the logic's kit cells as their extracted kit layout,
-and the other analog blocks as schematics with estimated wire loads. Linearity
-takes five fixed-seed mismatch samples at each corner, and the model's rows three
-samples at tt. The worst corner is given for each row. signoff returned SIGNOFF
-OPEN for `signoff/burca.toml`, with noise_margin the one failed row, which
-`signoff/pending` lists, and every planted fault caught. It returned SIGNOFF PASS
-for `signoff/burca_units.toml`. `doc/datasheet.md`, generated from this run and the
-model records, gives every row at every corner.
+Every figure below comes from a clean-clone `.ci/run` of commit 1767477 with an
+empty HOME (which runs `make check`), at the corners tt (1.8 V, 27 C), ss_cold
+(ss, 1.62 V, -20 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low).
+Every bench simulates the extracted unit array and the logic's kit cells as their
+extracted kit layout, and the other analog blocks as schematics with estimated
+wire loads. Linearity takes five fixed-seed mismatch samples at each corner, and
+the model's rows three samples at tt. The worst corner is given for each row.
+signoff returned SIGNOFF OPEN for `signoff/burca.toml`, with noise_margin the one
+failed row, which `signoff/pending` lists, and every planted fault caught. It
+returned SIGNOFF PASS for `signoff/burca_units.toml`. `doc/datasheet.md`,
+generated from this run and the model records, gives every row at every corner.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -262,49 +263,56 @@ model records, gives every row at every corner.
 | inl | 1 LSB | 0.240 LSB | ss_cold, sample 4 |
 | inl_stretch (stretch) | 0.5 LSB | 0.240 LSB | ss_cold, sample 4 |
 | compliance | 10 nA | 0.018 nA | ff_hot |
-| ripple, 100 kHz | 25 nA | 12.6 nA | ss_cold |
-| ripple_1meg (stretch) | 25 nA | 22.6 nA | ss_cold |
+| ripple, 100 kHz | 25 nA | 12.7 nA | ss_cold |
+| ripple_1meg (stretch) | 25 nA | 22.3 nA | ss_cold |
 | settling, 63 to 64 | 2 us | 0.0047 us | ss_cold |
 | noise at 1 kHz | 15 pA/rtHz | 14.49 pA/rtHz | ss_cold |
 | idle | 50 uA | 17.0 uA | tt |
 | pm_out | 55 deg min | 83.9 deg | ff_hot |
 | pm_dump | 55 deg min | 85.8 deg | ff_hot |
-| pm_ref | 55 deg min | 78.0 deg | ff_hot |
+| pm_ref | 55 deg min | 77.9 deg | ff_hot |
 | startup | 3 % | 1.04 % | ff_hot |
 | function_typical | 3 % | 0.71 % | tt |
 | function | 3 % | 1.97 % | ff_hot |
-| model_agreement | 0.2 LSB | 0.0031 LSB | tt, sample 3 |
+| model_agreement | 0.2 LSB | 0.0041 LSB | tt, sample 3 |
 | logic_bench, logic_reset | 0 | 0 and 0 | no corner (section 11) |
 | flow_route | 0 | 0 violations | no corner (section 10) |
 | flow_setup | 0 ns min | 4.833 ns | slow (section 10) |
 | flow_hold | 0 ns min | 0.135 ns | fast (section 10) |
-| transfer_codes | 0.5 LSB | 0.175 LSB | ss_cold |
+| transfer_codes | 0.5 LSB | 0.181 LSB | ss_cold |
 | startup_slow | 3 % | 1.04 % | ff_hot |
 | startup_forced | 3 % | 1.04 % | ff_hot |
 | wake_out | 2 us | 0.282 us | ff_hot |
 | wake_dump | 2 us | 0.228 us | ff_hot |
-| pm_ref_1p | 55 deg min | 66.9 deg | ff_hot |
-| step_out_0_127 | 2 us | 1.151 us | ff_hot |
+| pm_ref_1p | 55 deg min | 67.0 deg | ff_hot |
+| step_out_0_127 | 2 us | 1.152 us | ff_hot |
 | step_out_127_0 | 2 us | 0.058 us | ff_hot |
 | step_out_0_64 | 2 us | 0.167 us | ff_hot |
 | step_dump_0_127 | 2 us | 0.046 us | ff_hot |
-| step_dump_127_0 | 2 us | 1.121 us | ff_hot |
+| step_dump_127_0 | 2 us | 1.124 us | ff_hot |
 | input_resistance | 60 kohm | 45.0 kohm | ff_hot |
-| model_agreement_share | 0.1 | 0.030 | tt, sample 3 |
-| model_gain | 3 % | 1.48 % | tt, sample 2 |
+| model_agreement_share | 0.1 | 0.039 | tt, sample 3 |
+| model_gain | 3 % | 0.76 % | tt, sample 3 |
 | supply_current | 25 uA | 17.4 uA | ff_hot |
-| supply_current_low_dvdd | 25 uA | 17.2 uA | ff_hot, dvdd 1.62 V |
+| supply_current_low_dvdd | 25 uA | 17.3 uA | ff_hot, dvdd 1.62 V |
 | noise_margin (open) | 12 pA/rtHz | 14.49 pA/rtHz | ss_cold |
-| pd_current_avdd | 100 nA | 24.0 nA | ff_hot |
-| pd_current_avdd_low_dvdd | 100 nA | 23.8 nA | ff_hot, dvdd 1.62 V |
-| pd_current | 100 nA | 2.10 nA | tt |
-| pd_output | 1 nA | 0.60 nA | ff_hot |
-| pd_enter | 2 us | 0.73 us | ff_hot |
-| pd_wake | 20 us | 13.57 us | ff_hot |
-| pd_wake_stretch (stretch) | 5 us | 13.57 us, missed | ff_hot |
-| pd_wake_peak | 1.27 uA | 0.81 uA | ff_hot |
-| pd_powerup | 20 us | 13.63 us | ff_hot |
-| pd_reset | 50 nA | 12.1 nA | ff_hot |
+| pd_current_avdd | 100 nA | 24.4 nA | ff_hot, code 127 |
+| pd_current_avdd_low_dvdd | 100 nA | 24.4 nA | ff_hot, dvdd 1.62 V |
+| pd_current | 100 nA | 2.34 nA | tt |
+| pd_output | 1 nA | 0.88 nA | ff_hot |
+| pd_enter | 2 us | 0.72 us | ff_hot |
+| pd_wake | 20 us | 16.61 us | ff_hot, code 64, source off asleep |
+| pd_wake_stretch (stretch) | 5 us | 16.61 us, missed | ff_hot |
+| pd_wake_peak | 1.27 uA | 0.74 uA | ff_hot |
+| pd_powerup | 20 us | 14.33 us | ff_hot |
+| pd_powerup_peak | 1.27 uA | 0.93 uA | ss_cold |
+| pd_wake_frame | 20 us | 18.08 us | ff_hot |
+| pd_wake_frame_peak | 1.27 uA | 0.95 uA | tt |
+| pd_glitch | 20 us | 14.30 us | ff_hot, 3 us pulse |
+| pd_glitch_peak | 1.27 uA | 0.77 uA | ff_hot |
+| reference_stop | 20 us | 12.78 us | ff_hot |
+| reference_stop_peak | 1.27 uA | 0.91 uA | ss_cold |
+| pd_reset | 50 nA | 12.3 nA | ff_hot |
 | dac_to_reference | 10.9 to 11.45 | 11.00 to 11.33 | ss_cold to ff_hot, burca_units.toml |
 
 The rows from transfer_codes down are the project's own. The wake rows step each
@@ -322,22 +330,31 @@ attempts (`doc/notes/noise-margin.md`). The keep-alive current at code 0 is abou
 compensation capacitor of burca_rgc at a tenth of its area (caught by pm_out at
 48.4 deg), the PMOS mirror's output device at half width (caught by
 function_typical at 4.29 %), the slew boost's bias copy on vbp instead of vbn,
-which keeps a branch running in power-down (caught by pd_current_avdd at 7.9 uA),
-the LSB cell drawn on db1 (caught by LVS in burca_units.toml) and `>=` for `>` in
-the thermometer decode (caught by logic_bench).
+which keeps a branch running in power-down (caught by pd_current_avdd at 8.2 uA),
+the replica left on A1's held capacitor through every sleep (caught by
+pd_wake_frame at 20.8 to 21.3 us), the LSB cell drawn on db1 (caught by LVS in
+burca_units.toml) and `>=` for `>` in the thermometer decode (caught by
+logic_bench).
 
 ![End-point DNL and INL, transistors and model](doc/figures/datasheet_linearity.png)
 
 ![Output current of the transfer sequence](doc/figures/datasheet_transfer.png)
 
-In that run `make check` took 865 s on 8 cores, with 92 minutes of CPU time (user
-and system). The specification's rows took 707 s and the faults check 141 s. A
-clean-clone `.ci/run` of commit fda9054 with an empty HOME exited 0 with the same
-verdicts and figures in 13.4 minutes and 86.6 minutes of CPU time (user and
-system) on an otherwise idle machine, `make check` taking 801 s of it. An earlier
-clean-clone run of 1da266c took 18.8 minutes and 103.7 minutes of CPU while four
-crossing runs shared the machine. The linearity bench reads each code from a settled staircase
-and takes about 40 s a run (`doc/notes/linearity-convergence.md`).
+In that run `make check` took 1347 s on 8 cores, the specification's rows 1099 s
+and the faults check 222 s. The whole `.ci/run` took 22.5 minutes and 141 minutes
+of CPU time (user 139.4 and system 1.6), which is over the project's budget of
+120 minutes of CPU, and `signoff/pending` lists it. On this machine the design
+before the wake sequencer ran 16 to 18 % faster a bench (powerdown at tt 158 s
+against 187 s, a linearity sample 61 s against 71 s, each pair run side by side),
+the upset, framewake and longer pdcurrent benches and the new fault add about
+20 minutes, and the machine itself ran the earlier design's powerdown bench in
+98 s at the start of the same session. The earlier clean-clone run of fda9054
+took 13.4 minutes and 86.6 minutes of CPU. The idle, start-up, forced start-up,
+transfer and ripple benches now hold their time step to 0.1 us (20 ns for
+ripple). That moved no row's worst figure by more than 0.5 % between the
+clean-clone runs of b8d1c2c and 1767477, and took a quarter off the idle bench's
+CPU and two fifths off the ripple bench's (signoff sim). The linearity bench reads each
+code from a settled staircase (`doc/notes/linearity-convergence.md`).
 
 ## 6. Error-budget model
 
@@ -373,16 +390,21 @@ name (`_transistors` for the sweep, none for the model).
 
 `make records` runs the model bench at three fixed seeds a corner and then draws
 2000 mismatch samples a corner from its parameters (`burca/records.py`). The
-results are in `doc/records/model.md`. In the run for this design, sample 2 at
-ss_cold fell back to a transient operating point in the noise deck, so the
-target stopped there. The records were then written by `python3 -m burca.records`
-from the eight samples that ran (three at tt and ff_hot, samples 1 and 3 at
-ss_cold), and the datasheet reads the same eight. The model met the sweep within
-0.0062 LSB at every corner and seed. No draw missed the specification's DNL or INL
-limit, and the worst draws reached 0.476 LSB DNL (ss_cold) and 0.473 LSB INL
-(ff_hot). The gain error has a sigma of about 0.46 % about +0.90 % at tt,
--0.49 % at ss_cold and +1.92 % at ff_hot, and 18 of the 2000 ff_hot draws exceed
-3 %. The one-point gain trim that later work would add takes this out.
+results are in `doc/records/model.md`. In the run for this design (commit
+1767477, the model bench at the three corners run side by side), the core deck
+of sample 3 at ss_cold fell back to a transient operating point, so that sample
+gave no figures. The records were written by `python3 -m burca.records` from the
+eight samples that ran (three at tt and ff_hot, samples 1 and 2 at ss_cold), and
+the datasheet reads the same eight. The model met the sweep within 0.0067 LSB at
+every corner and seed. No draw missed the specification's DNL or INL limit, and
+the worst draws reached 0.492 LSB DNL and 0.483 LSB INL (both ss_cold). The gain
+error has a sigma of about 0.68 % about +0.62 % at tt, -0.62 % at ss_cold and
++1.66 % at ff_hot, and 47 of the 2000 ff_hot draws and one at ss_cold exceed
+3 %. The PMOS mirror's sigma, from the three typical samples, rose from 1.8 % to
+4.1 %: ngspice draws mismatch in the order of the instances, and the devices
+added to burca_refmirror moved the mirror's draws, so these are three other draws
+of the same devices. The one-point gain trim that later work would add takes the
+gain error out.
 
 The planted circuit fault `tests/faults/refmirror_half_output.patch` enters the
 PMOS mirror's output device at half width. The mirror ratio falls to 0.65 and the
@@ -408,7 +430,9 @@ stability bench fell back to transient operating points in three of the five
 mismatch samples at ss_cold, and one ff_hot sample's full-scale step on the dump
 was 3 % large for the step measurement, so those samples gave no figure. Both are
 listed in `signoff/pending`. `doc/crossings.rst` has the conditions, figures and
-CPU time of each run.
+CPU time of each run. Those runs predate the wake sequencer of section 4 and were
+not repeated for it. The new upset, framewake and pulse benches ran at the three
+corners only.
 
 ## 8. Use
 

@@ -52,46 +52,53 @@ The following table gives the worst figure of each row at each corner (of every 
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| End-point DNL, untrimmed | at most 0.5 LSB | 0.15 | 0.157 | 0.141 | schematic |
-| End-point INL, untrimmed | at most 1 LSB | 0.23 | 0.24 | 0.217 | schematic |
-| End-point INL, stretch | at most 0.5 LSB | 0.23 | 0.24 | 0.217 | schematic |
-| Full-scale change, out swept 0.7 to 1.3 V | at most 10 nA | 0.00385 | 0.0036 | 0.0178 | schematic |
-| Full-scale change, 50 mV peak on the supply at 100 kHz | at most 25 nA | 7.68 | 12.6 | 7.39 | schematic |
-| Full-scale change, 50 mV peak on the supply at 1 MHz, stretch | at most 25 nA | 14.6 | 22.6 | 13.2 | schematic |
-| Settling of a 63-to-64 step to 0.5 LSB | at most 2 us | 0.0034 | 0.00467 | 0.00174 | schematic |
+| End-point DNL, untrimmed | at most 0.5 LSB | 0.151 | 0.157 | 0.142 | schematic |
+| End-point INL, untrimmed | at most 1 LSB | 0.23 | 0.24 | 0.218 | schematic |
+| End-point INL, stretch | at most 0.5 LSB | 0.23 | 0.24 | 0.218 | schematic |
+| Full-scale change, out swept 0.7 to 1.3 V | at most 10 nA | 0.00401 | 0.00403 | 0.0178 | schematic |
+| Full-scale change, 50 mV peak on the supply at 100 kHz | at most 25 nA | 7.8 | 12.7 | 7.42 | schematic |
+| Full-scale change, 50 mV peak on the supply at 1 MHz, stretch | at most 25 nA | 14.2 | 22.3 | 12.6 | schematic |
+| Settling of a 63-to-64 step to 0.5 LSB | at most 2 us | 0.00339 | 0.00466 | 0.00174 | schematic |
 | Output current noise at 1 kHz, full scale | at most 15 pA/rtHz | 14.4 | 14.5 | 14.3 | schematic |
 | Supply current at code 0 | at most 50 uA | 17 | not a corner of the row | not a corner of the row | schematic |
 | Phase margin, output regulation loop | at least 55 deg | 85.4 | 85.2 | 83.9 | schematic |
 | Phase margin, dump regulation loop | at least 55 deg | 87.3 | 86.6 | 85.8 | schematic |
-| Phase margin, reference loops | at least 55 deg | 79.2 | 79.7 | 78 | schematic |
+| Phase margin, reference loops | at least 55 deg | 79.2 | 79.6 | 77.9 | schematic |
 | Output and dump current error after a ramped supply | at most 3 % | 0.404 | 0.242 | 1.04 | schematic |
 | Worst code error of a code sequence, of full scale, typical | at most 3 % | 0.713 | not a corner of the row | not a corner of the row | schematic |
-| Worst code error of a code sequence, of full scale | at most 3 % | 0.713 | 0.568 | 1.97 | schematic |
-| Worst end-point error of the codes 0, 1, 2, 4, 8, 16, 32, 63, 64, 85, 126, 127 through the logic | at most 0.5 LSB | 0.00223 | 0.175 | 0.00403 | schematic |
+| Worst code error of a code sequence, of full scale | at most 3 % | 0.713 | 0.569 | 1.97 | schematic |
+| Worst end-point error of the codes 0, 1, 2, 4, 8, 16, 32, 63, 64, 85, 126, 127 through the logic | at most 0.5 LSB | 0.00441 | 0.181 | 0.00375 | schematic |
 | Output and dump current error after a 10 ms supply ramp, code 64 | at most 3 % | 0.404 | 0.242 | 1.04 | schematic |
 | Output and dump current error 50 us after Mci and Mcc are released from cut-off | at most 3 % | 0.404 | 0.242 | 1.04 | schematic |
 | Output wake from an empty summing node, 0 to 1 one clock after 127 to 0 | at most 2 us | 0.257 | 0.252 | 0.282 | schematic |
 | Dump wake from an empty summing node, 127 to 126 one clock after 64 to 127 | at most 2 us | 0.203 | 0.199 | 0.228 | schematic |
-| Phase margin of the reference loops with 1 pF of route on iref | at least 55 deg | 71 | 71.7 | 66.9 | schematic |
+| Phase margin of the reference loops with 1 pF of route on iref | at least 55 deg | 70.9 | 71.6 | 67 | schematic |
 | Output settling to 50 nA, 0 to 127 after 6 us at code 0 | at most 2 us | 0.837 | 0.125 | 1.15 | schematic |
 | Output settling to 50 nA, 127 to 0 | at most 2 us | 0.0536 | 0.0495 | 0.0577 | schematic |
 | Output settling to 50 nA, 0 to 64 after 6 us at code 0 | at most 2 us | 0.137 | 0.116 | 0.167 | schematic |
 | Dump settling to 50 nA, code 0 to 127 (dump emptied) | at most 2 us | 0.0421 | 0.0393 | 0.046 | schematic |
-| Dump settling to 50 nA, code 127 to 0 (dump filled after 6 us empty) | at most 2 us | 0.737 | 0.121 | 1.12 | schematic |
+| Dump settling to 50 nA, code 127 to 0 (dump filled after 6 us empty) | at most 2 us | 0.733 | 0.121 | 1.12 | schematic |
 | Reference input resistance at 1 Hz, 1 uA | at most 60 kohm | 38.7 | 34.2 | 45 | schematic |
-| Current into the DAC's avdd, dvdd and dump pins, worst of codes 0 and 127 | at most 25 uA | 17 | 16.6 | 17.4 | schematic |
-| Current into the DAC's avdd, dvdd and dump pins, codes 0 and 127, dvdd at 1.62 V | at most 25 uA | 16.9 | 16.6 | 17.2 | schematic |
+| Current into the DAC's avdd, dvdd and dump pins, worst of codes 0 and 127 | at most 25 uA | 17 | 16.7 | 17.4 | schematic |
+| Current into the DAC's avdd, dvdd and dump pins, codes 0 and 127, dvdd at 1.62 V | at most 25 uA | 17 | 16.7 | 17.3 | schematic |
 | Output current noise at 1 kHz, full scale, bench source included | at most 12 pA/rtHz | 14.4 | 14.5 | 14.3 | schematic |
-| Current into the DAC's avdd and dump pins in power-down, clock stopped | at most 100 nA | 1.59 | 1.24 | 24 | schematic |
-| Current into the DAC's avdd and dump pins in power-down, dvdd at 1.62 V | at most 100 nA | 1.58 | 1.24 | 23.8 | schematic |
-| Current into the DAC's avdd, dump and dvdd pins in power-down, clock stopped | at most 100 nA | 2.1 | not a corner of the row | not a corner of the row | schematic |
-| Out and dump pin currents in power-down | at most 1 nA | 0.0283 | 0.0611 | 0.603 | schematic |
-| Out under 50 nA after pd rises at code 127 | at most 2 us | 0.657 | 0.645 | 0.734 | schematic |
-| Out within 50 nA of its final value after pd falls, codes 1, 64 and 127, 200 us powered down | at most 20 us | 12.1 | 9.74 | 13.6 | schematic |
-| Wake from power-down, stretch | at most 5 us | 12.1 | 9.74 | 13.6 | schematic |
-| Out above its final value during the wake, codes 1, 64 and 127 | at most 1.27 uA | 0.725 | 0.474 | 0.811 | schematic |
-| Out within 50 nA of code 127 after supplies ramped with pd high and pd released | at most 20 us | 12.2 | 9.4 | 13.6 | schematic |
-| Out after a reset asserted in power-down, code 0 at wake | at most 50 nA | 11.9 | 11.6 | 12.1 | schematic |
+| Current into the DAC's avdd and dump pins in power-down, clock stopped | at most 100 nA | 1.84 | 1.61 | 24.4 | schematic |
+| Current into the DAC's avdd and dump pins in power-down, dvdd at 1.62 V | at most 100 nA | 1.84 | 1.61 | 24.4 | schematic |
+| Current into the DAC's avdd, dump and dvdd pins in power-down, clock stopped | at most 100 nA | 2.34 | not a corner of the row | not a corner of the row | schematic |
+| Out and dump pin currents in power-down | at most 1 nA | 0.0248 | 0.0575 | 0.877 | schematic |
+| Out under 50 nA after pd rises at code 127 | at most 2 us | 0.627 | 0.623 | 0.719 | schematic |
+| Out within 50 nA of its final value after pd falls, codes 1, 64 and 127, 200 us powered down, the source off in the sleep before code 64 | at most 20 us | 14.5 | 12 | 16.6 | schematic |
+| Wake from power-down, stretch | at most 5 us | 14.5 | 12 | 16.6 | schematic |
+| Out above its final value during the wake, codes 1, 64 and 127 | at most 1.27 uA | 0.691 | 0.465 | 0.743 | schematic |
+| Out within 50 nA of code 127 after supplies ramped with pd high and pd released | at most 20 us | 12.5 | 9.62 | 14.3 | schematic |
+| Out within 50 nA of code 127 after pd falls, from the end-of-frame held levels | at most 20 us | 16.6 | 13.9 | 18.1 | schematic |
+| Out above its final value during the wake from the end-of-frame held levels | at most 1.27 uA | 0.949 | 0.666 | 0.742 | schematic |
+| Out above its final value after supplies ramped with pd high and pd released | at most 1.27 uA | 0.621 | 0.932 | 0.741 | schematic |
+| Out back within 50 nA of its value after pd pulses of 50 ns to 3 us, from pd falling | at most 20 us | 12.7 | 10.1 | 14.3 | schematic |
+| Out above its final value after pd pulses of 50 ns to 3 us, from pd falling | at most 1.27 uA | 0.711 | 0.729 | 0.772 | schematic |
+| Out back within 50 nA of its value once the reference source is back | at most 20 us | 11.2 | 8.89 | 12.8 | schematic |
+| Out above its final value once the reference source is back | at most 1.27 uA | 0.696 | 0.911 | 0.761 | schematic |
+| Out after a reset asserted in power-down, code 0 at wake | at most 50 nA | 11.9 | 11.7 | 12.3 | schematic |
 
 The model's rows are in section 5, and the rows of the logic bench and the flow, which run once with no corner, are in section 12.
 
@@ -101,25 +108,25 @@ The zero-code current is the keep-alive stack of the output summing node, which 
 
 | Corner | Samples | Zero code, extracted (nA) | Gain error, extracted (%) | Gain error, model (%) | Model INL error (LSB) |
 |---|---|---|---|---|---|
-| tt | 3 | 11.3 to 11.5 | 0.0991 to 1.48 | 0.105 to 1.48 | 0.00072 to 0.0031 |
-| ss_cold | 2 | 11.4 to 11.5 | -1.01 to 0.0408 | -1.01 to 0.0443 | 0.002 to 0.0028 |
-| ff_hot | 3 | 11.3 to 11.5 | 1.18 to 2.49 | 1.2 to 2.49 | 0.0029 to 0.0062 |
+| tt | 3 | 11.4 to 11.4 | 0.504 to 0.755 | 0.508 to 0.761 | 0.00099 to 0.0041 |
+| ss_cold | 2 | 11.4 to 11.5 | -0.619 to -0.608 | -0.614 to -0.605 | 0.0011 to 0.0014 |
+| ff_hot | 3 | 11.3 to 11.4 | 1.59 to 1.77 | 1.6 to 1.78 | 0.0026 to 0.0067 |
 
 The model's rows are met as the following table gives (worst of the three samples, model against the model bench's sweep of the extracted array). signoff takes these rows' mismatch samples at tt alone.
 
 | Row | Limit | tt |
 |---|---|---|
-| Model INL against transistor INL, worst code | at most 0.2 LSB | 0.00314 |
-| Model INL error over the worst transistor INL | at most 0.1 | 0.0303 |
-| Full-scale gain error against the current into iref, from the model | at most 3 % | 1.48 |
+| Model INL against transistor INL, worst code | at most 0.2 LSB | 0.00407 |
+| Model INL error over the worst transistor INL | at most 0.1 | 0.0392 |
+| Full-scale gain error against the current into iref, from the model | at most 3 % | 0.761 |
 
 The model's long records (2000 mismatch draws a corner, `make records`) give the spread of the gain error and the linearity yield against the specification's limits.
 
 | Corner | Unit sigma (%) | Gain error mean (%) | Gain error sigma (%) | DNL 99 % (LSB) | INL 99 % (LSB) | Yield (%) |
 |---|---|---|---|---|---|---|
-| tt | 1.87 | +0.896 | 0.461 | 0.328 | 0.339 | 100.00 |
-| ss_cold | 1.97 | -0.494 | 0.457 | 0.344 | 0.373 | 100.00 |
-| ff_hot | 1.76 | +1.916 | 0.452 | 0.317 | 0.326 | 100.00 |
+| tt | 1.88 | +0.620 | 0.679 | 0.329 | 0.339 | 100.00 |
+| ss_cold | 2.03 | -0.622 | 0.673 | 0.356 | 0.386 | 100.00 |
+| ff_hot | 1.77 | +1.661 | 0.686 | 0.318 | 0.327 | 100.00 |
 
 ![DNL and INL](figures/datasheet_linearity.png)
 
@@ -131,10 +138,10 @@ Code steps are taken through the logic into the standard load (10 kohm and 20 pF
 
 | Step | tt (fC, above / below) | ss_cold (fC) | ff_hot (fC) |
 |---|---|---|---|
-| 63 to 64 | +0.49 / -0.40 | +0.37 / -1.18 | +0.41 / -0.31 |
-| 0 to 127 | +233.27 / -272.65 | +155.14 / -190.83 | +413.62 / -505.79 |
-| 127 to 0 | +54.29 / -20.79 | +58.76 / -20.02 | +55.03 / -22.60 |
-| 0 to 64 | +107.03 / -126.75 | +80.35 / -100.10 | +184.10 / -226.89 |
+| 63 to 64 | +0.39 / -0.52 | +0.37 / -1.22 | +0.41 / -0.31 |
+| 0 to 127 | +233.48 / -272.59 | +155.11 / -190.81 | +413.72 / -505.85 |
+| 127 to 0 | +54.29 / -20.79 | +58.77 / -20.02 | +55.03 / -22.60 |
+| 0 to 64 | +107.03 / -126.76 | +80.34 / -100.09 | +184.06 / -226.88 |
 
 ![Step responses](figures/datasheet_steps.png)
 
@@ -148,11 +155,11 @@ The supply current is the current into the DAC's own avdd, dvdd and dump pins, w
 
 | Corner | Code 0 (uA) | Code 127 (uA) | dvdd pin, code 0 (uA) | Worst, dvdd at 1.62 V (uA) |
 |---|---|---|---|---|
-| tt | 17 | 4.25 | 0.253 | 16.9 |
-| ss_cold | 16.6 | 4.07 | 0.221 | 16.6 |
-| ff_hot | 17.4 | 4.49 | 0.365 | 17.2 |
+| tt | 17 | 4.27 | 0.25 | 17 |
+| ss_cold | 16.7 | 4.09 | 0.221 | 16.7 |
+| ff_hot | 17.4 | 4.52 | 0.372 | 17.3 |
 
-pd high pulls y, the gate line of the array, to avss, which stops every unit and bias copy. The reference current then runs to avss through a replica of the reference loop's gate level, which holds A1's capacitor at its operating level. out and dump sink no more than leakage, and the flops keep their code, so a code or a reset written while powered down is output at the wake. The clock may stop. On pd falling, xref is shorted to y while y charges from the reference current, the short opens on a ramp once the unit current is back, and A1 then closes the reference loop. The code stays on out through the wake, so out rises with y. The wake figures assume that the reference source stays on while powered down.
+pd high pulls y, the gate line of the array, to avss, which stops every unit and bias copy. A1 is cut from its capacitor, which keeps the reference loop's gate level, and the reference current runs to avss through a replica of that level. Until the first wake the replica also presets A1's capacitor and the output loops' compensation capacitors. out and dump sink no more than leakage, and the flops keep their code, so a code or a reset written while powered down is output at the wake. The clock may stop, and the reference source may stop too. On pd falling, xref is shorted to y while y charges from the reference current, the short opens on a ramp once the unit current is back, and A1 then closes the reference loop. The code stays on out through the wake, so out rises with y. Once begun, an entry completes before the wake starts, whatever the length of the pd pulse.
 
     pd      ________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________
     clk     _|‾|_|‾|_|‾|_____ may stop ______|‾|_|‾|_|‾|_|‾|_|‾|_
@@ -161,27 +168,47 @@ pd high pulls y, the gate line of the array, to avss, which stops every unit and
                   \________________________/
                   |<- entry, 2 us ->|       |<- wake, 20 us ->|
 
-The power-down figures are listed below. The currents come from the pdcurrent bench (pd raised at code 127, clock stopped, read 50 to 70 us later), the timings from the powerdown bench, which wakes at each code after 202 us powered down. A wake is the time from pd falling until out stays within 50 nA of its final value. Both benches run through the logic into the standard load, extracted array.
+The power-down figures are listed below. The currents come from the pdcurrent bench (pd raised at code 127 with the clock stopped, code 0 written while powered down, each figure the worse of the two codes), the timings from the powerdown bench, which wakes at each code after 202 us powered down, with the reference source off through the sleep before the code-64 wake. The framewake bench wakes at code 127 from the held levels that the frame record (doc/records/frame.md) left after 40 ms asleep with the source off. A wake is the time from pd falling until out stays within 50 nA of its final value. Every bench runs through the logic into the standard load, extracted array.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Powered down, avdd and dump pins (nA) | 1.59 | 1.24 | 24 |
-| Powered down, dvdd pin (nA) | 0.508 | 0.351 | 3 |
-| Powered down, avdd, dump and dvdd pins (nA) | 2.1 | 1.59 | 27 |
-| Powered down, out and dump pins, worst (nA) | 0.0283 | 0.0611 | 0.603 |
-| Powered down, avdd and dump pins, dvdd at 1.62 V (nA) | 1.58 | 1.24 | 23.8 |
-| Entry from code 127 to under 50 nA (us) | 0.657 | 0.645 | 0.734 |
-| Wake, power-up with pd high, code 127 (us) | 12.2 | 9.4 | 13.6 |
-| Overshoot, power-up with pd high, code 127 (uA) | 0.934 | 1.58 | 2.3 |
-| Wake, code 1 (us) | 4.84 | 4.35 | 4.52 |
-| Overshoot, code 1 (uA) | 0.0696 | 0.0716 | 0.00751 |
-| Wake, code 64 (us) | 11.7 | 9.45 | 13.3 |
-| Overshoot, code 64 (uA) | 0.373 | 0.266 | 0.415 |
-| Wake, code 127 (us) | 12.1 | 9.74 | 13.6 |
-| Overshoot, code 127 (uA) | 0.725 | 0.474 | 0.811 |
-| out after a reset while powered down (nA) | 11.9 | 11.6 | 12.1 |
+| Powered down, avdd and dump pins (nA) | 1.84 | 1.61 | 24.4 |
+| Powered down, dvdd pin (nA) | 0.508 | 0.351 | 3.81 |
+| Powered down, avdd, dump and dvdd pins (nA) | 2.34 | 1.96 | 27.4 |
+| Powered down, out and dump pins, worst (nA) | 0.0248 | 0.0575 | 0.877 |
+| Powered down, avdd and dump pins, dvdd at 1.62 V (nA) | 1.84 | 1.61 | 24.4 |
+| Entry from code 127 to under 50 nA (us) | 0.627 | 0.623 | 0.719 |
+| Wake, power-up with pd high, code 127 (us) | 12.5 | 9.62 | 14.3 |
+| Overshoot, power-up with pd high, code 127 (uA) | 0.621 | 0.932 | 0.741 |
+| Wake, code 1 (us) | 4.87 | 4.4 | 4.5 |
+| Overshoot, code 1 (uA) | 0.0706 | 0.0707 | 0.00684 |
+| Wake, code 64, source off asleep (us) | 14.5 | 12 | 16.6 |
+| Overshoot, code 64, source off asleep (uA) | 0.349 | 0.255 | 0.379 |
+| Wake, code 127 (us) | 12.6 | 10 | 14.3 |
+| Overshoot, code 127 (uA) | 0.691 | 0.465 | 0.743 |
+| Wake, code 127 from the end-of-frame levels (us) | 16.6 | 13.9 | 18.1 |
+| Overshoot, code 127 from the end-of-frame levels (uA) | 0.949 | 0.666 | 0.742 |
+| out after a reset while powered down (nA) | 11.9 | 11.7 | 12.3 |
 
-A PPG front end that wakes the DAC for 100 us in every 10 ms at code 64, with its reference source off while powered down, draws 0.099 uA on average at tt from the DAC's pins. That is the wake's charge of 344 pC over the 38 us after pd falls, 10.06 uA for the rest of the 100 us, and 2.10 nA for the remaining 9.9 ms (powerdown and pdcurrent benches at tt, extracted). The reference source's own 2 uA while awake adds 0.020 uA.
+The upset bench holds code 127 and raises pd for 50 ns, 300 ns, 1 us and 3 us, 25 us apart, and then stops the reference source for 2 us. Each of these pulses powers the DAC down: the entry completes, and the ordinary wake follows once pd is low. A return is the time from pd falling, or from the source coming back, until out stays within 50 nA of its value, and the overshoot is counted from the same instant. The entry spike is the peak above the held value within 0.3 us of pd rising, which no row bounds.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Return after a pd pulse of 50 ns (us) | 9.23 | 7.06 | 10.9 |
+| Overshoot after a pd pulse of 50 ns (uA) | 0.7 | 0.729 | 0.761 |
+| Return after a pd pulse of 300 ns (us) | 11.4 | 8.53 | 13 |
+| Overshoot after a pd pulse of 300 ns (uA) | 0.702 | 0.694 | 0.763 |
+| Return after a pd pulse of 1 us (us) | 12.5 | 9.91 | 14.1 |
+| Overshoot after a pd pulse of 1 us (uA) | 0.711 | 0.684 | 0.766 |
+| Return after a pd pulse of 3 us (us) | 12.7 | 10.1 | 14.3 |
+| Overshoot after a pd pulse of 3 us (uA) | 0.708 | 0.646 | 0.772 |
+| Return after a reference source stopped 2 us (us) | 11.2 | 8.89 | 12.8 |
+| Overshoot after a reference source stopped 2 us (uA) | 0.696 | 0.911 | 0.761 |
+| Entry spike as pd rises (uA) | 2.19 | 1.74 | 2.24 |
+
+Pulses shorter than 50 ns come from the pulse record (doc/records/pulses.md, make pulses, extracted array). The shortest pulse of 3, 6, 12 and 24 ns that powered the DAC down, and so ran an entry and the ordinary wake, was 6 ns at tt, 12 ns at ss_cold, 3 ns at ff_hot. A shorter pulse is dropped and leaves out where it was. A stop of the reference source runs the same entry and wake once the source is back.
+
+A PPG front end that wakes the DAC for 100 us in every 10 ms at code 64, with its reference source off while powered down, draws 0.097 uA on average at tt from the DAC's pins. That is the wake's charge of 322 pC over the 38 us after pd falls, 10.08 uA for the rest of the 100 us, and 2.34 nA for the remaining 9.9 ms (powerdown and pdcurrent benches at tt, extracted). The reference source's own 2 uA while awake adds 0.020 uA.
 
 ![Power-down sequence](figures/datasheet_powerdown.png)
 
@@ -197,22 +224,22 @@ Output current noise at 1 kHz and code 127 is an estimate from ngspice's .noise,
 
 | Group (pA/rtHz) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| dac | 4.73 | 4.91 | 4.50 |
-| reference | 10.12 | 10.14 | 10.07 |
-| copy | 3.58 | 3.56 | 3.57 |
+| dac | 4.72 | 4.91 | 4.50 |
+| reference | 10.07 | 10.08 | 10.03 |
+| copy | 3.50 | 3.40 | 3.50 |
 | keep_alive | 0.04 | 0.04 | 0.04 |
-| mirror | 6.70 | 6.82 | 6.54 |
+| mirror | 6.53 | 6.54 | 6.40 |
 | amplifiers | 0.06 | 0.04 | 0.12 |
 | bias | 0.01 | 0.01 | 0.03 |
 | switches | 0.00 | 0.00 | 0.00 |
-| bench | 5.00 | 4.75 | 5.27 |
-| total | 14.40 | 14.45 | 14.32 |
+| bench | 4.99 | 4.74 | 5.26 |
+| total | 14.26 | 14.23 | 14.20 |
 
 ![Noise spectrum](figures/datasheet_noise.png)
 
 ## 11. Supply rejection
 
-A DC step of avdd moves full scale by 0.090 nA/mV at tt, 0.099 nA/mV at ss_cold, 0.085 nA/mV at ff_hot (model bench runs of `make records`, extracted core at code 127), so 50 mV of slow ripple moves it by 4.5 nA, 4.9 nA, 4.2 nA. The curve gives the small-signal movement for 50 mV peak from 10 Hz to 10 MHz; the dots are the ripple bench's transient figures at 100 kHz and 1 MHz.
+A DC step of avdd moves full scale by 0.089 nA/mV at tt, 0.098 nA/mV at ss_cold, 0.085 nA/mV at ff_hot (model bench runs of `make records`, extracted core at code 127), so 50 mV of slow ripple moves it by 4.5 nA, 4.9 nA, 4.2 nA. The curve gives the small-signal movement for 50 mV peak from 10 Hz to 10 MHz; the dots are the ripple bench's transient figures at 100 kHz and 1 MHz.
 
 ![Supply rejection](figures/datasheet_ripple.png)
 
@@ -248,3 +275,4 @@ The open list of the project (signoff/pending) at the time of this datasheet, ve
     burca:spec:noise_margin  14.49 pA/rtHz (ss_cold) against 12; three attempts are recorded in doc/notes/noise-margin.md, the best 11.96 broke the start-up at ss_cold, and a larger PMOS mirror (13.45) raised the ripple at 100 kHz from 12.6 to 20.0 nA
     crossings_stability_ss_cold_mismatch  the stability bench fell back to transient operating points in 3 of 5 mismatch samples at ss_cold outside CI (doc/crossings.rst); not mended
     crossings_step_ff_hot_mismatch  ff_hot mismatch sample 1 moved 13.08 uA on the dump's full-scale step, outside the step measurement's 12.7 +/- 0.381 uA, so its step figures were not read (doc/crossings.rst)
+    ci_cpu_time  the clean-clone .ci/run of 1767477 took 141 min of CPU (22.5 min on 8 cores) against the budget of 120; the wake sequencer costs 16 to 18 % more CPU a bench and the new benches about 20 min (README section 5); not mended
