@@ -86,11 +86,12 @@ XB2N  pda    pdb    avss   avss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as
 * Held levels primed
 * ------------------------------------------------------------------------------
 * Comes up clear with the supply and is set by the first wake that settles with
-* y up. The set must win by far at ss_cold: with y near threshold, a keeper of
-* L = 8 left the latch bistable, and the core benches' operating points there
-* fell back to transient ones. Until then every entry presets the held gate levels from the replica.
+* y up. Until then every entry presets the held gate levels from the replica.
 * Once set, an entry leaves them on their capacitors, since the reference source
-* may stop during a sleep and the replica would then discharge them.
+* may stop during a sleep and the replica would then discharge them. The set
+* must win by far at ss_cold: with y near threshold, a keeper of L = 8 left the
+* latch bistable, and the core benches' operating points there fell back to
+* transient ones.
 XMAP  primb  prim   avdd   avdd sky130_fd_pr__pfet_01v8 W=0.42 L=16  ad=0.122 as=0.122 pd=1.42 ps=1.42   $ weak, so the set stack outdrives it with y at its level at ss_cold
 XMAN  primb  prim   avss   avss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum
 XMBP  prim   primb  avdd   avdd sky130_fd_pr__pfet_01v8 W=0.42 L=4   ad=0.122 as=0.122 pd=1.42 ps=1.42   $ weak, so prim stays low while the supply ramps

@@ -117,8 +117,8 @@ XTCP  icopy  a1on   a1in   avdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.5  ad=0.1
 * Regulation detector
 * ------------------------------------------------------------------------------
 * A copy of A1's input at 1/38 of its density against a load of Iu/2. xhigh
-* rises once xref is about 60 mV over the trip point, which a returning
-* reference source causes. burca_pdctl then runs an entry and a wake,
+* rises once xref is about 60 mV over the trip point (by that ratio), which a
+* returning reference source causes. burca_pdctl then runs an entry and a wake,
 * before A1 can empty its capacitor into the start-up state.
 XDET  det    xref   dets   avss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2    ad=0.122 as=0.122 pd=1.42  ps=1.42   $ A1 input at 10 nA at the trip point
 XDEN  dets   pdb    avss   avss sky130_fd_pr__nfet_01v8     W=0.42 L=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42   $ opens in power-down, where xref sits at the replica level

@@ -246,7 +246,8 @@ measured.
 ## 5. Results
 
 Every figure below comes from a clean-clone `.ci/run` of commit 1767477 with an
-empty HOME (which runs `make check`), at the corners tt (1.8 V, 27 C), ss_cold
+empty HOME (which runs `make check`), and the clean-clone run of 122b861 gave the
+same values file, at the corners tt (1.8 V, 27 C), ss_cold
 (ss, 1.62 V, -20 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low).
 Every bench simulates the extracted unit array and the logic's kit cells as their
 extracted kit layout, and the other analog blocks as schematics with estimated
@@ -342,8 +343,10 @@ logic_bench).
 
 In that run `make check` took 1347 s on 8 cores, the specification's rows 1099 s
 and the faults check 222 s. The whole `.ci/run` took 22.5 minutes and 141 minutes
-of CPU time (user 139.4 and system 1.6), which is over the project's budget of
-120 minutes of CPU, and `signoff/pending` lists it. On this machine the design
+of CPU time (user 139.4 and system 1.6). The run of 122b861 took 20.8 minutes and
+131 minutes of CPU (user 129.8 and system 1.6), `make check` 1242 s of it. Both
+are over the project's budget of 120 minutes of CPU, and `signoff/pending` lists
+it. On this machine the design
 before the wake sequencer ran 16 to 18 % faster a bench (powerdown at tt 158 s
 against 187 s, a linearity sample 61 s against 71 s, each pair run side by side),
 the upset, framewake and longer pdcurrent benches and the new fault add about
