@@ -341,23 +341,22 @@ logic_bench).
 
 ![Output current of the transfer sequence](doc/figures/datasheet_transfer.png)
 
-In that run `make check` took 1347 s on 8 cores, the specification's rows 1099 s
-and the faults check 222 s. The whole `.ci/run` took 22.5 minutes and 141 minutes
-of CPU time (user 139.4 and system 1.6). The run of 122b861 took 20.8 minutes and
-131 minutes of CPU (user 129.8 and system 1.6), `make check` 1242 s of it. Both
-are over the project's budget of 120 minutes of CPU, and `signoff/pending` lists
-it. On this machine the design
-before the wake sequencer ran 16 to 18 % faster a bench (powerdown at tt 158 s
-against 187 s, a linearity sample 61 s against 71 s, each pair run side by side),
-the upset, framewake and longer pdcurrent benches and the new fault add about
-20 minutes, and the machine itself ran the earlier design's powerdown bench in
-98 s at the start of the same session. The earlier clean-clone run of fda9054
-took 13.4 minutes and 86.6 minutes of CPU. The idle, start-up, forced start-up,
-transfer and ripple benches now hold their time step to 0.1 us (20 ns for
-ripple). That moved no row's worst figure by more than 0.5 % between the
-clean-clone runs of b8d1c2c and 1767477, and took a quarter off the idle bench's
-CPU and two fifths off the ripple bench's (signoff sim). The linearity bench reads each
-code from a settled staircase (`doc/notes/linearity-convergence.md`).
+The clean-clone `.ci/run` of 135f0b6, with the same values file, took 15.0 minutes
+on 8 cores and 99 minutes of CPU time (user 98.0 and system 1.5), `make check` 898
+s of it, on an otherwise idle machine. The same design took 131 and 141 minutes of
+CPU in the clean-clone runs of 122b861 and 1767477 (20.8 and 22.5 minutes), on the
+same machine while it ran slower: the earlier design's powerdown bench took 98 s
+at the start of that session and 158 s later. Side by side on this machine the
+design before the wake sequencer ran 16 to 18 % faster a bench (powerdown at tt
+158 s against 187 s, a linearity sample 61 s against 71 s), and the upset,
+framewake and longer pdcurrent benches and the new fault add about 20 minutes. The
+earlier clean-clone run of fda9054 took 13.4 minutes and 86.6 minutes of CPU. The
+idle, start-up, forced start-up, transfer and ripple benches now hold their time
+step to 0.1 us (20 ns for ripple). That moved no row's worst figure by more than
+0.5 % between the clean-clone runs of b8d1c2c and 1767477, and took a quarter off
+the idle bench's CPU and two fifths off the ripple bench's (signoff sim). The
+linearity bench reads each code from a settled staircase (`doc/notes/linearity-
+convergence.md`).
 
 ## 6. Error-budget model
 

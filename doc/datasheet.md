@@ -275,4 +275,3 @@ The open list of the project (signoff/pending) at the time of this datasheet, ve
     burca:spec:noise_margin  14.49 pA/rtHz (ss_cold) against 12; three attempts are recorded in doc/notes/noise-margin.md, the best 11.96 broke the start-up at ss_cold, and a larger PMOS mirror (13.45) raised the ripple at 100 kHz from 12.6 to 20.0 nA
     crossings_stability_ss_cold_mismatch  the stability bench fell back to transient operating points in 3 of 5 mismatch samples at ss_cold outside CI (doc/crossings.rst); not mended
     crossings_step_ff_hot_mismatch  ff_hot mismatch sample 1 moved 13.08 uA on the dump's full-scale step, outside the step measurement's 12.7 +/- 0.381 uA, so its step figures were not read (doc/crossings.rst)
-    ci_cpu_time  the clean-clone .ci/run of 122b861 took 131 min of CPU (20.8 min on 8 cores; 141 min for 1767477) against the budget of 120; the wake sequencer costs 16 to 18 % more CPU a bench and the new benches about 20 min (README section 5); not mended
