@@ -355,8 +355,8 @@ idle, start-up, forced start-up, transfer and ripple benches now hold their time
 step to 0.1 us (20 ns for ripple). That moved no row's worst figure by more than
 0.5 % between the clean-clone runs of b8d1c2c and 1767477, and took a quarter off
 the idle bench's CPU and two fifths off the ripple bench's (signoff sim). The
-linearity bench reads each code from a settled staircase (`doc/notes/linearity-
-convergence.md`).
+linearity bench reads each code from a settled staircase
+(`doc/notes/linearity-convergence.md`).
 
 ## 6. Error-budget model
 
