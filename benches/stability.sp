@@ -44,11 +44,34 @@ xdut iref out dump sel_t6 sel_t5 sel_t4 sel_t3 sel_t2 sel_t1 sel_t0 sel_b3 sel_b
 +        v(gad)={code <= 125 ? 1.034 - 0.67 * (vdd - 1.8) : 0.827 - 0.90 * (vdd - 1.8)}
 +        v(gcd)={code <= 125 ? 1.034 - 0.67 * (vdd - 1.8) : 0.827 - 0.90 * (vdd - 1.8)}
 
+* Before each case the nominal circuit (the kit's mismatch switch off) is solved
+* at the case's code, and these core nets take its levels as their first guess.
+* From the guesses above alone, two or three of five mismatch samples at
+* ss_cold fell back to transient operating points, whose levels were wrong (out
+* at 21 uA for code 127). Until the first case they start from their levels at
+* the three corners, taken along the supply. vmm reads the switch back.
+.param guess_x = {0.41 - 0.36 * (vdd - 1.8)}
+.param guess_dt1 = guess_x guess_dt2 = guess_x guess_dt3 = guess_x guess_dt4 = guess_x
++      guess_dt5 = guess_x guess_dt6 = guess_x guess_dt7 = guess_x guess_db3 = guess_x
++      guess_db2 = guess_x guess_db1 = guess_x guess_db0 = guess_x guess_xout = guess_x
++      guess_xdump = {0.43 - 0.32 * (vdd - 1.8)} guess_vbp = {0.75 + 1.55 * (vdd - 1.8)}
++      guess_vbpc = {0.56 + 1.36 * (vdd - 1.8)} guess_vbn = {0.816 - 0.26 * (vdd - 1.8)}
++      guess_vpre = 0
+.nodeset v(xdut.dt1)={guess_dt1} v(xdut.dt2)={guess_dt2} v(xdut.dt3)={guess_dt3}
++        v(xdut.dt4)={guess_dt4} v(xdut.dt5)={guess_dt5} v(xdut.dt6)={guess_dt6}
++        v(xdut.dt7)={guess_dt7} v(xdut.db3)={guess_db3} v(xdut.db2)={guess_db2}
++        v(xdut.db1)={guess_db1} v(xdut.db0)={guess_db0} v(xdut.xout)={guess_xout}
++        v(xdut.xdump)={guess_xdump} v(xdut.vbp)={guess_vbp} v(xdut.vbpc)={guess_vbpc}
++        v(xdut.vbn)={guess_vbn} v(xdut.vpre)={guess_vpre}
+vmm    mismatch 0     {MC_MM_SWITCH}
+rmm    mismatch 0     1meg
+
 * The default iteration limit fell back to a transient operating point at
 * ss_cold once the slew boost was in.
 .control
 set num_threads=1
 option klu itl1=2000
+set guessed = ( dt1 dt2 dt3 dt4 dt5 dt6 dt7 db3 db2 db1 db0 xout xdump vbp vbpc vbn vpre )
 
 * ------------------------------------------------------------------------------
 * Amplifier bias at code 1
@@ -62,6 +85,8 @@ let amp_ref_na = @m.xdut.xref.xa1.xmp.msky130_fd_pr__pfet_01v8[id] * 1e9
 echo "amp_out_bias_na = $&amp_out_na"
 echo "amp_dump_bias_na = $&amp_dump_na"
 echo "amp_ref_bias_na = $&amp_ref_na"
+let switch = v(mismatch)
+set switch = "$&switch"
 
 * ------------------------------------------------------------------------------
 * Loop gain, T = D / (1 - D) with closed loop 1 / (1 + T)
@@ -87,6 +112,15 @@ repeat $#cases
   set route = $routes[$k]
   destroy all
   alterparam code = $codes[$k]
+  alterparam MC_MM_SWITCH = 0
+  reset
+  op
+  foreach net $guessed
+    let level = v(xdut.$net)
+    alterparam guess_$net = $&level
+  end
+  alterparam MC_MM_SWITCH = $switch
+  destroy all
   reset
   alter cin = $route
   alter $vprobe acmag=1

@@ -221,12 +221,15 @@ def settling_time(time, current, t0, final, tol):
     return crossing - t0
 
 
-def settle(time, current, t0, tol, final_from=None, step=None, step_tol=None):
+def settle(time, current, t0, tol, final_from=None, step=None, step_tol=None, level=None):
     """Settling time in seconds to the mean of the final window.
 
     With step given, the final value less the current at t0 must equal it
     within step_tol (default tol), so a step that never came or went the wrong
-    way fails.
+    way fails. With level (start, end) given as well, the step is the record's
+    own: the mean over that earlier window, where the same code was held, less
+    the current at t0. That change must lie within a tenth of step, so that a
+    window at another code still fails.
     """
     after, current_after = record_after(time, current, t0, tol)
     if final_from is None:
@@ -244,7 +247,17 @@ def settle(time, current, t0, tol, final_from=None, step=None, step_tol=None):
         step_tol = tol if step_tol is None else step_tol
         if not step_tol > 0:
             fail(f"the step tolerance must be above zero, got {step_tol:g} A")
-        moved = final - np.interp(t0, time, current)
+        start = np.interp(t0, time, current)
+        moved = final - start
+        if level is not None:
+            if not time[0] <= level[0] < level[1] <= t0:
+                fail(f"the level window {level[0]:g} to {level[1]:g} s must rise "
+                     f"and lie in the record before t0")
+            own = window_mean(time, current, *level) - start
+            if abs(own - step) > abs(step) / 10:
+                fail(f"the level window gives a step of {own:g} A, "
+                     f"not within a tenth of {step:g} A")
+            step = own
         if abs(moved - step) > step_tol:
             fail(f"the current moved by {moved:g} A from t0 to its final value, "
                  f"not by {step:g} A within {step_tol:g} A")
@@ -455,7 +468,8 @@ def cut_record(time, current, until):
 def run_settle(args):
     time, (current,) = read_wrdata(args.file, 1)
     time, current = cut_record(time, current, args.until)
-    seconds = settle(time, current, args.t0, args.tol, args.final_from, args.step, args.step_tol)
+    seconds = settle(time, current, args.t0, args.tol, args.final_from, args.step, args.step_tol,
+                     args.level)
     return [(args.name, seconds * 1e6)]
 
 
@@ -560,6 +574,18 @@ def window(text):
     return values
 
 
+def interval(text):
+    try:
+        values = tuple(float(token) for token in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not START,END: {text}")
+    if len(values) != 2 or not all(np.isfinite(value) for value in values):
+        raise argparse.ArgumentTypeError(f"not START,END: {text}")
+    if not values[0] < values[1]:
+        raise argparse.ArgumentTypeError(f"START must come before END: {text}")
+    return values
+
+
 def upset(text):
     try:
         values = tuple(float(token) for token in text.split(","))
@@ -618,6 +644,8 @@ def build_parser():
                          help="allowed error of that change (default: --tol)")
     command.add_argument("--final-from", type=number, metavar="SECONDS",
                          help="start of the final window")
+    command.add_argument("--level", type=interval, metavar="START,END",
+                         help="earlier window at the same code, whose mean is the level stepped to")
     command.add_argument("--until", type=number, metavar="SECONDS",
                          help="end of the record used (default: its end)")
     command.add_argument("--name", type=figure_name, default="settle_us")

@@ -49,14 +49,20 @@ CROSSINGS = {
 
 # Mismatch runs on the configuration's own corners, through rows of their own
 SAMPLED = {
-    "mismatch_ss_cold": ("ss_cold", ["step", "stability"], 5),
-    "mismatch_ff_hot":  ("ff_hot", ["step", "stability"], 5),
+    "mismatch_ss_cold": ("ss_cold", ["step", "stability", "powerdown"], 5),
+    "mismatch_ff_hot":  ("ff_hot", ["step", "stability", "powerdown"], 5),
 }
 SAMPLED_FIGURES = {
     "step":      ["settle_us", "wake_out_us", "wake_dump_us", "out_0_127_us", "out_127_0_us",
                   "out_0_64_us", "dump_0_127_us", "dump_127_0_us"],
     "stability": ["pm_out_deg", "pm_dump_deg", "pm_ref_deg", "pm_ref_1p_deg"],
+    "powerdown": ["enter_us", "wake_us", "wake_peak_ua", "powerup_us", "powerup_peak_ua"],
 }
+# Bounds of the sampled rows: the project's limits, so that a sample's verdict reads as the sign-off's
+SAMPLED_BOUNDS = {"pm_out_deg": "min = 55", "pm_dump_deg": "min = 55", "pm_ref_deg": "min = 55",
+                  "pm_ref_1p_deg": "min = 55", "settle_us": "max = 2", "enter_us": "max = 2",
+                  "wake_us": "max = 20", "powerup_us": "max = 20", "wake_peak_ua": "max = 1.27",
+                  "powerup_peak_ua": "max = 1.27"}
 LINEARITY_SAMPLES = 2       # the fewest that signoff runs
 
 
@@ -75,7 +81,8 @@ def sampled_rows(benches, samples):
     lines = []
     for bench in benches:
         for figure in SAMPLED_FIGURES[bench]:
-            bound, unit = ("min = 55", "deg") if figure.startswith("pm_") else ("max = 2", "us")
+            unit = figure.rsplit("_", 1)[1]
+            bound = SAMPLED_BOUNDS.get(figure, "max = 2")
             lines += ["", "[[spec]]", f'name    = "{figure}_mc"', f'figure  = "{bench}.{figure}"',
                       bound, f'unit    = "{unit}"', f"samples = {samples}"]
     return "\n".join(lines) + "\n"

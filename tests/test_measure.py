@@ -870,3 +870,56 @@ def test_glitch_of_two_lobes_does_not_cancel():
     mirrored = 12.8e-6 - current
     assert measure.glitch_charge(GLITCH_TIME, mirrored, 1e-6, 4e-6, 3e-6) \
         == pytest.approx(30e-15, rel=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Steps to the record's own level
+# ------------------------------------------------------------------------------
+def held_then_step(level, start, final):
+    """The level held from 1 to 2 us, start from 2 us, then a first-order step to final at T0."""
+    time, current = first_order(start, final)
+    time = np.concatenate((np.linspace(0, 0.99e-6, 100), time + 1e-6))
+    current = np.concatenate((np.full(100, level), current))
+    return time, current
+
+
+@pytest.mark.parametrize("level, final, good", [
+    (13.1e-6, 13.1e-6, True),
+    (12.3e-6, 12.3e-6, True),
+    (13.1e-6, 12.3e-6, False),
+    (12.3e-6, 13.1e-6, False),
+], ids=["high-gain", "low-gain", "below-own-level", "above-own-level"])
+def test_settle_to_own_level(level, final, good):
+    time, current = held_then_step(level, 0.0, final)
+    kwargs = dict(step=12.7e-6, step_tol=0.381e-6, level=(0.2e-6, 0.9e-6))
+    if good:
+        expected = TAU * np.log(final / 50e-9)
+        assert measure.settle(time, current, T0 + 1e-6, 50e-9, **kwargs) == pytest.approx(expected, rel=0.01)
+    else:
+        with pytest.raises(measure.MeasureError, match="moved by"):
+            measure.settle(time, current, T0 + 1e-6, 50e-9, **kwargs)
+
+
+@pytest.mark.parametrize("level, step", [(0.0, 12.7e-6), (13.1e-6, -12.7e-6), (13.1e-6, 25.4e-6),
+                                         (6.4e-6, 12.7e-6), (14.2e-6, 12.7e-6)],
+                         ids=["level-at-start", "swapped", "doubled", "half-scale-level", "twelve-percent-high"])
+def test_settle_own_level_must_match_the_step(level, step):
+    time, current = held_then_step(level, 0.0, 13.1e-6)
+    with pytest.raises(measure.MeasureError, match="level window"):
+        measure.settle(time, current, T0 + 1e-6, 50e-9, step=step, step_tol=0.381e-6,
+                       level=(0.2e-6, 0.9e-6))
+
+
+def test_settle_command_with_level(tmp_path, capsys):
+    time, current = held_then_step(13.1e-6, 0.0, 13.1e-6)
+    path = write_wrdata(tmp_path / "step.txt", time, current)
+    common = ["settle", path, "--t0", T0 + 1e-6, "--tol", 50e-9, "--step", 12.7e-6, "--step-tol", 0.381e-6]
+    status, out, _ = run(capsys, *common, "--level", "0.2e-6,0.9e-6", "--name", "out_0_127_us")
+    assert status == 0
+    assert figures(out)["out_0_127_us"] == pytest.approx(TAU * np.log(13.1e-6 / 50e-9) * 1e6, rel=0.01)
+    assert_fails(capsys, "moved by", *common)
+    assert_fails(capsys, "level window", *common, "--level", "0.2e-6,3.5e-6")
+    status, out, err = run(capsys, *common, "--level", "0.9e-6,0.2e-6")
+    assert status != 0 and out == ""
+    status, out, err = run(capsys, *common, "--level", "0.2e-6")
+    assert status != 0 and out == ""
