@@ -18,7 +18,10 @@ all: sim
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
-build: $(LOGIC) build/gmid/tables.md generated build/gds/burca_units.gds
+DRAWN   := burca_units burca_steer burca_rgc burca_vbias burca_refmirror burca_pdctl
+BLOCKS  := $(filter-out burca_units,$(DRAWN))
+
+build: $(LOGIC) build/gmid/tables.md generated $(DRAWN:%=build/gds/%.gds)
 
 $(LOGIC): rtl/burca_logic.sv scripts/synth_logic.tcl scripts/logic_to_spice.py
 	yosys -q -c scripts/synth_logic.tcl
@@ -29,6 +32,11 @@ build/gmid/tables.md: scripts/gmid.py
 
 build/gds/burca_units.gds: scripts/draw_units.py
 	$(PYTHON) scripts/draw_units.py $@
+
+build/gds/burca_vbias.gds: scripts/draw_burca_rgc.py
+
+build/gds/%.gds: scripts/draw_%.py
+	$(PYTHON) scripts/draw_$*.py $@
 
 # Committed netlists and code tables must equal what their generators write.
 generated:
@@ -49,6 +57,7 @@ sim: build
 check: build test
 	signoff run $(CONFIG)
 	signoff run $(UNITS)
+	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
 
 test:
 	$(PYTHON) -m pytest -q tests

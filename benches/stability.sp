@@ -74,17 +74,11 @@ option klu itl1=2000
 set guessed = ( dt1 dt2 dt3 dt4 dt5 dt6 dt7 db3 db2 db1 db0 xout xdump vbp vbpc vbn vpre )
 
 * ------------------------------------------------------------------------------
-* Amplifier bias at code 1
+* Mismatch switch of this run
 * ------------------------------------------------------------------------------
 alterparam code = 1
 reset
 op
-let amp_out_na = @m.xdut.xrgco.xamp.xmp.msky130_fd_pr__pfet_01v8[id] * 1e9
-let amp_dump_na = @m.xdut.xrgcd.xamp.xmp.msky130_fd_pr__pfet_01v8[id] * 1e9
-let amp_ref_na = @m.xdut.xref.xa1.xmp.msky130_fd_pr__pfet_01v8[id] * 1e9
-echo "amp_out_bias_na = $&amp_out_na"
-echo "amp_dump_bias_na = $&amp_dump_na"
-echo "amp_ref_bias_na = $&amp_ref_na"
 let switch = v(mismatch)
 set switch = "$&switch"
 

@@ -21,8 +21,10 @@ from burca import model
 from burca.measure import check_log, fail, print_figures, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
-PARENTS = ("burca_refmirror", "burca_rgc", "burca_core")
-LEAVES = ("burca_vbias", "burca_amp", "burca_units", "burca_steer", "burca_pdctl")
+PARENTS = ("burca_core",)
+LEAVES = ("burca_vbias", "burca_amp", "burca_units", "burca_steer", "burca_pdctl", "burca_refmirror",
+          "burca_rgc")
+MIRROR_PROBES = {"mirror_in": ("pin", "p1"), "mirror_out": ("y", "p3")}
 HOLD_CODE = 64
 SIGMA_UNITS = 256
 SIGMA_PAIRS = 64
@@ -67,6 +69,16 @@ def prepare(work, header, netlist):
 
     for path in (ROOT / "benches" / "model").glob("*.sp"):
         shutil.copyfile(path, work / path.name)
+
+    # The mirror's devices are found by their nets, since an extraction renames them
+    core = (work / "core.sp").read_text()
+    probes = re.findall(r"^let mirror_(?:in|out) = .*$", core, flags=re.MULTILINE)
+    if len(probes) != 2:
+        fail("core.sp must hold one 'let mirror_in' and one 'let mirror_out' line")
+    core = core.replace(probes[0] + "\n" + probes[1], mirror_probes(netlist_text))
+    if mirror_probes(netlist_text) not in core:
+        fail("core.sp must hold its mirror lines next to each other")
+    (work / "core.sp").write_text(core)
 
     # The linearity and noise benches run as they stand, with the cells that
     # sign-off hands over in place of their include of the schematic core.
@@ -145,6 +157,59 @@ def read_ascii_raw(path):
     return dict(zip(names, values))
 
 
+def cell_devices(netlist_text, cell):
+    """Kit devices of one subcircuit as name: (drain, gate, source, model), lower case."""
+    body = re.search(rf"^\.subckt\s+{cell}\b(.*?)^\.ends", netlist_text,
+                     flags=re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not body:
+        fail(f"the netlist has no {cell}")
+    text = re.sub(r"\n\+", " ", body.group(1))
+    devices = {}
+    for line in text.splitlines():
+        words = line.lower().split()
+        models = [word for word in words if word.startswith("sky130_fd_pr__")]
+        if words and words[0][0] in "xm" and models and len(words) >= 6:
+            devices[words[0]] = (words[1], words[2], words[3], models[0])
+    return devices
+
+
+def mirror_fingers(netlist_text, drain, source):
+    """Fingers of one side of the PMOS mirror's cascode: gate vbpc between
+    drain and source, read either way round, as an extraction may swap them."""
+    fingers = [name for name, (d, g, s, model) in cell_devices(netlist_text, "burca_refmirror").items()
+               if "pfet" in model and g == "vbpc" and {d, s} == {drain, source}]
+    if not fingers:
+        fail(f"burca_refmirror has no cascode finger between {drain} and {source}")
+    return fingers
+
+
+def mirror_probes(netlist_text):
+    """ngspice lines that sum the drain current of each side of the mirror."""
+    lines = []
+    for name, (drain, source) in MIRROR_PROBES.items():
+        terms = [f"abs(@m.xdut.xref.{finger}.msky130_fd_pr__pfet_01v8[id])"
+                 for finger in mirror_fingers(netlist_text, drain, source)]
+        lines.append(f"let {name} = " + " + ".join(terms))
+    return "\n".join(lines)
+
+
+def reference_roles(netlist_text):
+    """Noise group of each kit device of burca_refmirror, found from its nets,
+    since an extraction renames the devices. The mirror's devices have their
+    gate on pin or a channel end on p1 or p3; Mci, Mcc and A1's devices drive
+    or sense the loop (gate gc or a1in, or drain aout under a bias gate)."""
+    roles = {}
+    for name, (drain, gate, source, model) in cell_devices(netlist_text, "burca_refmirror").items():
+        ends = {drain, source}
+        if "pfet" in model and (gate == "pin" or ends & {"p1", "p3"}):
+            roles[name] = "mirror"
+        elif gate in ("gc", "a1in") or ("aout" in ends and gate in ("vbp", "vbn")):
+            roles[name] = "amplifiers"
+        else:
+            roles[name] = "bias"
+    return roles
+
+
 def array_roles(netlist_text):
     """Role of each device of burca_units, found from its nets. Drain and
     source are read either way round, since an extraction may swap them. A DAC
@@ -196,7 +261,7 @@ def array_roles(netlist_text):
     return roles
 
 
-def device_group(path, roles):
+def device_group(path, roles, reference=None):
     """Noise group of a device path such as xdut.xref.xp2."""
     parts = path.split(".")
     if parts[0] != "xdut":
@@ -209,6 +274,8 @@ def device_group(path, roles):
         return role
     if block == "xref":
         device = parts[2] if len(parts) > 2 else ""
+        if reference and device in reference:
+            return reference[device]
         if device in ("xp1", "xp2", "xp3", "xp4"):
             return "mirror"
         if device in ("xa1", "xmci", "xmcc"):
@@ -223,14 +290,14 @@ def device_group(path, roles):
     fail(f"the noise plot names {path}, which belongs to no group")
 
 
-def noise_groups(raw, roles):
+def noise_groups(raw, roles, reference=None):
     """Per-device output noise at the first frequency, summed by group in power."""
     power = {group: 0.0 for group in model.NOISE_GROUPS}
     devices = 0
     for name, value in raw.items():
         match = re.fullmatch(r"onoise\.m\.(.+)\.msky130_fd_pr__\w+", name)
         if match:
-            group = device_group(match.group(1), roles)
+            group = device_group(match.group(1), roles, reference)
         elif re.fullmatch(r"onoise_r\w+", name) and not re.search(r"_(thermal|1overf)$", name):
             group = "bench"
         else:
@@ -305,7 +372,8 @@ def run(work, header, netlist):
     # Noise by group
     noise_text = run_deck(work, "noise.sp")
     scalars(noise_text, ["in_1k_pa"], "noise.sp")
-    groups = noise_groups(read_ascii_raw(work / "noise.raw"), array_roles(netlist_text))
+    groups = noise_groups(read_ascii_raw(work / "noise.raw"), array_roles(netlist_text),
+                          reference_roles(netlist_text))
     parameters["noise"] = groups
 
     # Unit and pair mismatch

@@ -3,9 +3,9 @@
 # datasheet.py  BURCA datasheet from recorded results
 # ==============================================================================
 """Writes doc/datasheet.md and its curves in doc/figures/ from the last
-`signoff run` (build/signoff/burca), the model records (doc/records/model.json)
-and their model bench runs (build/records), the flow run (build/flow) and
-signoff/pending.
+`signoff run` (build/signoff/burca), the drawn blocks' own sign-off runs
+(build/signoff/<block>), the model records (doc/records/model.json) and their
+model bench runs (build/records), the flow run (build/flow) and signoff/pending.
 
 Usage: python3 scripts/datasheet.py [--run DIR] [--records FILE] [--models DIR] [--out FILE]
 """
@@ -50,6 +50,8 @@ UPSETS = (("pd pulse of 50 ns", "glitch_40us"), ("pd pulse of 300 ns", "glitch_6
           ("pd pulse of 1 us", "glitch_90us"), ("pd pulse of 3 us", "glitch_115us"),
           ("reference source stopped 2 us", "refstop_140us"))
 WAKE_WINDOW_US = 38.0     # from pd falling to the next power-down
+
+DRAWN = ("burca_units", "burca_steer", "burca_rgc", "burca_vbias", "burca_refmirror", "burca_pdctl")
 
 
 # ------------------------------------------------------------------------------
@@ -133,6 +135,26 @@ def shortest_pulses(path):
     if missing:
         fail(f"{path} shows no pulse that ran an entry at {', '.join(missing)}")
     return {corner: f"{width:g} ns" for corner, width in shortest.items()}
+
+
+def block_figures(path, block):
+    """Area (um2) and extracted wiring capacitance (fF) of a drawn block, from the
+    report.json of its own sign-off run."""
+    if not path.is_file():
+        fail(f"{path} is missing, run signoff run signoff/{block}.toml first")
+    try:
+        figures = json.loads(path.read_text())["figures"]
+    except (ValueError, KeyError, TypeError):
+        figures = None
+    if not isinstance(figures, dict):
+        fail(f"{path} is not a sign-off report with figures")
+    found = []
+    for name in (f"{block}.area_um2", f"{block}.wiring_fF"):
+        value = figures.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            fail(f"{path} holds no number for {name}, rerun signoff run signoff/{block}.toml")
+        found.append(float(value))
+    return tuple(found)
 
 
 def frame_average_ua(wake_pc, awake_ua, powered_down_na, wake_us, awake_us=100.0, frame_us=10000.0):
@@ -285,6 +307,8 @@ def glitches(spec):
 
 def area_of(gds):
     import gdstk
+    if not Path(gds).is_file():
+        fail(f"{gds} is missing, so its outline is not known")
     library = gdstk.read_gds(str(gds))
     (x0, y0), (x1, y1) = library.top_level()[0].bounding_box()
     return x1 - x0, y1 - y0
@@ -324,7 +348,6 @@ def document(run, records_path, models_folder, output):
         found = [r["figures"][name] for r in models[corner].values()]
         return f"{min(found):.{digits}g} to {max(found):.{digits}g}"
 
-    units_width, units_height = area_of(ROOT / "build" / "gds" / "burca_units.gds")
     logic_gds = ROOT / "build" / "flow" / "results" / "sky130hd" / "burca_logic" / "base" / "6_final.gds"
     logic_width, logic_height = area_of(logic_gds)
 
@@ -682,15 +705,28 @@ def document(run, records_path, models_folder, output):
 
     add("## 13. Area")
     add("")
-    add("Only the unit array and the logic are drawn. The other analog blocks are "
-        "schematics, so the area of the whole DAC is not known yet.")
+    add("Every analog block is drawn, but the top level is not yet assembled, so the area "
+        "of the whole DAC is not known yet. The following table gives each drawn "
+        "block's outline from its GDS, and its area and wiring capacitance from the last "
+        "sign-off run of its own configuration (signoff/<block>.toml), in which Magic "
+        "extracts capacitance only.")
     add("")
-    add(table(["Block", "Width (um)", "Height (um)", "Area (um2)"], [
-        ["burca_units", f"{units_width:.2f}", f"{units_height:.2f}", f"{units_width * units_height:.0f}"],
-        ["burca_logic (die)", f"{logic_width:.2f}", f"{logic_height:.2f}", f"{logic_width * logic_height:.0f}"],
-    ]))
+    body = []
+    for block in DRAWN:
+        area, wiring = block_figures(ROOT / "build" / "signoff" / block / "report.json", block)
+        width, height = area_of(ROOT / "build" / "gds" / f"{block}.gds")
+        body.append([block, f"{width:.2f}", f"{height:.2f}", f"{area:.0f}", f"{wiring:.0f}"])
+    add(table(["Block", "Width (um)", "Height (um)", "Area (um2)", "Wiring capacitance (fF)"], body))
+    add("")
+    blocks_png = ROOT / "doc" / "figures" / "burca_blocks_layout.png"
+    if not blocks_png.is_file():
+        fail(f"{blocks_png} is missing, run scripts/plot_blocks.py first")
+    add("![Analog block layouts](figures/burca_blocks_layout.png)")
     add("")
     add("![Unit array layout](figures/burca_units_layout.png)")
+    add("")
+    add(f"The logic is placed and routed on a die of {logic_width:.2f} x {logic_height:.2f} um "
+        f"({logic_width * logic_height:.0f} um2).")
     add("")
 
     add("## 14. Open items")

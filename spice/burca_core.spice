@@ -49,11 +49,12 @@ xrgco  xout out ga_out gc_out vbp vbpc vbn vpre pre preb avdd avss burca_rgc
 xrgcd  xdump dump ga_dump gc_dump vbp vbpc vbn vpre pre preb avdd avss burca_rgc
 
 * ------------------------------------------------------------------------------
-* Estimated wire loads outside the drawn array
+* Estimated routes between the drawn blocks
 * ------------------------------------------------------------------------------
-* The array's own wiring comes with its extraction. These are the routes from its
-* edge to the other blocks at about 0.15 fF/um: gate line and reference 100 um,
-* segment lines 50 um, summing nodes and pins 300 um, local nets 50 um.
+* Each block's own wiring comes with its extraction. These are the routes from
+* the array's edge to the other blocks at about 0.15 fF/um until the macro is
+* drawn: gate line and reference 100 um, segment lines 50 um, summing nodes and
+* pins 300 um.
 cwy    y      avss 15f
 cwyr   yref   avss 8f
 cwxr   iref   avss 15f
@@ -73,8 +74,5 @@ cwxo   xout   avss 45f
 cwxd   xdump  avss 45f
 cwout  out    avss 50f
 cwdump dump   avss 50f
-cwgo   gc_out avss 8f
-cwgd   gc_dump avss 8f
-cwgr   gc_ref avss 8f
 
 .ends burca_core

@@ -2,10 +2,12 @@
 # test_datasheet.py  tests of the datasheet's figure picking
 # ==============================================================================
 import importlib.util
+import json
 import subprocess
 import sys
 from pathlib import Path
 
+import gdstk
 import pytest
 
 from burca.measure import MeasureError
@@ -107,3 +109,67 @@ def test_pulse_record_without_a_corner_fails(tmp_path):
 def test_missing_pulse_record_fails(tmp_path):
     with pytest.raises(OSError):
         datasheet.shortest_pulses(tmp_path / "missing.md")
+
+
+# ------------------------------------------------------------------------------
+# Drawn blocks
+# ------------------------------------------------------------------------------
+REPORT = {"name": "burca_rgc", "verdict": "PASS",
+          "figures": {"burca_rgc.area_um2": 4205.378125, "burca_rgc.wiring_fF": 261.84489,
+                      "spec.x_offset": 6.8428}}
+
+
+def report(tmp_path, data=REPORT):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_block_figures_known_answer(tmp_path):
+    area, wiring = datasheet.block_figures(report(tmp_path), "burca_rgc")
+    assert area == pytest.approx(4205.378125)
+    assert wiring == pytest.approx(261.84489)
+
+
+def test_missing_block_report_fails(tmp_path):
+    with pytest.raises(MeasureError, match="burca_rgc.toml"):
+        datasheet.block_figures(tmp_path / "report.json", "burca_rgc")
+
+
+@pytest.mark.parametrize("name", ["burca_rgc.area_um2", "burca_rgc.wiring_fF"])
+def test_block_report_without_a_figure_fails(tmp_path, name):
+    figures = {key: value for key, value in REPORT["figures"].items() if key != name}
+    with pytest.raises(MeasureError, match=name):
+        datasheet.block_figures(report(tmp_path, {**REPORT, "figures": figures}), "burca_rgc")
+
+
+@pytest.mark.parametrize("text", ['{"figures": {"burca_rgc.area_um2": 4205.4,', '["figures"]', '{}', '{"figures": []}'])
+def test_garbled_block_report_fails(tmp_path, text):
+    path = tmp_path / "report.json"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        datasheet.block_figures(path, "burca_rgc")
+
+
+def test_block_report_of_another_block_fails(tmp_path):
+    with pytest.raises(MeasureError, match="burca_vbias.area_um2"):
+        datasheet.block_figures(report(tmp_path), "burca_vbias")
+
+
+def test_block_figure_that_is_not_a_number_fails(tmp_path):
+    figures = {**REPORT["figures"], "burca_rgc.wiring_fF": "261.8"}
+    with pytest.raises(MeasureError, match="wiring_fF"):
+        datasheet.block_figures(report(tmp_path, {**REPORT, "figures": figures}), "burca_rgc")
+
+
+def test_outline_known_answer(tmp_path):
+    library = gdstk.Library()
+    cell = library.new_cell("block")
+    cell.add(gdstk.rectangle((1.0, 0.5), (11.0, 4.5), layer=68))
+    library.write_gds(str(tmp_path / "block.gds"))
+    assert datasheet.area_of(tmp_path / "block.gds") == pytest.approx((10.0, 4.0))
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        datasheet.area_of(tmp_path / "block.gds")

@@ -375,3 +375,47 @@ def test_share_of_a_model_without_mismatch_is_one():
 def test_share_of_a_straight_sweep_fails():
     with pytest.raises(MeasureError):
         model.agreement_share(ramp(bump(40, 0.1)), ramp())
+
+
+# ------------------------------------------------------------------------------
+# Reference mirror devices found by their nets
+# ------------------------------------------------------------------------------
+EXTRACTED_MIRROR = """
+.subckt burca_refmirror xref y icopy ga gc vbp vbpc vbn pd pdb pre preb ramp xhigh replica avdd avss
+X3 p1 pin avdd avdd sky130_fd_pr__pfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=2
+X8 p3 pin avdd avdd sky130_fd_pr__pfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=2
+X9 pin vbpc p1 avdd sky130_fd_pr__pfet_01v8 w=4 l=2
+X10 p1 vbpc pin avdd sky130_fd_pr__pfet_01v8 w=4 l=2
+X25 y vbpc p3 avdd sky130_fd_pr__pfet_01v8 w=4 l=2
+X26 aout vbp avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2
+X30 y gc xref avss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+X31 aout pdb hold avss
++ sky130_fd_pr__nfet_01v8 w=2 l=1
+X40 det vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=4
+.ends
+"""
+
+
+def test_mirror_probes_sum_every_finger_either_way_round():
+    lines = model_bench.mirror_probes(EXTRACTED_MIRROR).splitlines()
+    assert lines[0] == ("let mirror_in = abs(@m.xdut.xref.x9.msky130_fd_pr__pfet_01v8[id])"
+                        " + abs(@m.xdut.xref.x10.msky130_fd_pr__pfet_01v8[id])")
+    assert lines[1] == "let mirror_out = abs(@m.xdut.xref.x25.msky130_fd_pr__pfet_01v8[id])"
+
+
+def test_mirror_probes_need_both_sides():
+    text = EXTRACTED_MIRROR.replace("X25 y vbpc p3", "X25 y vbpc p1")
+    with pytest.raises(MeasureError, match="between y and p3"):
+        model_bench.mirror_probes(text)
+    with pytest.raises(MeasureError, match="no burca_refmirror"):
+        model_bench.mirror_probes(EXTRACTED_MIRROR.replace("burca_refmirror", "burca_other"))
+
+
+def test_reference_roles_by_nets():
+    roles = model_bench.reference_roles(EXTRACTED_MIRROR)
+    assert [name for name, role in roles.items() if role == "mirror"] == ["x3", "x8", "x9", "x10", "x25"]
+    assert [name for name, role in roles.items() if role == "amplifiers"] == ["x26", "x30"]
+    assert roles["x31"] == "bias" and roles["x40"] == "bias"
+    assert model_bench.device_group("xdut.xref.x25", {}, roles) == "mirror"
+    assert model_bench.device_group("xdut.xref.xp2", {}, {}) == "mirror"
+    assert model_bench.device_group("xdut.xref.xa1.xmin", {}, roles) == "amplifiers"
