@@ -17,8 +17,8 @@ both passives high and both low), and the two supplies against each other (avdd
 at 1.98 V with dvdd at 1.62 V, and the reverse, at tt, and at ff, 85 C and ss,
 -20 C). The supply-current, power-down-current and power-down benches ran at each
 crossing of the supplies and at ff, 85 C and 1.62 V, and the power-down bench
-also at every crossing of the passives. The step and stability benches also ran
-with five fixed-seed mismatch samples at ss_cold and ff_hot.
+also at every crossing of the passives. The step, stability and power-down benches
+also ran with five fixed-seed mismatch samples at ss_cold and ff_hot.
 
 Every run was made on commit 0215008 (the design of the README's results) by
 ``python3 scripts/crossings.py --jobs 4``, which writes a scratch copy of
@@ -30,6 +30,15 @@ The CPU time is that of the whole signoff sim process with its simulations, as
 reported by the operating system. Four runs shared 8 cores with other work, 128
 CPU-minutes in all. Rows with ``at`` (dvdd at 1.62 V) rerun their bench with that
 supply at the crossing corner.
+
+The mismatch runs were made again on commit a0dc3f5 by ``python3
+scripts/crossings.py --jobs 6 --only mismatch_ss_cold,mismatch_ff_hot``, with the
+wake sequencer in and every block but the unit array still a schematic. That
+commit gives the stability bench a first guess from the nominal circuit and
+lets each full-scale step settle to the level that the same code held earlier
+in the record, so that every sample gives its figures. Their six lines in the
+table below come from that run, 88 CPU-minutes on 8 cores shared with other
+work; the others are the runs of 0215008.
 
 2. Results
 ----------
@@ -46,16 +55,22 @@ pd_wake_stretch. The closest figures were the following.
 * The supply current was 17.1 uA at most (limit 25 uA), with dvdd at 1.62 V or
   1.98 V against either avdd.
 
-Two mismatch runs gave no figure for some samples, and both are open items:
+Every mismatch sample gave its figures, and every row was met in all of them.
+The smallest margins under mismatch were the following.
 
-* The stability bench at ss_cold fell back to transient operating points in three
-  of the five samples, so their phase margins were refused. The two other samples
-  met every margin. The sign-off runs ss_cold without mismatch, where it converged
-  (``doc/notes/power-down-operating-points.md``).
-* The step bench at ff_hot, sample 1, moved the dump by 13.08 uA on its 0 to 127
-  step, 3 % over full scale. The measurement refuses a step more than 0.381 uA off
-  12.7 uA, so that sample's step figures were not read. The gain spread at ff_hot
-  is recorded in the model records (18 of 2000 draws over 3 %).
+* The power-up overshoot with pd high (pd_powerup_peak) reached 1.22 uA in
+  sample 1 at ss_cold, against 1.27 uA and 0.93 uA without mismatch. The other
+  four samples gave 0.51 to 0.99 uA.
+* The phase margin of the reference loops with 1 pF on iref fell to 64.1 deg
+  (ff_hot, sample 3), and that of the dump loop to 79.1 deg (ss_cold, sample 1).
+* The dump's full-scale fill took up to 1.26 us at ff_hot (limit 2 us).
+
+Before that commit the stability bench at ss_cold fell back to transient
+operating points in two or three of the five samples, and one such point put
+out at 21 uA for code 127, so those margins were refused. At ff_hot, sample 1
+moved the dump by 13.08 uA on its 0 to 127 step, 3 % over full scale, and the
+step measurement refused it; it now compares the step with the level that code
+127 held earlier in the same record (doc/notes/power-down-operating-points.md).
 
 The table below was written by ``scripts/crossings.py`` from that run
 (``build/crossings/results.csv``). Each line is one run of one bench, with the
@@ -284,21 +299,31 @@ and degrees for margins. The input bench has no row and records its figures.
      - 125.6
    * - ss_cold, 5 mismatch samples
      - step
-     - settle_us_mc 0.006329 us (0.002158 to 0.006329); wake_out_us_mc 0.4882 us (0.2369 to 0.4882); wake_dump_us_mc 0.2095 us (0.1886 to 0.2095); out_0_127_us_mc 0.5361 us (0.1171 to 0.5361); out_127_0_us_mc 0.05093 us (0.04947 to 0.05093); out_0_64_us_mc 0.1245 us (0.1097 to 0.1245); dump_0_127_us_mc 0.04004 us (0.039 to 0.04004); dump_127_0_us_mc 0.189 us (0.1226 to 0.189)
+     - settle_us_mc 0.006288 us (0.002059 to 0.006288); wake_out_us_mc 0.4513 us (0.2369 to 0.4513); wake_dump_us_mc 0.2132 us (0.2057 to 0.2132); out_0_127_us_mc 0.6295 us (0.1175 to 0.6295); out_127_0_us_mc 0.05091 us (0.04984 to 0.05091); out_0_64_us_mc 0.1262 us (0.1099 to 0.1262); dump_0_127_us_mc 0.04 us (0.03922 to 0.04); dump_127_0_us_mc 0.1312 us (0.1205 to 0.1313)
      - met
-     - 1009.6
+     - 1272.1
    * - ss_cold, 5 mismatch samples
      - stability
-     - pm_out_deg_mc 3 of; pm_dump_deg_mc 3 of; pm_ref_deg_mc 3 of; pm_ref_1p_deg_mc 3 of
-     - no result
-     - 727.5
+     - pm_out_deg_mc 84.23 deg (84.23 to 85.89); pm_dump_deg_mc 79.06 deg (79.06 to 88.41); pm_ref_deg_mc 78.87 deg (78.88 to 79.95); pm_ref_1p_deg_mc 70.17 deg (70.17 to 72.25)
+     - met
+     - 167.3
+   * - ss_cold, 5 mismatch samples
+     - powerdown
+     - enter_us_mc 0.6332 us (0.6187 to 0.6332); wake_us_mc 12.3 us (11.94 to 12.3); wake_peak_ua_mc 0.4702 uA (0.4607 to 0.4702); powerup_us_mc 9.856 us (9.536 to 9.856); powerup_peak_ua_mc 1.222 uA (0.5108 to 1.222)
+     - met
+     - 1183.4
    * - ff_hot, 5 mismatch samples
      - step
-     - settle_us_mc 1 of; wake_out_us_mc 1 of; wake_dump_us_mc 1 of; out_0_127_us_mc 1 of; out_127_0_us_mc 1 of; out_0_64_us_mc 1 of; dump_0_127_us_mc 1 of; dump_127_0_us_mc 1 of
-     - no result
-     - 1122.1
+     - settle_us_mc 0.006283 us (0.001145 to 0.006283); wake_out_us_mc 0.2879 us (0.2678 to 0.2879); wake_dump_us_mc 0.2418 us (0.2362 to 0.2418); out_0_127_us_mc 1.231 us (1.081 to 1.231); out_127_0_us_mc 0.05868 us (0.05764 to 0.05868); out_0_64_us_mc 0.1819 us (0.1168 to 0.182); dump_0_127_us_mc 0.04705 us (0.04621 to 0.04705); dump_127_0_us_mc 1.259 us (1.157 to 1.259)
+     - met
+     - 1282.5
    * - ff_hot, 5 mismatch samples
      - stability
-     - pm_out_deg_mc 83.43 deg (83.44 to 85.42); pm_dump_deg_mc 82.72 deg (82.72 to 88.63); pm_ref_deg_mc 77.82 deg (77.82 to 78.71); pm_ref_1p_deg_mc 65.72 deg (65.72 to 68.9)
+     - pm_out_deg_mc 83.93 deg (83.93 to 84.75); pm_dump_deg_mc 83.17 deg (83.17 to 87.47); pm_ref_deg_mc 77.18 deg (77.18 to 78.23); pm_ref_1p_deg_mc 64.14 deg (64.14 to 67.55)
      - met
-     - 136.8
+     - 185.8
+   * - ff_hot, 5 mismatch samples
+     - powerdown
+     - enter_us_mc 0.728 us (0.7181 to 0.728); wake_us_mc 16.95 us (16.63 to 16.95); wake_peak_ua_mc 0.7488 uA (0.7278 to 0.7488); powerup_us_mc 14.64 us (14.3 to 14.64); powerup_peak_ua_mc 0.7458 uA (0.7257 to 0.7458)
+     - met
+     - 1197.5

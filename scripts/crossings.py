@@ -81,7 +81,7 @@ def sampled_rows(benches, samples):
     lines = []
     for bench in benches:
         for figure in SAMPLED_FIGURES[bench]:
-            unit = figure.rsplit("_", 1)[1]
+            unit = {"ua": "uA"}.get(figure.rsplit("_", 1)[1], figure.rsplit("_", 1)[1])
             bound = SAMPLED_BOUNDS.get(figure, "max = 2")
             lines += ["", "[[spec]]", f'name    = "{figure}_mc"', f'figure  = "{bench}.{figure}"',
                       bound, f'unit    = "{unit}"', f"samples = {samples}"]

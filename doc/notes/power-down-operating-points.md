@@ -45,3 +45,18 @@ capacitor's far side discharge in a few nanoseconds missed the slow rise of
 xref at ff_hot, and the reference stop then overshot by 17 uA (upset bench).
 Options alone (iteration limits, gmin and source steps, rshunt, the Sparse
 solver) changed nothing.
+
+**Under mismatch.** With those guesses the stability bench at ss_cold still fell
+back to transient operating points in two or three of five mismatch samples
+(crossing runs of 0215008, and signoff sim of the design of a4a957b). The same
+code converged in one analysis and fell back in the next, and the fallback
+landed at a wrong state: out at 21 uA for code 127 and A1's held node at 0.28 V.
+A longer transient (200 us with a 10 us supply ramp, ngspice's optran) landed
+at the same wrong state. Newton converged at once from the nominal circuit's
+levels, and from almost any richer guess, so the guess was too sparse rather
+than the point unstable. Before each case the bench now solves the nominal
+circuit at the case's code (the kit's mismatch switch off) and gives its levels
+of the segment lines, summing nodes, bias lines and vpre as the first guess of
+the sample. All five samples at ss_cold and ff_hot then converged (crossing run
+of a0dc3f5, doc/crossings.rst), and the sign-off corners gave the same margins
+within 0.01 deg.
