@@ -45,24 +45,10 @@ xdut iref out dump sel_t6 sel_t5 sel_t4 sel_t3 sel_t2 sel_t1 sel_t0 sel_b3 sel_b
 +        v(gcd)={code <= 125 ? 1.034 - 0.67 * (vdd - 1.8) : 0.827 - 0.90 * (vdd - 1.8)}
 
 * Before each case the nominal circuit (the kit's mismatch switch off) is solved
-* at the case's code, and these core nets take its levels as their first guess.
-* From the guesses above alone, two or three of five mismatch samples at
-* ss_cold fell back to transient operating points, whose levels were wrong (out
-* at 21 uA for code 127). Until the first case they start from their levels at
-* the three corners, taken along the supply. vmm reads the switch back.
-.param guess_x = {0.41 - 0.36 * (vdd - 1.8)}
-.param guess_dt1 = guess_x guess_dt2 = guess_x guess_dt3 = guess_x guess_dt4 = guess_x
-+      guess_dt5 = guess_x guess_dt6 = guess_x guess_dt7 = guess_x guess_db3 = guess_x
-+      guess_db2 = guess_x guess_db1 = guess_x guess_db0 = guess_x guess_xout = guess_x
-+      guess_xdump = {0.43 - 0.32 * (vdd - 1.8)} guess_vbp = {0.75 + 1.55 * (vdd - 1.8)}
-+      guess_vbpc = {0.56 + 1.36 * (vdd - 1.8)} guess_vbn = {0.816 - 0.26 * (vdd - 1.8)}
-+      guess_vpre = 0
-.nodeset v(xdut.dt1)={guess_dt1} v(xdut.dt2)={guess_dt2} v(xdut.dt3)={guess_dt3}
-+        v(xdut.dt4)={guess_dt4} v(xdut.dt5)={guess_dt5} v(xdut.dt6)={guess_dt6}
-+        v(xdut.dt7)={guess_dt7} v(xdut.db3)={guess_db3} v(xdut.db2)={guess_db2}
-+        v(xdut.db1)={guess_db1} v(xdut.db0)={guess_db0} v(xdut.xout)={guess_xout}
-+        v(xdut.xdump)={guess_xdump} v(xdut.vbp)={guess_vbp} v(xdut.vbpc)={guess_vbpc}
-+        v(xdut.vbn)={guess_vbn} v(xdut.vpre)={guess_vpre}
+* at the case's code, and the core nets of control_guess.spice take its levels
+* as their first guess. From the supply-tracking guesses alone, two or three of
+* five mismatch samples at ss_cold fell back to transient operating points,
+* whose levels were wrong (out at 21 uA for code 127). vmm reads the switch back.
 vmm    mismatch 0     {MC_MM_SWITCH}
 rmm    mismatch 0     1meg
 

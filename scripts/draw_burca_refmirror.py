@@ -104,16 +104,18 @@ for k in range(4):
 MIRROR  = ["XPDUM0", "XP1a", "XP3a", "XP3b", "XP1b", "XPDUM1"]
 CASCODE = ["XPDUM2", "XP2a", "XP4a", "XP4b", "XP2b", "XPDUM3"]
 
-# Rows, bottom to top, each left to right: A1 with the replica stack at its
-# input, the follower and Mcc; the start-up devices and the PMOS mirror; the
-# power-down and wake switches, the ramp and the detector. Three rows fit under
-# the hold capacitor, which sets the height in any case.
+# Rows, bottom to top, each left to right. Every row starts with its devices
+# gated by pd, next to the pd pin and the links: the hold switches, the follower
+# gate switch, A1 with the replica stack at its input, Mci and Mcc; the start-up
+# and power-down switches, then the PMOS mirror; the wake and replica switches,
+# the ramp and the detector. Three rows fit under the hold capacitor, which sets
+# the height in any case.
 ROWS = [
-    ["XRD2", "XRD1", "XMIN", "XMCN", "XAON", "XHN", "XGOFF", "XTXN", "XTCN",
-     "XMSB", "XMCI", "XMCC", "XMP", "XAOP", "XHP", "XTXP", "XTCP"],
-    ["XSUGN", "XSUGO", "XSU", "XPDY", "XSUGP", *MIRROR, *CASCODE],
-    ["XDIS", "XI1N", "XI2N", "XSGN", "XSGO", "XSH", "XDET", "XDEN", "XXN",
-     "XRTN", "XRGN", "XRPD", "XRGP", "XRTP", "XPRE", "XSGP", "XI1P", "XI2P", "XDL", "XDPU", "XXP"],
+    ["XAOP", "XHP", "XGOFF", "XAON", "XHN", "XRD2", "XRD1", "XMIN", "XMCN", "XTXN",
+     "XTCN", "XMSB", "XMCI", "XMCC", "XMP", "XTXP", "XTCP"],
+    ["XSUGP", "XSUGO", "XPDY", "XSUGN", "XSU", *MIRROR, *CASCODE],
+    ["XSGP", "XSGO", "XRTN", "XSGN", "XDIS", "XI1N", "XI2N", "XSH", "XDET", "XDEN",
+     "XXN", "XRGN", "XRPD", "XRGP", "XRTP", "XPRE", "XI1P", "XI2P", "XDL", "XDPU", "XXP"],
 ]
 
 # Capacitors: name, top plate, side
@@ -122,6 +124,21 @@ CAPACITORS = {"XCA": ("hold", 60.0), "XCR": ("ramp", 20.0)}
 # Pins on the right edge (the array's gate edge); every other port is on the left
 RIGHT_PINS = ["xref", "y", "icopy", "ga", "gc"]
 LEFT_PINS  = ["vbp", "vbpc", "vbn", "pd", "pdb", "pre", "preb", "ramp", "xhigh", "replica"]
+
+# Bus order in a row, bottom to top, with avdd above all. None is an avss
+# shield, drawn where the row has nets on both sides of it. pd sits lowest, so
+# that its risers cross no other bus, then the nets that swing at a wake, then
+# the loop nodes, with pin and the PMOS biases next to avdd.
+SWING = ["sugate", "sgate", "ramp", "a1on", "a1off", "det", "dets", "xhigh", "pre",
+         "preb", "pdb"]
+QUIET = ["xref", "y", "rmid", "a1mid", "a1in", "aout", "vbn", "icopy", "gc", "ga",
+         "replica", "hold", "p3", "p1", "vbpc", "pin", "vbp"]
+STACK = ["pd", None] + SWING + [None] + QUIET
+
+# Links in the left margin, left to right. xref, y and pin run straight up
+# between the rows instead, so that no bus of theirs reaches the margin.
+LINKS = ["pd", "avdd", "pdb", "a1on", "a1off", "avss", "replica", "vbp", "hold"]
+LOCAL = ["xref", "y", "pin"]
 
 # ------------------------------------------------------------------------------
 # Dimensions, in um
@@ -283,7 +300,8 @@ def draw(output):
         row_nets[r] |= {"avss", "avdd"}
     shared = {net for net in set().union(*row_nets)
               if sum(net in nets for nets in row_nets) > 1} - {"avss", "avdd"}
-    links = sorted(shared) + ["avss", "avdd"]
+    assert shared <= set(LINKS) | set(LOCAL), shared - set(LINKS)
+    links = [net for net in LINKS if net in shared or net in ("avss", "avdd")]
     link_x = {net: MARGIN + LINK_PITCH * k for k, net in enumerate(links)}
     stack_x = MARGIN + LINK_PITCH * len(links) + 0.4
     device_x0 = stack_x + 1.2
@@ -291,7 +309,7 @@ def draw(output):
     # Devices and their risers
     landings = [defaultdict(list) for _ in rows]        # net -> riser x
     risers = [[] for _ in rows]                         # (x, y, net)
-    base, tops, rails, buses = 0.0, [], [], []
+    base, tops, rails, buses, shields = 0.0, [], [], [], []
     for r, row in enumerate(rows):
         height = 0.0
         for name, x, kind in row:
@@ -325,14 +343,21 @@ def draw(output):
             drawing.box(NWELL, x0 - 0.265, base - 0.265, x1 + 0.265,
                         base + max(height for _, _, height in run) + 0.265)
 
-        # Buses, one per net, avdd on top
+        # Buses, one per net, with the shields between groups and avdd on top
+        present = {net for _, _, net in risers[r]}
+        assert present <= set(STACK) | {"avss", "avdd"}, present - set(STACK)
         nets = []
-        for _, _, net in sorted(risers[r], key=lambda item: item[0]):
-            if net not in nets and net != "avss":
+        for net in STACK:
+            if net is None:
+                if nets and nets[-1] is not None:
+                    nets.append(None)
+            elif net in present:
                 nets.append(net)
-        nets.remove("avdd")
+        while nets and nets[-1] is None:
+            nets.pop()
         first = base + height + ROW_GAP
-        bus_y = {net: first + BUS_PITCH * k for k, net in enumerate(nets)}
+        bus_y = {net: first + BUS_PITCH * k for k, net in enumerate(nets) if net}
+        shields.append([first + BUS_PITCH * k for k, net in enumerate(nets) if net is None])
         bus_y["avdd"] = first + BUS_PITCH * len(nets) - BUS_PITCH / 2 + SUPPLY_WIDTH / 2 + 0.2
         buses.append(bus_y)
         rails.append((base + RAIL[0], base + RAIL[1]))
@@ -369,7 +394,27 @@ def draw(output):
         ramp_stack += 0.1
     right = max(max(tops) + 1.0, ramp_stack + 0.25)
 
+    # Local links, straight up between neighbouring rows where both are clear
+    local = defaultdict(list)
+    for net in LOCAL:
+        rows_of = [r for r, bus_y in enumerate(buses) if net in bus_y]
+        assert rows_of == list(range(rows_of[0], rows_of[-1] + 1)), net
+        for low, high in zip(rows_of, rows_of[1:]):
+            occupied = [x for r in (low, high) for x, _, _ in risers[r]]
+            occupied += [x for _, x in local.get(net, [])]
+            _, start = min((abs(a - b), a) for a in landings[low][net] for b in landings[high][net])
+            for step in range(400):
+                x = snap(start + 0.1 * (step // 2 + 1) * (1 if step % 2 else -1))
+                if all(abs(x - other) >= 0.6 for other in occupied):
+                    break
+            else:
+                raise RuntimeError(f"no clear place for the {net} link above row {low}")
+            local[net].append(((low, high), x))
+            landings[low][net].append(x)
+            landings[high][net].append(x)
+
     # Bus metal, from its links or left pin to its last riser or right pin
+    spans = [{} for _ in buses]
     for r, bus_y in enumerate(buses):
         for net, y in bus_y.items():
             xs = landings[r][net]
@@ -383,6 +428,7 @@ def draw(output):
                 x1 = right
             if net == CAPACITORS["XCA"][0]:
                 x0 = min(x0, stack_x - 0.2)
+            spans[r][net] = (x0, x1)
             width = SUPPLY_WIDTH if net == "avdd" else BUS_WIDTH
             drawing.box(MET1, x0, y - width / 2, x1, y + width / 2)
 
@@ -394,10 +440,27 @@ def draw(output):
     for low, high in rails:
         drawing.box(MET1, 0.0, low, right, high)
 
+    # Shields, tied to the avss link, as far as the buses on both sides reach
+    for r, levels in enumerate(shields):
+        for y in levels:
+            below = [spans[r][net][1] for net, level in buses[r].items() if level < y]
+            above = [spans[r][net][1] for net, level in buses[r].items()
+                     if level > y and net != "avdd"]
+            end = min(max(below), max(above))
+            drawing.box(MET1, link_x["avss"] - 0.2, y - BUS_WIDTH / 2, end, y + BUS_WIDTH / 2)
+            drawing.via1(link_x["avss"], y)
+
+    # Local links
+    for net, steps in local.items():
+        for (low, high), x in steps:
+            for r in (low, high):
+                drawing.via1(x, buses[r][net])
+            drawing.riser(x, buses[low][net], buses[high][net])
+
     # Links between the rows, in the left margin
     for net, x in link_x.items():
         if net == "avss":
-            ends = [sum(rail) / 2 for rail in rails]
+            ends = [sum(rail) / 2 for rail in rails] + [y for levels in shields for y in levels]
         else:
             ends = [bus_y[net] for bus_y in buses if net in bus_y]
         for y in ends:

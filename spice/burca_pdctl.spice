@@ -79,8 +79,8 @@ XHW2  hw     settled avss  avss sky130_fd_pr__nfet_01v8 W=0.5  L=16  ad=0.145 as
 XCH   entry  avss    sky130_fd_pr__cap_mim_m3_1 W=4 L=4                                                      $ keeps entry while the ramp climbs
 XBP   pdb    entry  avdd   avdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.42 ps=2.42   $ twice XBN, balances the edges
 XBN   pdb    entry  avss   avss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum
-XB2P  pda    pdb    avdd   avdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.42 ps=2.42   $ drives the switch gates
-XB2N  pda    pdb    avss   avss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum
+XB2P  pda    pdb    avdd   avdd sky130_fd_pr__pfet_01v8 W=6.72 L=0.5 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ twice XB2N, balances the edges
+XB2N  pda    pdb    avss   avss sky130_fd_pr__nfet_01v8 W=3.36 L=0.5 ad=0.974 as=0.974 pd=7.30  ps=7.30  $ eight times minimum, for the switch gates and their routes
 
 * ------------------------------------------------------------------------------
 * Held levels primed
