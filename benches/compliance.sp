@@ -15,14 +15,27 @@ xdut iref out dump sel_t6 sel_t5 sel_t4 sel_t3 sel_t2 sel_t1 sel_t0 sel_b3 sel_b
 +     0 go go gd gd gr gr y y avdd 0 dvdd burca_core
 .include include/control_guess.spice
 
-* The boost's detector nodes and the clamps slow Newton down at ss_cold, where
-* the default iteration limits fell back to a transient operating point.
+* Loop nodes at code 127 along the supply: the out cascode's gate at full scale,
+* the empty dump's, and A1's held level
+.nodeset v(go)={1.034 - 0.67 * (vdd - 1.8)} v(gd)={0.827 - 0.90 * (vdd - 1.8)}
++        v(gr)={0.9 - 0.78 * (vdd - 1.8)}
+
+* Each point is its own operating point from the first guesses. A .dc sweep
+* stepped from the last point failed Newton at every step on the extracted blocks
+* and fell back to gmin stepping, over 20 minutes a corner. The boost's detector
+* nodes and the clamps also need the raised iteration limit at ss_cold.
 .control
 set num_threads=1
-option klu itl1=2000 itl2=1000
-save i(vout)
-dc vforce 0.7 1.3 0.01
-let iout = i(vout)
+option klu itl1=2000
+set levels = ( 0.7 0.75 0.8 0.85 0.9 0.95 1.0 1.05 1.1 1.15 1.2 1.25 1.3 )
+let iout = vector(13)
+let k = 0
+foreach level $levels
+  alter vforce dc = $level
+  op
+  let iout[k] = i(vout)
+  let k = k + 1
+end
 let shift_na = (vecmax(iout) - vecmin(iout)) * 1e9
 let full_scale_ua = mean(iout) * 1e6
 echo "fs_shift_na = $&shift_na"

@@ -309,6 +309,10 @@ def draw(output):
     # Devices and their risers
     landings = [defaultdict(list) for _ in rows]        # net -> riser x
     risers = [[] for _ in rows]                         # (x, y, net)
+    # Ports that no device uses still get a bus and a pin, in the bottom row
+    used = {net for device in DEVICES.values() for net in device[4:7]}
+    idle = set(LEFT_PINS + RIGHT_PINS) - used
+
     base, tops, rails, buses, shields = 0.0, [], [], [], []
     for r, row in enumerate(rows):
         height = 0.0
@@ -344,7 +348,7 @@ def draw(output):
                         base + max(height for _, _, height in run) + 0.265)
 
         # Buses, one per net, with the shields between groups and avdd on top
-        present = {net for _, _, net in risers[r]}
+        present = {net for _, _, net in risers[r]} | (idle if r == 0 else set())
         assert present <= set(STACK) | {"avss", "avdd"}, present - set(STACK)
         nets = []
         for net in STACK:
