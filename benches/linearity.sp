@@ -11,14 +11,17 @@ BURCA linearity: 128 settled static codes of the core
 * mismatch draws of the deck, as in the model's block decks.
 xdut iref out dump sel_t6 sel_t5 sel_t4 sel_t3 sel_t2 sel_t1 sel_t0 sel_b3 sel_b2 sel_b1 sel_b0
 +     0 go go gd gd gr gr y y avdd avss dvdd burca_core
-.include include/control_guess.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and reference
 * ------------------------------------------------------------------------------
-vsup   sup    0      {vdd}
+* The supplies ramp in 10 us and the core starts up before code 1. On the
+* extracted blocks an operating point at full supply fell back to a transient
+* one in one or two of five mismatch samples at ss_cold, whichever first guesses
+* were given.
+vsup   sup    0      pwl(0 0 10u {vdd})
 rsup   sup    avdd   1
-vdsup  dsup   0      {dvdd}
+vdsup  dsup   0      pwl(0 0 10u {dvdd})
 rdsup  dsup   dvdd   1
 vgnd   avss   0      0
 .include include/ref_source.spice
@@ -69,7 +72,7 @@ rb0 sb0 sel_b0 1k
 set num_threads=1
 option klu method=gear itl1=2000
 save i(vout) v(y) v(iref) v(xdut.icopy) v(xdut.xout) v(xdut.xdump)
-tran 10n 256u 0 0.1u
+tran 10n 296u 0 0.1u
 
 * Code means, one vector a node
 let codes = 128
@@ -81,8 +84,8 @@ let xout_code = vector(codes)
 let xdump_code = vector(codes)
 let k = 0
 while k < codes
-  let read_from = (2 * k + 1.65) * 1e-6
-  let read_to = (2 * k + 1.95) * 1e-6
+  let read_from = (40 + 2 * k + 1.65) * 1e-6
+  let read_to = (40 + 2 * k + 1.95) * 1e-6
   meas tran mean_out avg i(vout) from=$&read_from to=$&read_to
   meas tran mean_y avg v(y) from=$&read_from to=$&read_to
   meas tran mean_iref avg v(iref) from=$&read_from to=$&read_to

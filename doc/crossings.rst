@@ -72,6 +72,23 @@ moved the dump by 13.08 uA on its 0 to 127 step, 3 % over full scale, and the
 step measurement refused it; it now compares the step with the level that code
 127 held earlier in the same record (doc/notes/power-down-operating-points.md).
 
+On the extracted blocks (every analog block drawn, commit b869125, the same
+command with ``--benches stability``) the stability bench at ff_hot gave every
+sample: pm_out 80.1, pm_dump 81.4, pm_ref 76.2 and pm_ref_1p 64.3 deg at worst.
+At ss_cold three of five samples fell back to transient operating points again,
+and their margins were refused; samples 2 and 5 gave pm_out 82.2 and 82.6,
+pm_dump 83.2 and 84.8, pm_ref 74.6 and 79.6, and pm_ref_1p 64.1 and 71.5 deg.
+That run is not in the table below, and the fallbacks are an open item.
+
+The crossing corners above were not rerun on the extracted blocks. Against the
+sign-off figures of the schematic blocks, the rows whose figure moved by more
+than a tenth of its margin on the extraction (signoff run of edb0f3c against
+the datasheet of a4a957b) are ripple and ripple_1meg, the full-scale and
+half-scale fills (step_out_0_127, step_out_0_64, step_dump_127_0), pm_ref_1p,
+transfer_codes, and the power-down, pulse and reference-stop rows. The crossing
+runs of the step, ripple, stability, transfer and power-down benches are
+therefore out of date, and are listed as open.
+
 The table below was written by ``scripts/crossings.py`` from that run
 (``build/crossings/results.csv``). Each line is one run of one bench, with the
 worst figure of each of its rows. Mismatch rows end in ``_mc``, give the worst

@@ -376,8 +376,8 @@ wake records plotted at three corners, and decks held outside the project
 (H1 to H12). Its findings and the repairs are listed in the following table.
 Figures named by a bench come from ``signoff sim`` of that bench in
 ``signoff/burca.toml`` (extracted array, the other blocks schematics), before and
-after the repair. H4 is taken up with the drawing of the remaining blocks, and
-H6 to H9 concern the filtered gate line, which is not built yet.
+after the repair. H6 to H9 concern the filtered gate line, which is not built
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -414,8 +414,12 @@ H6 to H9 concern the filtered gate line, which is not built yet.
      - The stability bench fell back to transient operating points in 3 of 5
        mismatch samples at ss_cold.
      - phase margin under mismatch unknown
-     - Carried to the drawing of the remaining blocks.
-     - crossings record, pending
+     - Each case first solves the nominal circuit at its code and gives its
+       core levels to the sample as Newton's first guess. All five samples at
+       ss_cold and ff_hot then gave figures on the schematic blocks (worst at
+       ss_cold: pm_out 84.2, pm_dump 79.1, pm_ref 78.9 deg). On the extracted
+       blocks three of five at ss_cold still fall back (section 7).
+     - crossings record
    * - H5
      - The power-down current was read at code 127 only.
      - a code path not measured
@@ -463,7 +467,82 @@ H6 to H9 concern the filtered gate line, which is not built yet.
        and 0.91 uA over final.
      - rows reference_stop and reference_stop_peak
 
-7. Notes on the cases
+7. Review of the drawn blocks
+-----------------------------
+
+Every analog block is now drawn and every bench simulates its extraction. The
+findings below came from the sign-off runs of the drawn blocks (``signoff run
+signoff/burca.toml`` of b432ba2 and edb0f3c) and from decks cut from their run
+folders, in which the extracted capacitors of one block were removed net by net.
+Each figure names its corner. D5 to D7 are open and listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The faults that patched the schematics of burca_rgc and burca_refmirror
+       no longer reached the simulated extraction, so none was caught.
+     - a gate with no effect
+     - Each is a patch of the block's drawing script, rebuilt before its row
+       reruns.
+     - faults of ``signoff/burca.toml``
+   * - D2
+     - Operating points on the extraction: the compliance sweep fell back at
+       ff_hot (223 nA) and took over 20 minutes at tt, noise at ss_cold fell
+       back, and one linearity sample at ss_cold ran past 30 minutes.
+     - rows without figures
+     - First guesses of the segment lines, summing nodes, bias lines and vpre,
+       the loop nodes by code in compliance and linearity, and compliance as
+       13 operating points (0.0041 to 0.0164 nA, 40 s for three corners).
+     - rows compliance, noise, dnl, inl
+   * - D3
+     - Power-up with pd high overshot by 3.44 uA at ss_cold: about 50 fF of
+       routing on the pd net in burca_refmirror slowed its fall from a minimum
+       inverter and coupled into xref and y.
+     - over pd_powerup_peak
+     - The pda inverter is eight times wider and the mirror's routes keep pd
+       short and apart from the loop nodes. The pulse and reference-stop peaks
+       (2.28 and 2.65 uA at ss_cold) were mended by the same change.
+     - rows pd_powerup_peak, pd_glitch_peak, reference_stop_peak
+   * - D4
+     - A full-scale step of a mismatch sample 3 % over full scale fell outside
+       the step measurement's window.
+     - a figure refused
+     - Each full-scale step is compared with the level its code held earlier
+       in the record, within a tenth of the nominal step.
+     - step rows, crossings record
+   * - D5
+     - Supply ripple at 100 kHz rose to 47.6 nA at ss_cold (12.7 on the
+       schematic blocks), from burca_refmirror's wiring around the mirror gate,
+       xref and y.
+     - over the specification's 25 nA
+     - Routes kept apart (24.0 nA by AC, kept). Two larger layouts reached
+       21.0 and 16.3 nA at 1.8 times the area and were not kept.
+     - row ripple, open
+   * - D6
+     - The wake at code 127 overshot by 1.42 uA at tt (0.69 on the schematic
+       blocks), and the wake from the end-of-frame levels took 20.35 us at
+       ss_cold with 1.67 uA at tt, from burca_rgc's extracted wiring spread
+       over its nets.
+     - over pd_wake_peak and pd_wake_frame
+     - Three attempts (``doc/notes/wake-on-extraction.md``), best 1.33 uA.
+     - rows pd_wake_peak, pd_wake_frame, pd_wake_frame_peak, open
+   * - D7
+     - On the extraction the stability bench at ss_cold still falls back in
+       three of five mismatch samples; the two that converge give pm_ref down
+       to 74.6 and pm_ref_1p to 64.1 deg.
+     - margin under mismatch partly unknown
+     - None yet.
+     - crossings record, open
+
+8. Notes on the cases
 ---------------------
 
 S1 could not be reproduced on the schematic. Without the added device, both the

@@ -107,8 +107,38 @@ kit cells are simulated the same way, as Magic's extraction of the kit's own
 layout with capacitance only, so that their junctions and wiring load the
 top-level benches. Those benches use ngspice's Sparse solver, because KLU stalls
 on the extracted cells (`doc/notes/kit-cell-junctions.md`), and take 21 to 44 %
-more CPU time than with the kit's SPICE cells. The other blocks are still
-schematics with estimated wire loads.
+more CPU time than with the kit's SPICE cells.
+
+### Other drawn blocks
+
+Every other analog block is drawn too, each by its own script during `make build`
+into `build/gds/`. The steering and power-down control scripts place Magic's
+sky130 device cells (generated in batch) and wire them with gdstk, and the
+regulated cascode, bias and reference mirror scripts draw their devices with
+gdstk as the array does. burca_amp is drawn inside burca_rgc and burca_refmirror
+and has no layout of its own. One burca_rgc layout serves the out and the dump
+cascode, and holds nothing that belongs to one side, so the macro can mirror it.
+Each block has its own configuration of kind analog, `signoff/<block>.toml`,
+with the three corners, zero DRC errors in Magic and KLayout, an LVS match,
+Magic extraction with capacitance only, and one row on the block alone, listed
+below.
+
+| Block | Script | Placement and matching | Row on the block alone |
+|---|---|---|---|
+| burca_steer | `draw_burca_steer.py` | 11 switch pairs in one row on the array's drain edge, each pair side by side; drivers below a p-tap guard, dvdd and avdd PMOS in their own wells | switch_match: each out switch's drop over its dump switch's, 0.99 to 1.01 |
+| burca_rgc | `draw_burca_rgc.py` | amplifier input, detector copy and clamp replica side by side; 2.6 pF capacitor beside the rows | x_offset: regulated x at 12.7 uA less a kit copy of the input's VGS, -10 to 12 mV |
+| burca_vbias | `draw_burca_vbias.py` | five unit copies side by side; load diode beside its copy | vbn_copy_ratio: a copy of the vbn diode over Iu, 3.6 to 4.4 |
+| burca_refmirror | `draw_burca_refmirror.py` | PMOS 1:1 mirror and its cascodes as ABBA quads with dummies; Mci beside Mcc; pd-gated devices grouped by the pd pin; 7.2 pF hold capacitor over the rows | pmos_mirror_ratio, 0.999 to 1.001 |
+| burca_pdctl | `draw_burca_pdctl.py` | dvdd input inverter in its own well; entry capacitor at the end away from the switching lines | sequence: time pda and pre spend off their levels over an entry, a wake and a second entry, 30 to 150 ns |
+
+`signoff/burca.toml` gives every drawn block its layout key, so every bench
+simulates Magic's extraction of every block. The estimated wire loads inside the
+blocks (the cascode gates) are gone; the routes between blocks stay estimated in
+burca_core until the macro is drawn. The planted layout fault of burca_rgc draws
+the detector copy's gate on ga instead of x, and LVS catches it. The faults of
+`signoff/burca.toml` that change a drawn block are patches of its drawing script.
+
+![Drawn analog blocks](doc/figures/burca_blocks_layout.png)
 
 ## 3. Reference input
 

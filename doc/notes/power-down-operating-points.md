@@ -60,3 +60,24 @@ of the segment lines, summing nodes, bias lines and vpre as the first guess of
 the sample. All five samples at ss_cold and ff_hot then converged (crossing run
 of a0dc3f5, doc/crossings.rst), and the sign-off corners gave the same margins
 within 0.01 deg.
+
+**On the extracted blocks.** With every block extracted, the compliance bench's
+.dc sweep failed Newton at every 10 mV step and fell back to gmin stepping, which
+took over 20 minutes at tt, and at ff_hot its first point fell back to a
+transient operating point (fs_shift 223 nA). The noise bench at ss_cold and one
+linearity sample at ss_cold fell back too, the latter running past signoff's
+30 minutes. control_guess.spice now also gives the segment lines, the summing
+nodes, the bias lines and vpre a first guess along the supply, and the
+compliance bench takes 13 operating points from 0.7 to 1.3 V, each from the
+first guesses with the loop nodes at their code-127 levels. The three corners
+then took 40 s in all and gave 0.0041, 0.0040 and 0.0164 nA, against 0.0040,
+0.0040 and 0.0178 nA from the sweep on the schematic blocks (signoff sim of the
+compliance bench).
+
+**Linearity from a supply ramp.** With the power-down driver widened and the
+mirror's routes changed, the linearity bench at ss_cold fell back to a transient
+operating point in one mismatch sample of five (signoff run of edb0f3c), and with
+the loop nodes guessed as well in two others, so no set of first guesses held for
+every sample. The linearity bench, and the model's sweep that is made from it,
+now ramp both supplies in 10 us and hold code 0 until 42 us, so that the core
+starts up as it does at power-on and no operating point at full supply is needed.

@@ -81,3 +81,24 @@ lies over the PMOS mirror, because a Magic extraction without the capacitors gav
 3.9 fF instead of 12.5 fF. A met2 avdd cover over the pin bus took only 0.5 fF of it,
 so the mirror and Mcc must be moved out from under the capacitor, or the
 capacitor moved, to reach the ripple of the schematic.
+
+## 5. Further attempts on the ripple
+
+Two more layouts were drawn from the same script and measured with the same
+whole-DAC deck (AC at 100 kHz, ss_cold, code 127). Neither is kept, because each
+almost doubles the block's area, which the macro's outline of 0.04 mm2 cannot
+spare, and neither reaches the schematic's figure.
+
+| Attempt | Change | Ripple (nA) | Power-up (uA) | Area (um2) |
+|---|---|---|---|---|
+| 1 (kept) | routes apart, pd devices grouped, avss shields | 24.02 | 0.898 | 5688 |
+| 2 | both capacitors moved above the rows, n-well arm under the mirror's buses | 20.96 | 0.871 | 10144 |
+| 3 | attempt 2 with avss shields between the loop nodes and the avdd-side buses, ties only on avdd-sourced pfets, Mci, Mcc and XMSB in the mirror row | 16.31 | 0.767 | 10376 |
+
+With every extracted capacitor of the block removed the same deck gives 11.8 nA.
+What remains in attempt 3 is spread over xref's couplings to the switching nets
+inside the device cells (0.9 nA) and the loop nodes' couplings to avdd (0.9 nA).
+In the sign-off's ripple bench the kept layout gives 47.6 nA at ss_cold against
+the specification's 25 nA (21.1 and 21.5 nA at ff_hot and tt), which also holds
+the start-up's settling tail of the extracted core, because its window opens
+5 us after the ripple starts. The row is listed as open.
