@@ -574,25 +574,26 @@ def window(text):
     return values
 
 
-def interval(text):
+def finite_list(text, form):
+    """Comma-separated finite numbers, as many as FORM names."""
     try:
         values = tuple(float(token) for token in text.split(","))
     except ValueError:
-        raise argparse.ArgumentTypeError(f"not START,END: {text}")
-    if len(values) != 2 or not all(np.isfinite(value) for value in values):
-        raise argparse.ArgumentTypeError(f"not START,END: {text}")
+        raise argparse.ArgumentTypeError(f"not {form}: {text}")
+    if len(values) != form.count(",") + 1 or not all(np.isfinite(value) for value in values):
+        raise argparse.ArgumentTypeError(f"not {form}: {text}")
+    return values
+
+
+def interval(text):
+    values = finite_list(text, "START,END")
     if not values[0] < values[1]:
         raise argparse.ArgumentTypeError(f"START must come before END: {text}")
     return values
 
 
 def upset(text):
-    try:
-        values = tuple(float(token) for token in text.split(","))
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"not START,END,UNTIL: {text}")
-    if len(values) != 3 or not all(np.isfinite(value) for value in values):
-        raise argparse.ArgumentTypeError(f"not START,END,UNTIL: {text}")
+    values = finite_list(text, "START,END,UNTIL")
     if not values[0] <= values[1] < values[2]:
         raise argparse.ArgumentTypeError(f"START, END and UNTIL must rise in that order: {text}")
     return values

@@ -4,8 +4,6 @@
 # ==============================================================================
 """Writes build/gds/burca_pdctl.gds. Usage: python3 scripts/draw_burca_pdctl.py [OUTPUT]"""
 
-import os
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -15,22 +13,10 @@ import gdstk
 # ------------------------------------------------------------------------------
 # Layers (sky130A GDS numbers)
 # ------------------------------------------------------------------------------
-NWELL = (64, 20)
-DIFF  = (65, 20)
-TAP   = (65, 44)
-LICON = (66, 44)
-LI    = (67, 20)
-MCON  = (67, 44)
-MET1  = (68, 20)
-VIA1  = (68, 44)
-MET2  = (69, 20)
-VIA2  = (69, 44)
-MET3  = (70, 20)
-VIA3  = (70, 44)
-MET4  = (71, 20)
-CAPM  = (89, 44)
-NSDM  = (93, 44)
-PSDM  = (94, 20)
+from sky130_layers import (
+    NWELL, DIFF, TAP, LICON, LI, MCON, MET1, VIA1,
+    MET2, VIA2, MET3, VIA3, MET4, CAPM, NSDM, PSDM)
+from magic_devices import layer_boxes, run_magic
 MET1_LABEL, MET1_PIN = (68, 5), (68, 16)
 MET2_LABEL, MET2_PIN = (69, 5), (69, 16)
 
@@ -153,19 +139,14 @@ def generate_devices(folder, kinds):
                   f"guard 0 topc {top} botc {bottom}",
                   "load [instance list celldef device]",
                   f"gds write {folder}/device_{index}.gds"]
-    script = Path(folder) / "devices.tcl"
-    script.write_text("\n".join(lines + ["quit -noprompt", ""]))
-    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
-                   cwd=folder, check=True, capture_output=True)
+    run_magic(folder, lines)
 
     devices = {}
     for index, kind in enumerate(kinds):
         polarity, w, l, nf = kind
         cell = gdstk.read_gds(f"{folder}/device_{index}.gds").top_level()[0]
         cell.name = f"burca_pdctl_{polarity}{int(w * 1000)}_{int(l * 100)}_{nf}"
-        boxes = lambda layer: [p.bounding_box() for p in cell.polygons
-                               if (p.layer, p.datatype) == layer]
+        boxes = lambda layer: layer_boxes(cell, layer)
         diff = boxes(DIFF)[0]
         (_, d0), (_, d1) = diff
         metal = boxes(MET1)

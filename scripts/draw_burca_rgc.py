@@ -23,25 +23,10 @@ import gdstk
 # ------------------------------------------------------------------------------
 # Layers (sky130A GDS numbers, libs.tech/klayout/tech/sky130A.map)
 # ------------------------------------------------------------------------------
-NWELL = (64, 20)
-DIFF  = (65, 20)
-TAP   = (65, 44)
-POLY  = (66, 20)
-LICON = (66, 44)
-LI    = (67, 20)
-MCON  = (67, 44)
-MET1  = (68, 20)
-VIA1  = (68, 44)
-MET2  = (69, 20)
-VIA2  = (69, 44)
-MET3  = (70, 20)
-VIA3  = (70, 44)
-MET4  = (71, 20)
-CAPM  = (89, 44)
-NSDM  = (93, 44)
-PSDM  = (94, 20)
-NPC   = (95, 20)
-LVTN  = (125, 44)
+from sky130_layers import (
+    NWELL, DIFF, TAP, POLY, LICON, LI, MCON, MET1,
+    VIA1, MET2, VIA2, MET3, VIA3, MET4, CAPM, NSDM,
+    PSDM, NPC, LVTN)
 LABEL = {"met1": ((68, 5), (68, 16)), "met2": ((69, 5), (69, 16)),
          "met4": ((71, 5), (71, 16))}
 

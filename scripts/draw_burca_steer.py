@@ -4,8 +4,6 @@
 # ==============================================================================
 """Writes build/gds/burca_steer.gds. Usage: python3 scripts/draw_burca_steer.py [OUTPUT]"""
 
-import os
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -15,17 +13,10 @@ import gdstk
 # ------------------------------------------------------------------------------
 # Layers (sky130A GDS numbers)
 # ------------------------------------------------------------------------------
-NWELL = (64, 20)
-DIFF  = (65, 20)
-TAP   = (65, 44)
-LICON = (66, 44)
-LI    = (67, 20)
-MCON  = (67, 44)
-MET1  = (68, 20)
-VIA1  = (68, 44)
-MET2  = (69, 20)
-NSDM  = (93, 44)
-PSDM  = (94, 20)
+from sky130_layers import (
+    NWELL, DIFF, TAP, LICON, LI, MCON, MET1, VIA1,
+    MET2, NSDM, PSDM)
+from magic_devices import layer_boxes, run_magic
 MET1_LABEL, MET1_PIN = (68, 5), (68, 16)
 MET2_LABEL, MET2_PIN = (69, 5), (69, 16)
 
@@ -105,18 +96,13 @@ def generate_devices(folder):
                   f"guard 0 topc {top} botc {bottom}",
                   "load [instance list celldef device]",
                   f"gds write {folder}/{kind}.gds"]
-    script = Path(folder) / "devices.tcl"
-    script.write_text("\n".join(lines + ["quit -noprompt", ""]))
-    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
-                   cwd=folder, check=True, capture_output=True)
+    run_magic(folder, lines)
 
     devices = {}
     for kind in KINDS:
         cell = gdstk.read_gds(f"{folder}/{kind}.gds").top_level()[0]
         cell.name = f"burca_steer_{kind}"
-        boxes = lambda layer: [p.bounding_box() for p in cell.polygons
-                               if (p.layer, p.datatype) == layer]
+        boxes = lambda layer: layer_boxes(cell, layer)
         diff = boxes(DIFF)[0]
         metal = boxes(MET1)
         strips = sorted((b for b in metal if abs(b[0][0] + b[1][0]) > 0.01), key=lambda b: b[0][0])

@@ -11,6 +11,12 @@ xdut iref out dump sel_t6 sel_t5 sel_t4 sel_t3 sel_t2 sel_t1 sel_t0 sel_b3 sel_b
 +     0 go go gd gd gr gr y y avdd 0 dvdd burca_core
 .include include/control_guess.spice
 
+* Loop nodes at code 127 along the supply, as in the compliance bench: without
+* them two of three mismatch samples at ss_cold fell back to transient operating
+* points on the extracted blocks
+.nodeset v(go)={1.034 - 0.67 * (vdd - 1.8)} v(gd)={0.827 - 0.90 * (vdd - 1.8)}
++        v(gr)={0.9 - 0.78 * (vdd - 1.8)}
+
 .include include/core_conditions.spice
 .param code = 127
 .include include/static_code.spice

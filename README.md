@@ -36,7 +36,7 @@ sky130_fd_sc_hd.
 | burca_steer | spice/burca_steer.spice | One steering pair per segment, and its driver: a level shift from dvdd to avdd and two interlocked gates |
 | burca_pdctl | spice/burca_pdctl.spice | Level shift of pd from dvdd to avdd, the entry state that a wake waits for, and the preset of the held levels until the first wake |
 | burca_rgc | spice/burca_rgc.spice | Regulated cascode: lvt cascode, burca_amp, compensation, low clamp of the amplifier output, slew boost, preset switch |
-| burca_core | spice/burca_core.spice | All analog blocks, with estimated wire loads for the routes outside the drawn array |
+| burca_core | spice/burca_core.spice | All analog blocks, with estimated wire loads for the routes between the drawn blocks |
 | burca_logic | rtl/burca_logic.sv | Thermometer decoder of code[6:4] and 11 flops with asynchronous reset to code 0 |
 | burca_top | spice/burca_top.spice | Core and logic, the IP |
 
@@ -128,8 +128,21 @@ below.
 | burca_steer | `draw_burca_steer.py` | 11 switch pairs in one row on the array's drain edge, each pair side by side; drivers below a p-tap guard, dvdd and avdd PMOS in their own wells | switch_match: each out switch's drop over its dump switch's, 0.99 to 1.01 |
 | burca_rgc | `draw_burca_rgc.py` | amplifier input, detector copy and clamp replica side by side; 2.6 pF capacitor beside the rows | x_offset: regulated x at 12.7 uA less a kit copy of the input's VGS, -10 to 12 mV |
 | burca_vbias | `draw_burca_vbias.py` | five unit copies side by side; load diode beside its copy | vbn_copy_ratio: a copy of the vbn diode over Iu, 3.6 to 4.4 |
-| burca_refmirror | `draw_burca_refmirror.py` | PMOS 1:1 mirror and its cascodes as ABBA quads with dummies; Mci beside Mcc; pd-gated devices grouped by the pd pin; 7.2 pF hold capacitor over the rows | pmos_mirror_ratio, 0.999 to 1.001 |
+| burca_refmirror | `draw_burca_refmirror.py` | PMOS 1:1 mirror and its cascodes as ABBA quads with dummies; Mci beside Mcc; pd-gated devices grouped by the pd pin, routes of the loop nodes apart from the swinging nets; 7.2 pF hold capacitor over the rows | pmos_mirror_ratio, 0.999 to 1.001 |
 | burca_pdctl | `draw_burca_pdctl.py` | dvdd input inverter in its own well; entry capacitor at the end away from the switching lines | sequence: time pda and pre spend off their levels over an entry, a wake and a second entry, 30 to 150 ns |
+
+The outlines, and the wiring that Magic extracts, are those of the block
+sign-offs in the clean-clone run of 05c4d29, listed below. The blocks add up to
+35,447 um2 with both cascodes, before the macro's routes and rings.
+
+| Block | Outline (um) | Area (um2) | Wiring (fF) | Row figure at tt, ss_cold, ff_hot |
+|---|---|---|---|---|
+| burca_units | 127.31 x 100.03 | 12734 | 1201 | 11.19, 11.00, 11.33 |
+| burca_steer | 145.00 x 24.64 | 3573 | 584 | 1.000, 1.000, 1.000 |
+| burca_rgc (two) | 110.31 x 38.13 | 4205 each | 262 | 3.92, 6.84, 1.71 mV |
+| burca_vbias | 100.48 x 16.52 | 1660 | 177 | 4.00, 3.95, 4.04 |
+| burca_refmirror | 93.15 x 61.07 | 5688 | 1058 | 1.00003, 0.99998, 1.00002 |
+| burca_pdctl | 117.51 x 28.78 | 3382 | 376 | 59.1, 94.7, 43.1 ns |
 
 `signoff/burca.toml` gives every drawn block its layout key, so every bench
 simulates Magic's extraction of every block. The estimated wire loads inside the
@@ -212,24 +225,33 @@ from 1 us after pd rises until pd falls. The framewake bench starts asleep at th
 held levels that the frame record left after 40 ms with the source off, sleeps
 1 ms more and wakes at code 127. A wake is the time from pd falling until out
 stays within 50 nA of its final value. Every bench runs through the logic into
-the standard load, in the clean-clone CI run of section 5 (extracted array).
+the standard load, in the clean-clone CI run of section 5 (every block extracted).
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| avdd and dump pins, powered down (nA) | 100 | 1.84 | 1.61 | 24.43 |
-| the same, dvdd at 1.62 V (nA) | 100 | 1.84 | 1.61 | 24.43 |
-| avdd, dump and dvdd pins, powered down (nA) | 100 at tt | 2.34 | 1.96 | 27.43 |
-| out and dump pins, powered down, worst (nA) | 1 | 0.02 | 0.06 | 0.88 |
-| entry from code 127 to under 50 nA (us) | 2 | 0.63 | 0.62 | 0.72 |
-| wake at code 1 (us) | 20 | 4.87 | 4.40 | 4.50 |
-| wake at code 64, source off asleep (us) | 20 | 14.55 | 12.04 | 16.61 |
-| wake at code 127 (us) | 20 | 12.60 | 10.02 | 14.29 |
-| overshoot of out during those wakes, worst (uA) | 1.27 | 0.69 | 0.47 | 0.74 |
-| wake at code 127 from the end-of-frame levels (us) | 20 | 16.61 | 13.95 | 18.08 |
-| overshoot of that wake (uA) | 1.27 | 0.95 | 0.67 | 0.74 |
-| wake after supplies ramped with pd high (us) | 20 | 12.52 | 9.62 | 14.33 |
-| overshoot of that wake (uA) | 1.27 | 0.62 | 0.93 | 0.74 |
-| out after a reset while powered down (nA) | 50 | 11.9 | 11.7 | 12.3 |
+| avdd and dump pins, powered down (nA) | 100 | 5.06 | 4.67 | 30.50 |
+| the same, dvdd at 1.62 V (nA) | 100 | 5.06 | 4.67 | 30.50 |
+| avdd, dump and dvdd pins, powered down (nA) | 100 at tt | 5.57 | 5.02 | 33.51 |
+| out and dump pins, powered down, worst (nA) | 1 | 0.01 | 0.02 | 0.89 |
+| entry from code 127 to under 50 nA (us) | 2 | 0.65 | 0.65 | 0.72 |
+| wake at code 1 (us) | 20 | 5.26 | 5.19 | 4.63 |
+| wake at code 64, source off asleep (us) | 20 | 15.28 | 12.49 | 17.76 |
+| wake at code 127 (us) | 20 | 12.98 | 16.01 | 15.43 |
+| overshoot of out during those wakes, worst (uA) | 1.27 | 1.42 (open) | 0.95 | 0.73 |
+| wake at code 127 from the end-of-frame levels (us) | 20 | 17.11 | 20.35 (open) | 19.31 |
+| overshoot of that wake (uA) | 1.27 | 1.67 (open) | 1.50 (open) | 0.73 |
+| wake after supplies ramped with pd high (us) | 20 | 13.10 | 16.13 | 15.51 |
+| overshoot of that wake (uA) | 1.27 | 0.65 | 0.90 | 0.73 |
+| out after a reset while powered down (nA) | 50 | 11.9 | 11.6 | 11.9 |
+
+With the blocks other than the array as schematics (clean-clone run of 1767477)
+the wakes overshot by at most 0.69, 0.95 and 0.93 uA, the wake from the
+end-of-frame levels took at most 18.1 us, and the powered-down currents were
+1.84, 1.61 and 24.43 nA. The wider pda driver and the extracted junctions raise
+the powered-down current, and the extracted wiring of burca_rgc the wake's
+overshoot (`doc/notes/wake-on-extraction.md`). The held levels of the frame
+record were taken on the schematic blocks and have not been recorded again on
+the extraction.
 
 The last wake to settle is out's, behind the reference loop: y reaches its level
 within about 6 us, the short opens over the next 3 us, and out then settles as xref
@@ -263,88 +285,92 @@ runs an entry and the ordinary wake, with out back within 50 nA in 7.1 to
 falls after pd and counts in the record's overshoot.
 
 A PPG front end that wakes the DAC for 100 us in every 10 ms at code 64, with its
-reference source off while powered down, draws 0.097 uA on average at tt from the
+reference source off while powered down, draws 0.100 uA on average at tt from the
 DAC's pins. That is the wake's charge of 322 pC over the 38 us after pd falls,
-10.08 uA for the rest of the 100 us, and 2.34 nA for the other 9.9 ms (powerdown
+10.08 uA for the rest of the 100 us, and 5.57 nA for the other 9.9 ms (powerdown
 and pdcurrent benches at tt in that run, the code-64 wake being the one with the
 source off asleep). The reference source's own 2 uA while awake adds 0.020 uA. At
-ff_hot the same frame gives 0.124 uA, and at ss_cold 0.095 uA. The wake after a
+ff_hot the same frame gives 0.130 uA, and at ss_cold 0.098 uA. The wake after a
 whole frame of 40 ms asleep is the framewake bench's, 3.8 to 4.0 us longer than
 the code-127 wake after 200 us with the source on, and its charge was not
 measured.
 
 ## 5. Results
 
-Every figure below comes from a clean-clone `.ci/run` of commit 1767477 with an
-empty HOME (which runs `make check`), and the clean-clone run of 122b861 gave the
-same values file, at the corners tt (1.8 V, 27 C), ss_cold
+Every figure below comes from a clean-clone `.ci/run` of commit 05c4d29 with an
+empty HOME (which runs `make check`), at the corners tt (1.8 V, 27 C), ss_cold
 (ss, 1.62 V, -20 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low).
-Every bench simulates the extracted unit array and the logic's kit cells as their
-extracted kit layout, and the other analog blocks as schematics with estimated
-wire loads. Linearity takes five fixed-seed mismatch samples at each corner, and
-the model's rows three samples at tt. The worst corner is given for each row.
-signoff returned SIGNOFF OPEN for `signoff/burca.toml`, with noise_margin the one
-failed row, which `signoff/pending` lists, and every planted fault caught. It
-returned SIGNOFF PASS for `signoff/burca_units.toml`. `doc/datasheet.md`,
-generated from this run and the model records, gives every row at every corner.
+Every bench simulates Magic's extraction of every drawn analog block and of the
+logic's kit cells, with the routes between blocks still estimated. Linearity
+takes five fixed-seed mismatch samples at each corner, and the model's rows three
+samples at tt. The worst corner is given for each row, and the last column gives
+the worst figure of the same row with the blocks other than the array as
+schematics (clean-clone run of 1767477, whose values the runs of a4a957b
+repeated). signoff returned SIGNOFF OPEN for `signoff/burca.toml`: noise_margin,
+ripple, pd_wake_peak, pd_wake_frame and pd_wake_frame_peak failed, and
+refmirror_replica_held, whose row pd_wake_frame fails without it, could catch
+nothing. `signoff/pending` lists all six with their attempts, and every other
+planted fault was caught. The six configurations of the drawn blocks returned
+SIGNOFF PASS. `doc/datasheet.md`, generated from this run and the model records,
+gives every row at every corner.
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| dnl | 0.5 LSB | 0.157 LSB | ss_cold, sample 4 |
-| inl | 1 LSB | 0.240 LSB | ss_cold, sample 4 |
-| inl_stretch (stretch) | 0.5 LSB | 0.240 LSB | ss_cold, sample 4 |
-| compliance | 10 nA | 0.018 nA | ff_hot |
-| ripple, 100 kHz | 25 nA | 12.7 nA | ss_cold |
-| ripple_1meg (stretch) | 25 nA | 22.3 nA | ss_cold |
-| settling, 63 to 64 | 2 us | 0.0047 us | ss_cold |
-| noise at 1 kHz | 15 pA/rtHz | 14.49 pA/rtHz | ss_cold |
-| idle | 50 uA | 17.0 uA | tt |
-| pm_out | 55 deg min | 83.9 deg | ff_hot |
-| pm_dump | 55 deg min | 85.8 deg | ff_hot |
-| pm_ref | 55 deg min | 77.9 deg | ff_hot |
-| startup | 3 % | 1.04 % | ff_hot |
-| function_typical | 3 % | 0.71 % | tt |
-| function | 3 % | 1.97 % | ff_hot |
-| model_agreement | 0.2 LSB | 0.0041 LSB | tt, sample 3 |
-| logic_bench, logic_reset | 0 | 0 and 0 | no corner (section 11) |
-| flow_route | 0 | 0 violations | no corner (section 10) |
-| flow_setup | 0 ns min | 4.833 ns | slow (section 10) |
-| flow_hold | 0 ns min | 0.135 ns | fast (section 10) |
-| transfer_codes | 0.5 LSB | 0.181 LSB | ss_cold |
-| startup_slow | 3 % | 1.04 % | ff_hot |
-| startup_forced | 3 % | 1.04 % | ff_hot |
-| wake_out | 2 us | 0.282 us | ff_hot |
-| wake_dump | 2 us | 0.228 us | ff_hot |
-| pm_ref_1p | 55 deg min | 67.0 deg | ff_hot |
-| step_out_0_127 | 2 us | 1.152 us | ff_hot |
-| step_out_127_0 | 2 us | 0.058 us | ff_hot |
-| step_out_0_64 | 2 us | 0.167 us | ff_hot |
-| step_dump_0_127 | 2 us | 0.046 us | ff_hot |
-| step_dump_127_0 | 2 us | 1.124 us | ff_hot |
-| input_resistance | 60 kohm | 45.0 kohm | ff_hot |
-| model_agreement_share | 0.1 | 0.039 | tt, sample 3 |
-| model_gain | 3 % | 0.76 % | tt, sample 3 |
-| supply_current | 25 uA | 17.4 uA | ff_hot |
-| supply_current_low_dvdd | 25 uA | 17.3 uA | ff_hot, dvdd 1.62 V |
-| noise_margin (open) | 12 pA/rtHz | 14.49 pA/rtHz | ss_cold |
-| pd_current_avdd | 100 nA | 24.4 nA | ff_hot, code 127 |
-| pd_current_avdd_low_dvdd | 100 nA | 24.4 nA | ff_hot, dvdd 1.62 V |
-| pd_current | 100 nA | 2.34 nA | tt |
-| pd_output | 1 nA | 0.88 nA | ff_hot |
-| pd_enter | 2 us | 0.72 us | ff_hot |
-| pd_wake | 20 us | 16.61 us | ff_hot, code 64, source off asleep |
-| pd_wake_stretch (stretch) | 5 us | 16.61 us, missed | ff_hot |
-| pd_wake_peak | 1.27 uA | 0.74 uA | ff_hot |
-| pd_powerup | 20 us | 14.33 us | ff_hot |
-| pd_powerup_peak | 1.27 uA | 0.93 uA | ss_cold |
-| pd_wake_frame | 20 us | 18.08 us | ff_hot |
-| pd_wake_frame_peak | 1.27 uA | 0.95 uA | tt |
-| pd_glitch | 20 us | 14.30 us | ff_hot, 3 us pulse |
-| pd_glitch_peak | 1.27 uA | 0.77 uA | ff_hot |
-| reference_stop | 20 us | 12.78 us | ff_hot |
-| reference_stop_peak | 1.27 uA | 0.91 uA | ss_cold |
-| pd_reset | 50 nA | 12.3 nA | ff_hot |
-| dac_to_reference | 10.9 to 11.45 | 11.00 to 11.33 | ss_cold to ff_hot, burca_units.toml |
+| Row | Limit | Worst figure | Where | Schematic blocks |
+|---|---|---|---|---|
+| dnl | 0.5 LSB | 0.1579 LSB | ss_cold, sample 4 | 0.157 LSB |
+| inl | 1 LSB | 0.2448 LSB | ss_cold, sample 4 | 0.240 LSB |
+| inl_stretch (stretch) | 0.5 LSB | 0.2448 LSB | ss_cold, sample 4 | 0.240 LSB |
+| compliance | 10 nA | 0.01643 nA | ff_hot | 0.018 nA |
+| ripple, 100 kHz (open) | 25 nA | 47.6 nA | ss_cold | 12.7 nA |
+| ripple_1meg (stretch) | 25 nA | 58.92 nA | ss_cold | 22.3 nA |
+| settling, 63 to 64 | 2 us | 0.007023 us | ss_cold | 0.0047 us |
+| noise at 1 kHz | 15 pA/rtHz | 14.51 pA/rtHz | ss_cold | 14.49 pA/rtHz |
+| idle | 50 uA | 17 uA | tt | 17.0 uA |
+| pm_out | 55 deg min | 81.19 deg | ff_hot | 83.9 deg |
+| pm_dump | 55 deg min | 83.51 deg | ff_hot | 85.8 deg |
+| pm_ref | 55 deg min | 76.53 deg | ff_hot | 77.9 deg |
+| startup | 3 % | 1.037 % | ff_hot | 1.04 % |
+| function_typical | 3 % | 0.7138 % | tt | 0.71 % |
+| function | 3 % | 1.971 % | ff_hot | 1.97 % |
+| model_agreement | 0.2 LSB | 0.008683 LSB | tt, sample 2 | 0.0041 LSB |
+| logic_bench, logic_reset | 0 | 0 and 0 | no corner (section 11) | 0 and 0 |
+| flow_route | 0 | 0 | no corner (section 10) | 0 violations |
+| flow_setup | 0 ns min | 4.833 ns | slow (section 10) | 4.833 ns |
+| flow_hold | 0 ns min | 0.1353 ns | fast (section 10) | 0.135 ns |
+| transfer_codes | 0.5 LSB | 0.1288 LSB | ss_cold | 0.181 LSB |
+| startup_slow | 3 % | 1.037 % | ff_hot | 1.04 % |
+| startup_forced | 3 % | 1.037 % | ff_hot | 1.04 % |
+| wake_out | 2 us | 0.3627 us | ff_hot | 0.282 us |
+| wake_dump | 2 us | 0.2682 us | ff_hot | 0.228 us |
+| pm_ref_1p | 55 deg min | 67.03 deg | ff_hot | 67.0 deg |
+| step_out_0_127 | 2 us | 1.491 us | ff_hot | 1.152 us |
+| step_out_127_0 | 2 us | 0.06877 us | ff_hot | 0.058 us |
+| step_out_0_64 | 2 us | 0.3892 us | tt | 0.167 us |
+| step_dump_0_127 | 2 us | 0.05539 us | ff_hot | 0.046 us |
+| step_dump_127_0 | 2 us | 1.481 us | ff_hot | 1.124 us |
+| input_resistance | 60 kohm | 44.89 kohm | ff_hot | 45.0 kohm |
+| model_agreement_share | 0.1 | 0.08206 | tt, sample 2 | 0.039 |
+| model_gain | 3 % | 0.7869 % | tt, sample 2 | 0.76 % |
+| supply_current | 25 uA | 17.4 uA | ff_hot | 17.4 uA |
+| supply_current_low_dvdd | 25 uA | 17.28 uA | ff_hot, dvdd 1.62 V | 17.3 uA |
+| noise_margin (open) | 12 pA/rtHz | 14.51 pA/rtHz | ss_cold | 14.49 pA/rtHz |
+| pd_current_avdd | 100 nA | 30.5 nA | ff_hot | 24.4 nA |
+| pd_current_avdd_low_dvdd | 100 nA | 30.5 nA | ff_hot, dvdd 1.62 V | 24.4 nA |
+| pd_current | 100 nA | 5.568 nA | tt | 2.34 nA |
+| pd_output | 1 nA | 0.8884 nA | ff_hot | 0.88 nA |
+| pd_enter | 2 us | 0.7233 us | ff_hot | 0.72 us |
+| pd_wake | 20 us | 17.76 us | ff_hot | 16.61 us |
+| pd_wake_stretch (stretch) | 5 us | 17.76 us | ff_hot | 16.61 us, missed |
+| pd_wake_peak (open) | 1.27 uA | 1.418 uA | tt | 0.74 uA |
+| pd_powerup | 20 us | 16.13 us | ss_cold | 14.33 us |
+| pd_powerup_peak | 1.27 uA | 0.9025 uA | ss_cold | 0.93 uA |
+| pd_wake_frame (open) | 20 us | 20.35 us | ss_cold | 18.08 us |
+| pd_wake_frame_peak (open) | 1.27 uA | 1.67 uA | tt | 0.95 uA |
+| pd_glitch | 20 us | 15.4 us | ff_hot | 14.30 us |
+| pd_glitch_peak | 1.27 uA | 0.7494 uA | ff_hot | 0.77 uA |
+| reference_stop | 20 us | 15.33 us | ss_cold | 12.78 us |
+| reference_stop_peak | 1.27 uA | 0.7771 uA | ss_cold | 0.91 uA |
+| pd_reset | 50 nA | 11.91 nA | ff_hot | 12.3 nA |
+| dac_to_reference | 10.9 to 11.45 | 11.00 to 11.33 | ss_cold to ff_hot, burca_units.toml | 11.00 to 11.33 |
 
 The rows from transfer_codes down are the project's own. The wake rows step each
 summing node by one unit, one clock after the full-scale step that emptied it,
@@ -357,34 +383,33 @@ rows read the DAC's own avdd, dvdd and dump pins at codes 0 and 127 with the clo
 running, and the worst is code 0, where the dump carries full scale. At code 127
 the pins draw 4.1 to 4.5 uA. The noise_margin row stays open after three recorded
 attempts (`doc/notes/noise-margin.md`). The keep-alive current at code 0 is about
-12 nA once settled (powerdown bench, reset wake). The planted faults are the
-compensation capacitor of burca_rgc at a tenth of its area (caught by pm_out at
-48.4 deg), the PMOS mirror's output device at half width (caught by
-function_typical at 4.29 %), the slew boost's bias copy on vbp instead of vbn,
-which keeps a branch running in power-down (caught by pd_current_avdd at 8.2 uA),
-the replica left on A1's held capacitor through every sleep (caught by
-pd_wake_frame at 20.8 to 21.3 us), the LSB cell drawn on db1 (caught by LVS in
-burca_units.toml) and `>=` for `>` in the thermometer decode (caught by
-logic_bench).
+12 nA once settled (powerdown bench, reset wake). The planted faults of the drawn
+blocks are patches of their drawing scripts: the compensation capacitor of
+burca_rgc drawn at a tenth of its area (caught by pm_out at 47.0 deg), one finger
+of the PMOS mirror's output device drawn shorted (caught by function_typical at
+6.04 %), the slew boost's bias copy drawn on vbp instead of vbn, which keeps a
+branch running in power-down (caught by pd_current_avdd at 8.0 uA), and the
+replica's NMOS switch to A1's held capacitor drawn on pd instead of pre, which
+leaves the replica on it through every sleep. That last one can catch nothing
+while pd_wake_frame misses without it, and is open. The LSB cell drawn on db1
+is caught by LVS in burca_units.toml, the detector copy's gate drawn on ga by LVS
+in burca_rgc.toml, and `>=` for `>` in the thermometer decode by logic_bench.
 
 ![End-point DNL and INL, transistors and model](doc/figures/datasheet_linearity.png)
 
 ![Output current of the transfer sequence](doc/figures/datasheet_transfer.png)
 
-The clean-clone `.ci/run` of 135f0b6, with the same values file, took 15.0 minutes
-on 8 cores and 99 minutes of CPU time (user 98.0 and system 1.5), `make check` 898
-s of it, on an otherwise idle machine. The same design took 131 and 141 minutes of
-CPU in the clean-clone runs of 122b861 and 1767477 (20.8 and 22.5 minutes), on the
-same machine while it ran slower: the earlier design's powerdown bench took 98 s
-at the start of that session and 158 s later. Side by side on this machine the
-design before the wake sequencer ran 16 to 18 % faster a bench (powerdown at tt
-158 s against 187 s, a linearity sample 61 s against 71 s), and the upset,
-framewake and longer pdcurrent benches and the new fault add about 20 minutes. The
-earlier clean-clone run of fda9054 took 13.4 minutes and 86.6 minutes of CPU. The
-idle, start-up, forced start-up, transfer and ripple benches now hold their time
-step to 0.1 us (20 ns for ripple). That moved no row's worst figure by more than
-0.5 % between the clean-clone runs of b8d1c2c and 1767477, and took a quarter off
-the idle bench's CPU and two fifths off the ripple bench's (signoff sim). The
+The clean-clone `.ci/run` of 05c4d29 took 19.5 minutes on 8 cores and 118.2
+minutes of CPU time (user 116.6 and system 1.6), `make check` 1164 s of it, on
+an otherwise idle machine, against 15.0 minutes and 99 minutes for the schematic
+blocks (clean-clone run of 135f0b6). On the extracted blocks a bench at tt took
+17 to 28 % more CPU (signoff sim: powerdown 219 s against 187 s, a linearity
+sample 91 s against 71 s), the six block configurations were added, and the
+compliance bench's change from a 61-point sweep to 13 operating points (seconds
+instead of minutes a corner) took some of it back. The budget of 120 minutes of
+CPU holds with under 2 % to spare, so a slower machine can miss it. The idle, start-up,
+forced start-up, transfer and ripple benches hold their time step to 0.1 us
+(20 ns for ripple). The
 linearity bench reads each code from a settled staircase
 (`doc/notes/linearity-convergence.md`).
 
@@ -452,19 +477,23 @@ bench ran 7.5 minutes a corner in gmin stepping with it.
 
 The crossing corners (ff at 85 C and 1.62 V, the MIM corner against slow and fast
 transistors, the passives against tt, and each supply against the other at tt,
-ff_hot and ss_cold) and five fixed-seed mismatch samples of the step and
-stability benches at ss_cold and ff_hot were run once outside CI by
-`scripts/crossings.py`, on commit 0215008. The supply-current and power-down
-benches ran at the crossings of the supplies and at ff, 85 C and 1.62 V, and the
-power-down bench at every crossing of the passives. Every row was met in every
-crossing run, except noise_margin and the stretch row pd_wake_stretch. The
-stability bench fell back to transient operating points in three of the five
-mismatch samples at ss_cold, and one ff_hot sample's full-scale step on the dump
-was 3 % large for the step measurement, so those samples gave no figure. Both are
-listed in `signoff/pending`. `doc/crossings.rst` has the conditions, figures and
-CPU time of each run. Those runs predate the wake sequencer of section 4 and were
-not repeated for it. The new upset, framewake and pulse benches ran at the three
-corners only.
+ff_hot and ss_cold) were run once outside CI by `scripts/crossings.py`, on commit
+0215008, with the blocks other than the array as schematics. Every row was met in
+every crossing run, except noise_margin and the stretch row pd_wake_stretch.
+Those runs predate the wake sequencer and the drawn blocks, and the step, ripple,
+stability, transfer and power-down rows have since moved by more than a tenth of
+their margins, so their crossings are out of date and listed as open.
+
+Five fixed-seed mismatch samples of the step, stability and power-down benches
+at ss_cold and ff_hot ran on commit a0dc3f5 (schematic blocks). Every sample gave
+its figures and met every row. The worst at ss_cold were pm_out 84.2, pm_dump
+79.1, pm_ref 78.9 and pm_ref_1p 70.2 deg, and the power-up overshoot reached
+1.22 uA in one sample (limit 1.27). The stability bench's samples start from the
+nominal circuit's levels at the same code; before that two or three samples at
+ss_cold fell back to transient operating points. On the extracted blocks
+(b869125) every ff_hot sample gave figures (pm_ref_1p 64.3 deg at worst), but
+three of five at ss_cold fell back again, which is listed as open.
+`doc/crossings.rst` has the conditions, figures and CPU time of each run.
 
 ## 8. Use
 
