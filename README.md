@@ -311,8 +311,10 @@ ripple, pd_wake_peak, pd_wake_frame and pd_wake_frame_peak failed, and
 refmirror_replica_held, whose row pd_wake_frame fails without it, could catch
 nothing. `signoff/pending` lists all six with their attempts, and every other
 planted fault was caught. The six configurations of the drawn blocks returned
-SIGNOFF PASS. `doc/datasheet.md`, generated from this run and the model records,
-gives every row at every corner.
+SIGNOFF PASS. The clean-clone run of 3e9ea4c (the drawing scripts' shared layer
+table, the model core deck's first guesses) gave the same values file and
+verdicts, and `doc/datasheet.md`, generated from it and the model records, gives
+every row at every corner.
 
 | Row | Limit | Worst figure | Where | Schematic blocks |
 |---|---|---|---|---|
@@ -407,7 +409,9 @@ blocks (clean-clone run of 135f0b6). On the extracted blocks a bench at tt took
 sample 91 s against 71 s), the six block configurations were added, and the
 compliance bench's change from a 61-point sweep to 13 operating points (seconds
 instead of minutes a corner) took some of it back. The budget of 120 minutes of
-CPU holds with under 2 % to spare, so a slower machine can miss it. The idle, start-up,
+CPU holds with under 2 % to spare, so a slower machine can miss it. The run of
+3e9ea4c shared the machine with `make records` and took 23.4 minutes and 134
+minutes of CPU, which is no budget figure. The idle, start-up,
 forced start-up, transfer and ripple benches hold their time step to 0.1 us
 (20 ns for ripple). The
 linearity bench reads each code from a settled staircase
@@ -448,20 +452,19 @@ name (`_transistors` for the sweep, none for the model).
 `make records` runs the model bench at three fixed seeds a corner and then draws
 2000 mismatch samples a corner from its parameters (`burca/records.py`). The
 results are in `doc/records/model.md`. In the run for this design (commit
-1767477, the model bench at the three corners run side by side), the core deck
-of sample 3 at ss_cold fell back to a transient operating point, so that sample
-gave no figures. The records were written by `python3 -m burca.records` from the
-eight samples that ran (three at tt and ff_hot, samples 1 and 2 at ss_cold), and
-the datasheet reads the same eight. The model met the sweep within 0.0067 LSB at
-every corner and seed. No draw missed the specification's DNL or INL limit, and
-the worst draws reached 0.492 LSB DNL and 0.483 LSB INL (both ss_cold). The gain
-error has a sigma of about 0.68 % about +0.62 % at tt, -0.62 % at ss_cold and
-+1.66 % at ff_hot, and 47 of the 2000 ff_hot draws and one at ss_cold exceed
-3 %. The PMOS mirror's sigma, from the three typical samples, rose from 1.8 % to
-4.1 %: ngspice draws mismatch in the order of the instances, and the devices
-added to burca_refmirror moved the mirror's draws, so these are three other draws
-of the same devices. The one-point gain trim that later work would add takes the
-gain error out.
+3e9ea4c, every drawn block extracted, the
+corners run one after the other), the noise deck of sample 3 at ss_cold fell back
+to a transient operating point, so that sample gave no figures. The records were
+written by `python3 -m burca.records` from the eight samples that ran (three at
+tt and ff_hot, samples 1 and 2 at ss_cold), and the datasheet reads the same
+eight. The model met the sweep within 0.0096 LSB at every corner and seed. No
+draw missed the specification's DNL or INL limit, and the worst draws reached
+0.491 LSB DNL and 0.482 LSB INL (both ss_cold). The gain error has a sigma of
+about 0.38 % about +0.44 % at tt, -0.42 % at ss_cold and +1.51 % at ff_hot, and no
+draw exceeds 3 %. The PMOS mirror's sigma, from the three typical samples, is
+0.38 %: each mirror device is now two drawn fingers with draws of their own, and
+three samples make it a rough figure. The one-point gain trim that later work
+would add takes the gain error out.
 
 The planted circuit fault `tests/faults/refmirror_half_output.patch` enters the
 PMOS mirror's output device at half width. The mirror ratio falls to 0.65 and the
