@@ -20,18 +20,18 @@ xdut iref out dump sel_t6 sel_t5 sel_t4 sel_t3 sel_t2 sel_t1 sel_t0 sel_b3 sel_b
 .nodeset v(go)={1.034 - 0.67 * (vdd - 1.8)} v(gd)={0.827 - 0.90 * (vdd - 1.8)}
 +        v(gr)={0.9 - 0.78 * (vdd - 1.8)}
 
-* Each point is its own operating point from the first guesses. A .dc sweep
-* stepped from the last point failed Newton at every step on the extracted blocks
-* and fell back to gmin stepping, over 20 minutes a corner. The boost's detector
-* nodes and the clamps also need the raised iteration limit at ss_cold.
+* Each 10 mV point is its own operating point from the first guesses. A .dc
+* sweep stepped from the last point failed Newton at every step on the extracted
+* blocks and fell back to gmin stepping, over 20 minutes a corner. The boost's
+* detector nodes and the clamps also need the raised iteration limit at ss_cold.
 .control
 set num_threads=1
 option klu itl1=2000
-set levels = ( 0.7 0.75 0.8 0.85 0.9 0.95 1.0 1.05 1.1 1.15 1.2 1.25 1.3 )
-let iout = vector(13)
+let iout = vector(61)
 let k = 0
-foreach level $levels
-  alter vforce dc = $level
+while k < 61
+  let level = 0.7 + 0.01 * k
+  alter vforce dc = $&level
   op
   let iout[k] = i(vout)
   let k = k + 1

@@ -499,8 +499,9 @@ Each figure names its corner. D5 to D7 are open and listed in
        back, and one linearity sample at ss_cold ran past 30 minutes.
      - rows without figures
      - First guesses of the segment lines, summing nodes, bias lines and vpre,
-       the loop nodes by code in compliance and linearity, and compliance as
-       13 operating points (0.0041 to 0.0164 nA, 40 s for three corners).
+       the loop nodes by code in compliance, compliance as 61 separate
+       operating points (0.0041 to 0.0164 nA, about a minute for three
+       corners), and linearity from a supply ramp.
      - rows compliance, noise, dnl, inl
    * - D3
      - Power-up with pd high overshot by 3.44 uA at ss_cold: about 50 fF of

@@ -407,8 +407,8 @@ an otherwise idle machine, against 15.0 minutes and 99 minutes for the schematic
 blocks (clean-clone run of 135f0b6). On the extracted blocks a bench at tt took
 17 to 28 % more CPU (signoff sim: powerdown 219 s against 187 s, a linearity
 sample 91 s against 71 s), the six block configurations were added, and the
-compliance bench's change from a 61-point sweep to 13 operating points (seconds
-instead of minutes a corner) took some of it back. The budget of 120 minutes of
+compliance bench's change from a .dc sweep to 61 separate operating points
+(seconds instead of minutes a corner) took some of it back. The budget of 120 minutes of
 CPU holds with under 2 % to spare, so a slower machine can miss it. The run of
 3e9ea4c shared the machine with `make records` and took 23.4 minutes and 134
 minutes of CPU, which is no budget figure. The idle, start-up,

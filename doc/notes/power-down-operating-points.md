@@ -68,11 +68,13 @@ transient operating point (fs_shift 223 nA). The noise bench at ss_cold and one
 linearity sample at ss_cold fell back too, the latter running past signoff's
 30 minutes. control_guess.spice now also gives the segment lines, the summing
 nodes, the bias lines and vpre a first guess along the supply, and the
-compliance bench takes 13 operating points from 0.7 to 1.3 V, each from the
-first guesses with the loop nodes at their code-127 levels. The three corners
-then took 40 s in all and gave 0.0041, 0.0040 and 0.0164 nA, against 0.0040,
-0.0040 and 0.0178 nA from the sweep on the schematic blocks (signoff sim of the
-compliance bench).
+compliance bench takes an operating point every 10 mV from 0.7 to 1.3 V, each
+from the first guesses with the loop nodes at their code-127 levels. The three
+corners then took about a minute in all and gave 0.0041, 0.0040 and 0.0164 nA,
+against 0.0040, 0.0040 and 0.0178 nA from the sweep on the schematic blocks
+(signoff sim of the compliance bench). A first version with 13 points, every
+50 mV, gave the same figures, and was given the sweep's 10 mV again so that the
+row's resolution stays as it was.
 
 **Linearity from a supply ramp.** With the power-down driver widened and the
 mirror's routes changed, the linearity bench at ss_cold fell back to a transient
