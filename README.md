@@ -411,7 +411,10 @@ compliance bench's change from a .dc sweep to 61 separate operating points
 (seconds instead of minutes a corner) took some of it back. The budget of 120 minutes of
 CPU holds with under 2 % to spare, so a slower machine can miss it. The run of
 3e9ea4c shared the machine with `make records` and took 23.4 minutes and 134
-minutes of CPU, which is no budget figure. The idle, start-up,
+minutes of CPU, which is no budget figure. The clean-clone run of adcc8ac (the
+compliance bench back at 10 mV steps) gave the same values file and verdicts in
+17.7 minutes and 113.2 minutes of CPU (user 111.7 and system 1.6), `make check`
+1056 s of it, on an idle machine. The idle, start-up,
 forced start-up, transfer and ripple benches hold their time step to 0.1 us
 (20 ns for ripple). The
 linearity bench reads each code from a settled staircase
