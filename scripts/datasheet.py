@@ -51,6 +51,11 @@ UPSETS = (("pd pulse of 50 ns", "glitch_40us"), ("pd pulse of 300 ns", "glitch_6
           ("reference source stopped 2 us", "refstop_140us"))
 WAKE_WINDOW_US = 38.0     # from pd falling to the next power-down
 
+# What a row's figure holds that its label does not say, added to the label
+CONDITIONS = {
+    "transfer_codes": ", stepped upward in that order, each held 4 us (transfer bench)",
+}
+
 DRAWN = ("burca_units", "burca_steer", "burca_rgc", "burca_vbias", "burca_refmirror", "burca_pdctl")
 
 
@@ -98,6 +103,22 @@ def worst(values, row):
     """Worst value of a row at each corner: the largest for a max, the least for a min."""
     return {corner: (min(v) if "min" in row and "max" not in row else max(v))
             for corner, v in values.get(row["name"], {}).items()}
+
+
+def full_scale_settling(values):
+    """Worst settling time (us) to 50 nA, which is 0.5 LSB, of the full-scale steps
+    (step rows step_out_0_127 and step_dump_127_0), and the corners where it
+    exceeds 1 us."""
+    rows = ("step_out_0_127", "step_dump_127_0")
+    by_corner = {}
+    for name in rows:
+        found = worst(values, {"name": name, "max": 1})
+        missing = [corner for corner in CORNERS if corner not in found]
+        if missing:
+            fail(f"the run holds no {name} at {', '.join(missing)}")
+        for corner in CORNERS:
+            by_corner[corner] = max(by_corner.get(corner, found[corner]), found[corner])
+    return max(by_corner.values()), [corner for corner in CORNERS if by_corner[corner] > 1.0]
 
 
 def model_records(models):
@@ -404,6 +425,9 @@ def document(run, records_path, models_folder, output):
     ]))
     add("")
 
+    settle, slow = full_scale_settling(values)
+    if not slow:
+        fail("every full-scale step settles within 1 us: the update rate's note no longer holds")
     add("## 3. Operating conditions")
     add("")
     add("The DAC is specified over the following conditions. The corners of every "
@@ -416,7 +440,9 @@ def document(run, records_path, models_folder, output):
         ["Reference current", "", "1", "", "uA"],
         ["Capacitance on iref", "", "0.5", "1", "pF"],
         ["Output voltage", "0.7", "0.9", "1.3", "V"],
-        ["Update rate (each code held at least 2 us in the benches)", "", "", "1", "MHz"],
+        [f"Update rate, any code step: a full-scale step settles to 0.5 LSB within "
+         f"{number(settle)} us, and at {' and '.join(slow)} not within 1 us (step rows, "
+         "section 4)", "", "", "0.5", "MHz"],
         ["Logic clock, as constrained in the flow", "", "", "100", "MHz"],
     ]))
     add("")
@@ -442,7 +468,7 @@ def document(run, records_path, models_folder, output):
                 (" and " if "max" in row and "min" in row else "") + \
                 (f"at least {row['min']:g}" if "min" in row else "")
         found = worst(values, row)
-        about = row.get("about", row["name"])
+        about = row.get("about", row["name"]) + CONDITIONS.get(row["name"], "")
         if row.get("stretch") and "stretch" not in about:
             about += " (stretch)"
         cells = [number(found.get(corner)) if corner in row.get("corners", CORNERS)
@@ -450,6 +476,10 @@ def document(run, records_path, models_folder, output):
         body.append([about, f"{limit} {row.get('unit', '')}".strip()] + cells
                     + [marks.get(row["name"], "not run")])
     add(table(["Parameter", "Limit", "tt", "ss_cold", "ff_hot", "Netlist"], body))
+    add("")
+    add("The supply-current rows (supply current at code 0, and the current into the "
+        "DAC's avdd, dvdd and dump pins at codes 0 and 127) are taken with the clock at "
+        "1 MHz (section 8).")
     add("")
     add("The model's rows are in section 5, and the rows of the logic bench and the flow, "
         "which run once with no corner, are in section 12.")
@@ -539,7 +569,8 @@ def document(run, records_path, models_folder, output):
     add("The supply current is the current into the DAC's own avdd, dvdd and dump pins, "
         "with the clock running at 1 MHz. The dump pin returns to avdd, so its current "
         "counts. The bench's reference source draws 2 uA of its own from avdd, which is "
-        "not counted. Idle bench, extracted, codes 0 and 127 held 20 us each.")
+        "not counted. Idle bench, extracted, codes 0 and 127 held 20 us each. The dvdd "
+        "pin's current grows in proportion to the clock rate.")
     add("")
     low = worst(values, {"name": "supply_current_low_dvdd", "max": 1})
     body = []

@@ -173,3 +173,35 @@ def test_outline_known_answer(tmp_path):
 def test_missing_gds_fails(tmp_path):
     with pytest.raises(MeasureError, match="missing"):
         datasheet.area_of(tmp_path / "block.gds")
+
+
+# ------------------------------------------------------------------------------
+# Full-scale settling of the update rate
+# ------------------------------------------------------------------------------
+STEPS = """row,where,value,unit,netlist
+step_out_0_127,tt,1.12,us,configured
+step_out_0_127,ss_cold,0.829,us,configured
+step_out_0_127,ff_hot,1.49,us,configured
+step_dump_127_0,tt,1.07,us,configured
+step_dump_127_0,ss_cold,0.744,us,configured
+step_dump_127_0,ff_hot,1.48,us,configured
+"""
+
+
+def test_full_scale_settling_known_answer(tmp_path):
+    settle, slow = datasheet.full_scale_settling(values(tmp_path, STEPS))
+    assert settle == pytest.approx(1.49)
+    assert slow == ["tt", "ff_hot"]
+
+
+def test_full_scale_settling_takes_the_dump_when_it_is_slower(tmp_path):
+    text = STEPS.replace("step_dump_127_0,ss_cold,0.744", "step_dump_127_0,ss_cold,1.9")
+    settle, slow = datasheet.full_scale_settling(values(tmp_path, text))
+    assert settle == pytest.approx(1.9)
+    assert slow == ["tt", "ss_cold", "ff_hot"]
+
+
+def test_full_scale_settling_missing_corner_fails(tmp_path):
+    text = "\n".join(line for line in STEPS.splitlines() if not line.startswith("step_dump_127_0,tt"))
+    with pytest.raises(MeasureError):
+        datasheet.full_scale_settling(values(tmp_path, text + "\n"))

@@ -374,7 +374,9 @@ every row at every corner.
 | pd_reset | 50 nA | 11.91 nA | ff_hot | 12.3 nA |
 | dac_to_reference | 10.9 to 11.45 | 11.00 to 11.33 | ss_cold to ff_hot, burca_units.toml | 11.00 to 11.33 |
 
-The rows from transfer_codes down are the project's own. The wake rows step each
+The rows from transfer_codes down are the project's own. transfer_codes holds
+for its codes stepped upward in that order, each held 4 us (transfer bench). The
+wake rows step each
 summing node by one unit, one clock after the full-scale step that emptied it,
 and the phase margins include each loop at the code that leaves only the
 keep-alive stack in its cascode. The step rows start from a node that rested 6 us
@@ -382,7 +384,7 @@ at code 0 (or 127 for the dump) and settle to 50 nA through the logic into the
 standard load. The 0 to 127 step is the slowest at ff_hot, where the unit drains
 still dip into triode for about 80 ns and kick the gate line. The supply-current
 rows read the DAC's own avdd, dvdd and dump pins at codes 0 and 127 with the clock
-running, and the worst is code 0, where the dump carries full scale. At code 127
+at 1 MHz, and the worst is code 0, where the dump carries full scale. At code 127
 the pins draw 4.1 to 4.5 uA. The noise_margin row stays open after three recorded
 attempts (`doc/notes/noise-margin.md`). The keep-alive current at code 0 is about
 12 nA once settled (powerdown bench, reset wake). The planted faults of the drawn
@@ -544,8 +546,10 @@ and prints the figures through `burca/flow_report.py`. The bench `flow` of
     scripts/flow.sh                                  # or make flow
     $PYTHON_EXE scripts/plot_logic_layout.py         # redraws the figure below
 
-The DAC takes at most one code per microsecond, but the clock is constrained at
-100 MHz, so the code can come straight from a register on the SoC bus clock. Port
+The DAC takes at most one code per 2 us (0.5 MHz) for any code step: a
+full-scale step settles to 0.5 LSB within 1.49 us (step_out_0_127 at ff_hot),
+and at tt and ff_hot not within 1 us. The clock is constrained at 100 MHz, so
+the code can come straight from a register on the SoC bus clock. Port
 delays count from the mean clock arrival at the flops once the tree is built
 (`at_mean_arrival` of the sign-off tool's sdc.tcl), because the register that
 sends the code sits on the same clock. rst_n is timed like the code (recovery and

@@ -43,7 +43,7 @@ The DAC is specified over the following conditions. The corners of every table a
 | Reference current |  | 1 |  | uA |
 | Capacitance on iref |  | 0.5 | 1 | pF |
 | Output voltage | 0.7 | 0.9 | 1.3 | V |
-| Update rate (each code held at least 2 us in the benches) |  |  | 1 | MHz |
+| Update rate, any code step: a full-scale step settles to 0.5 LSB within 1.49 us, and at tt and ff_hot not within 1 us (step rows, section 4) |  |  | 0.5 | MHz |
 | Logic clock, as constrained in the flow |  |  | 100 | MHz |
 
 ## 4. Electrical characteristics
@@ -67,7 +67,7 @@ The following table gives the worst figure of each row at each corner (of every 
 | Output and dump current error after a ramped supply | at most 3 % | 0.404 | 0.243 | 1.04 | configured |
 | Worst code error of a code sequence, of full scale, typical | at most 3 % | 0.714 | not a corner of the row | not a corner of the row | configured |
 | Worst code error of a code sequence, of full scale | at most 3 % | 0.714 | 0.568 | 1.97 | configured |
-| Worst end-point error of the codes 0, 1, 2, 4, 8, 16, 32, 63, 64, 85, 126, 127 through the logic | at most 0.5 LSB | 0.00397 | 0.129 | 0.00144 | configured |
+| Worst end-point error of the codes 0, 1, 2, 4, 8, 16, 32, 63, 64, 85, 126, 127 through the logic, stepped upward in that order, each held 4 us (transfer bench) | at most 0.5 LSB | 0.00397 | 0.129 | 0.00144 | configured |
 | Output and dump current error after a 10 ms supply ramp, code 64 | at most 3 % | 0.404 | 0.242 | 1.04 | configured |
 | Output and dump current error 50 us after Mci and Mcc are released from cut-off | at most 3 % | 0.404 | 0.242 | 1.04 | configured |
 | Output wake from an empty summing node, 0 to 1 one clock after 127 to 0 | at most 2 us | 0.338 | 0.344 | 0.363 | configured |
@@ -99,6 +99,8 @@ The following table gives the worst figure of each row at each corner (of every 
 | Out back within 50 nA of its value once the reference source is back | at most 20 us | 12 | 15.3 | 14.3 | configured |
 | Out above its final value once the reference source is back | at most 1.27 uA | 0.711 | 0.777 | 0.738 | configured |
 | Out after a reset asserted in power-down, code 0 at wake | at most 50 nA | 11.9 | 11.6 | 11.9 | configured |
+
+The supply-current rows (supply current at code 0, and the current into the DAC's avdd, dvdd and dump pins at codes 0 and 127) are taken with the clock at 1 MHz (section 8).
 
 The model's rows are in section 5, and the rows of the logic bench and the flow, which run once with no corner, are in section 12.
 
@@ -151,7 +153,7 @@ The input resistance at iref at 1 Hz is 38.6 kohm at tt, 34.3 kohm at ss_cold, 4
 
 ## 8. Supply current and power-down
 
-The supply current is the current into the DAC's own avdd, dvdd and dump pins, with the clock running at 1 MHz. The dump pin returns to avdd, so its current counts. The bench's reference source draws 2 uA of its own from avdd, which is not counted. Idle bench, extracted, codes 0 and 127 held 20 us each.
+The supply current is the current into the DAC's own avdd, dvdd and dump pins, with the clock running at 1 MHz. The dump pin returns to avdd, so its current counts. The bench's reference source draws 2 uA of its own from avdd, which is not counted. Idle bench, extracted, codes 0 and 127 held 20 us each. The dvdd pin's current grows in proportion to the clock rate.
 
 | Corner | Code 0 (uA) | Code 127 (uA) | dvdd pin, code 0 (uA) | Worst, dvdd at 1.62 V (uA) |
 |---|---|---|---|---|
