@@ -108,7 +108,8 @@ def worst(values, row):
 def full_scale_settling(values):
     """Worst settling time (us) to 50 nA, which is 0.5 LSB, of the full-scale steps
     (step rows step_out_0_127 and step_dump_127_0), and the corners where it
-    exceeds 1 us."""
+    exceeds 1 us. Fails where the update rate's text would no longer hold: every
+    step within 1 us, or one of 2 us or more, the hold of a 0.5 MHz update."""
     rows = ("step_out_0_127", "step_dump_127_0")
     by_corner = {}
     for name in rows:
@@ -118,7 +119,13 @@ def full_scale_settling(values):
             fail(f"the run holds no {name} at {', '.join(missing)}")
         for corner in CORNERS:
             by_corner[corner] = max(by_corner.get(corner, found[corner]), found[corner])
-    return max(by_corner.values()), [corner for corner in CORNERS if by_corner[corner] > 1.0]
+    settle = max(by_corner.values())
+    slow = [corner for corner in CORNERS if by_corner[corner] > 1.0]
+    if not slow:
+        fail("every full-scale step settles within 1 us: the update rate's note no longer holds")
+    if settle >= 2.0:
+        fail(f"a full-scale step takes {settle:g} us, so 0.5 MHz no longer holds")
+    return settle, slow
 
 
 def model_records(models):
@@ -426,8 +433,6 @@ def document(run, records_path, models_folder, output):
     add("")
 
     settle, slow = full_scale_settling(values)
-    if not slow:
-        fail("every full-scale step settles within 1 us: the update rate's note no longer holds")
     add("## 3. Operating conditions")
     add("")
     add("The DAC is specified over the following conditions. The corners of every "

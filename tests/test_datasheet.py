@@ -205,3 +205,17 @@ def test_full_scale_settling_missing_corner_fails(tmp_path):
     text = "\n".join(line for line in STEPS.splitlines() if not line.startswith("step_dump_127_0,tt"))
     with pytest.raises(MeasureError):
         datasheet.full_scale_settling(values(tmp_path, text + "\n"))
+
+
+@pytest.mark.parametrize("old, new", [("step_out_0_127,ff_hot,1.49", "step_out_0_127,ff_hot,2.3"),
+                                      ("step_dump_127_0,tt,1.07", "step_dump_127_0,tt,2.0")])
+def test_full_scale_settling_of_2_us_or_more_fails(tmp_path, old, new):
+    with pytest.raises(MeasureError, match="0.5 MHz"):
+        datasheet.full_scale_settling(values(tmp_path, STEPS.replace(old, new)))
+
+
+def test_full_scale_settling_all_within_1_us_fails(tmp_path):
+    text = STEPS.replace(",1.12,", ",0.9,").replace(",1.49,", ",0.95,").replace(",1.07,", ",0.8,") \
+        .replace(",1.48,", ",0.97,")
+    with pytest.raises(MeasureError, match="within 1 us"):
+        datasheet.full_scale_settling(values(tmp_path, text))

@@ -547,8 +547,9 @@ and prints the figures through `burca/flow_report.py`. The bench `flow` of
     $PYTHON_EXE scripts/plot_logic_layout.py         # redraws the figure below
 
 The DAC takes at most one code per 2 us (0.5 MHz) for any code step: a
-full-scale step settles to 0.5 LSB within 1.49 us (step_out_0_127 at ff_hot),
-and at tt and ff_hot not within 1 us. The clock is constrained at 100 MHz, so
+full-scale step settles to 0.5 LSB within 1.49 us (row step_out_0_127 at ff_hot,
+extracted blocks, clean-clone run of 05c4d29), and at tt and ff_hot not within
+1 us. The clock is constrained at 100 MHz, so
 the code can come straight from a register on the SoC bus clock. Port
 delays count from the mean clock arrival at the flops once the tree is built
 (`at_mean_arrival` of the sign-off tool's sdc.tcl), because the register that
